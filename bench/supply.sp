@@ -1,0 +1,49 @@
+Whole modulator current with zero input, reference pins included
+.include ../netlist/sdm.spice
+
+.param ts=781.25n
+.param tramp=1u
+.param cycles=80
+.param vicm=0.45
+
+* Supply and references, ramped together so that vrefp never leads vdd
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
+rsupply supply vdd 2
+vrefp_source refp 0 pwl(0 0 {tramp} {vrefp})
+rrefp refp vrefp 20
+vrefn_source refn 0 pwl(0 0 {tramp} {vrefn})
+rrefn refn vrefn 20
+
+* Clock phases from the bench, 2 ns edges through 500 ohm
+vclk clk_source 0 pulse(0 {vdd} {tramp} 2n 2n {ts/2-2n} {ts})
+rclk clk_source clk 500
+vphi phi_source 0 pulse(0 {vdd} {tramp+0.1*ts} 2n 2n {ts/2-2n} {ts})
+rphi phi_source phi 500
+
+* Zero input, 1k a side
+vinp inp_source 0 {vicm}
+rinp inp_source inp 1k
+vinn inn_source 0 {vicm}
+rinn inn_source inn 1k
+
+xdut vdd 0 inp inn vrefp vrefn clk phi q qb sdm
+
+* Pin loads: the bit goes to a level shifter on the digital side
+cloadq q 0 5f
+cloadqb qb 0 5f
+
+* Bias probe: a unit nfet on vbn from its own supply, so that its current is not counted
+vprobe probe 0 {vdd}
+xprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.save v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe)
+
+.tran 1n {tramp+cycles*ts} 0 2n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe)
+.endc
+.end

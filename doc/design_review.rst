@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reading it against the specification, the locked
+limits and the kit's model files, with no transistor simulation. Each finding below names its
+failing case, the fix that went into the plan, and the bench or run of this project that covers it.
+A finding whose part is not built yet has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The first stage rests at vdd minus the Vsg of its lvt loads (0.30 V at ss_cold, 0.82 V at
+       ff_hot). An nfet second stage driven from there starves at one end and rails at the other.
+     - serious
+     - The second stage is an lvt pfet common-source pair that mirrors the loads, with nfet sinks
+       under the output CMFB.
+     - ``ota1_loop`` and ``ota2_loop`` print ``stage2_ua`` and ``s1cm_v`` at every corner; the
+       crossings (ss at 1.1 V and 0 C, ff at 0.9 V and 70 C) were run once by ``signoff sim``.
+   * - R2
+     - A 300-cycle run opens its window at 34 us while the bias may still be starting, and a few
+       stuck bits move the mean by about 1 % FS.
+     - serious
+     - 384 cycles, window on the last 256. The post script gives no value when the bias, vcm or
+       an integrator has not settled at the window's start, or when the bits do not toggle.
+     - ``sdm_dc`` at every corner; ``tests/test_bitstream.py`` feeds a railed integrator and a
+       stuck bitstream and expects no value.
+   * - R3
+     - Start-up judged against the bias's own final value passes a bias that never starts, and
+       the supply row passes a dead circuit.
+     - serious
+     - Settling is judged against the design current of the corner, with no value below 0.8 of
+       it, over ramps of 1 us, 10 us and 1 ms and a dip to 0.3 V. The supply bench gives no value
+       unless the bias probe is at its design current and the bitstream toggles.
+     - ``bias_start`` at every corner; ``tests/test_settle.py`` feeds a waveform that never
+       starts.
+   * - R4
+     - The agreement figure would read another bench's results, which benches never share.
+     - serious
+     - The agreement bench runs the whole-circuit deck itself, then the model.
+     - Not built yet (model and agreement are pending).
+   * - R5
+     - The noise budget used nominal-RC quantization noise and a low noise gain, and left out the
+       T network and one-sided ISI, so the worst corner fell to 68.1 to 70.1 dB.
+     - serious
+     - Budget at the worst corner with every term; Rd2 centred on the RC spread; ISI measured in
+       both directions and designed to 0.05 %.
+     - ``dac_isi`` prints ``isi_pct`` and ``isi0_pct``; the SNDR rows wait for the model.
+   * - R6
+     - With C2 = 3 pF the second integrator swings 0.29 to 0.40 V a side at the fast-RC corner and
+       clips.
+     - serious
+     - C2 = 5 pF with the T network at 49 Mohm (same resonance), and the model clips at the OTAs'
+       measured output limits.
+     - ``netlist/integrator2.spice`` holds 5 pF; the clipping model is pending.
+   * - R7
+     - The full-scale equation left out the floating node's tail charge, worth 0.63 % FS at
+       +0.25 FS.
+     - serious
+     - Full scale includes the tail and Ron; Rd1 is set from the pulse area measured at tt.
+     - ``dac_isi`` prints ``area_fc`` and ``fs_gain``; ``sdm_dc`` at every corner.
+   * - R8
+     - The extracted ota1 rows seemed not to reach the extracted netlist in a configuration of
+       kind models.
+     - none
+     - No change: kind models takes a cell's layout key and simulates its extraction.
+     - The ota1 layout is not drawn yet (pending).
+   * - R9
+     - The whole-circuit run at a 1 ns step takes about 8 minutes.
+     - minor
+     - Maximum step 2 ns and a 20-cycle timing run at ss_cold before the long one.
+     - The timing run and the CI time are recorded in ``doc/notes/cpu-time.md``.
+   * - R10
+     - An ISI window aligned to phi lets an NRZ DAC pass, because its q edge falls in the
+       previous window.
+     - minor
+     - Each pulse area runs from one clk rising edge to the next.
+     - The planted fault ``tests/faults/dac_nrz.patch`` must fail ``dac_isi``.
+   * - R11
+     - A reference that rises before vdd forward-biases every DAC pfet's well and powers vdd.
+     - minor
+     - The datasheet states the sequencing rule; every bench ramps the references with vdd.
+     - The power-up run with the references first has not been run yet (pending).
+   * - L1
+     - At ss_cold the modulator's 0.9 V bit drives a level shifter on the 1.8 V digital supply.
+       With standard-threshold input devices the shifter may flip late or never, and no bench
+       reads the shifter's output.
+     - serious
+     - The decimator's bench must take its bits from a transistor-level shifter on ``q`` in the
+       whole-circuit run, with the digital supply at its highest; a low-threshold shifter if the
+       kit's fails.
+     - Not built yet (decimator and shifter are pending).
