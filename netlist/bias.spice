@@ -1,0 +1,49 @@
+* Bias: self-starting PTAT beta multiplier, unit outputs on vbn and vbp, vcm divider
+
+.subckt bias vdd vss vrefp vrefn vbn vbp vcm
+
+* Core at IB/2: M2 has K = 8 times the width of M1, so I(R) = n*VT*ln(K)/R
+xm1 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion at 0.5 uA; l=8 keeps n flat over corners
+xm2a g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xm2b g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xm2c g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xm2d g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xm2e g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xm2f g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xm2g g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xm2h g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
+xr r vss vss sky130_fd_pr__res_high_po w=0.35 l=128 $ 128k sets IB = 2*n*VT*ln(K)/R near 1 uA with n = 1.18
+xmp1 a g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for a low Vsg at ss_cold, long against supply pull
+xmp2 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xmp1
+
+* vbn output: two core pfet units give IB into the unit nfet diode
+xmp3a vbn g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 x IB/2
+xmp3b vbn g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 x IB/2
+xmn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit nfet that the blocks mirror
+
+* vbp output: two M1 units sink IB from the unit lvt pfet diode
+xmn3a vbp a vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 2 x IB/2, saturated down to 0.1 V at ss_cold
+xmn3b vbp a vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 2 x IB/2
+xmp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit lvt pfet that the blocks mirror
+
+* Start-up
+* The pull-up holds s high until node a, the slow node of the core, is close to its
+* final level. xmk then sinks several times the pull-up current and xms lets go of g.
+xmleak s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so tens of nA of standing current
+xmk s a vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ half of M1, sinks IB/4 once a has settled
+xms g s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls g down hard while s is high
+
+* vcm divider
+xrcmp vrefp vcm vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ 1.5M, 0.23 uA from the references
+xrcmn vcm vrefn vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ matches xrcmp
+xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against gate kickback, 0.75 us with the divider
+
+* Wire estimates
+cwa a vss 10f
+cwg g vss 10f
+cwr r vss 5f
+cws s vss 2f
+cwvbn vbn vss 5f
+cwvbp vbp vss 5f
+cwvcm vcm vss 5f
+.ends bias
