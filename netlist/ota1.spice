@@ -17,8 +17,8 @@ xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 p
 * Stage-1 loads under local common-mode control
 xm2p d1p gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ reference for the stage-2 mirror
 xm2n d1n gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xm2p
-xrs1p d1p sense vss sky130_fd_pr__res_high_po w=0.35 l=2006.25 $ 2 Mohm sense, sets stage-1 gain with ro
-xrs1n d1n sense vss sky130_fd_pr__res_high_po w=0.35 l=2006.25 $ matched to xrs1p
+xrs1p d1p sense vss sky130_fd_pr__res_high_po w=0.35 l=3009.8 $ 3 Mohm sense, sets stage-1 gain with ro
+xrs1n d1n sense vss sky130_fd_pr__res_high_po w=0.35 l=3009.8 $ matched to xrs1p
 xcs1p d1p sense sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 500 fF bypass keeps the local loop fast
 xcs1n d1n sense sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ matched to xcs1p
 
