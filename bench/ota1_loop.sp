@@ -82,7 +82,7 @@ ito 0 cmsense dc 0 ac 0
 xnetcopy coutp coutn csp csn ground ground ground network
 
 .control
-save i(vota) v(vcm) v(oap) v(oan) v(xdut.xcore.d1p) v(xdut.xcore.d1n) i(vprobe) @m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xdut.xcore.body) i(vota) v(vcm) v(oap) v(oan) v(xdut.xcore.d1p) v(xdut.xcore.d1n) i(vprobe) @m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 20u
 
 * Operating point at the end of the transient
@@ -95,8 +95,9 @@ let i2p = 1e6*abs(@m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[id][last])
 let i2n = 1e6*abs(@m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[id][last])
 let stage2_ua = (i2p + i2n)/2
 let ota_ua = -1e6*i(vota)[last]
+let body_v = v(xdut.xcore.body)[last]
 let s1cm_v = (v(xdut.xcore.d1p)[last] + v(xdut.xcore.d1n)[last])/2
-echo "operating point: vcm $&vcm_v V, outputs $&outp_v $&outn_v V, bias unit $&ib_ua uA, stage 2 $&i2p $&i2n uA, ota1 supply $&ota_ua uA"
+echo "operating point: vcm $&vcm_v V, outputs $&outp_v $&outn_v V, bias unit $&ib_ua uA, stage 2 $&i2p $&i2n uA, ota1 supply $&ota_ua uA, pair body $&body_v V"
 
 * Stage 2 carries 4.5 bias units
 let ok = 1
@@ -115,7 +116,8 @@ if ratio > 1.6
 end
 
 * Tian's two runs for each loop
-save all
+delete all
+save v(oap) v(oan) v(sp) v(sn) i(vtp) v(s1sense) i(vts) v(cmsense) i(vto)
 alter vtp acmag=1
 alter vtn acmag=1
 ac dec 20 1 1g
