@@ -94,7 +94,7 @@ let ib_ua = -1e6*i(vprobe)[last]
 let i2p = 1e6*abs(@m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[id][last])
 let i2n = 1e6*abs(@m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[id][last])
 let stage2_ua = (i2p + i2n)/2
-let ota_ua = -1e6*i(vota)[last]
+let ota_ua = 1e6*i(vota)[last]
 let body_v = v(xdut.xcore.body)[last]
 let s1cm_v = (v(xdut.xcore.d1p)[last] + v(xdut.xcore.d1n)[last])/2
 echo "operating point: vcm $&vcm_v V, outputs $&outp_v $&outn_v V, bias unit $&ib_ua uA, stage 2 $&i2p $&i2n uA, ota1 supply $&ota_ua uA, pair body $&body_v V"
