@@ -51,7 +51,7 @@ xm6c ncm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xm7 ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink reference, one unit
 
 * Forward body bias for both lvt pairs, which sit in one deep n-well: a bias
-* half unit into 500k gives 0.21 to 0.24 V, so the pairs keep 0.1 V on their
+* half unit into 500k gives 0.19 to 0.27 V, so the pairs keep 0.1 V on their
 * tails at 0.9 V and 0 C.
 xmb1 bodyhalf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units in series, half a unit
 xmb2 body vbp bodyhalf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the series pair
