@@ -32,11 +32,17 @@ xdut vdd 0 inp inn vrefp vrefn clk phi q qb sdm
 cloadq q 0 5f
 cloadqb qb 0 5f
 
-* Bias probe: a unit nfet on vbn from its own supply, so that its current is not counted
-vprobe probe 0 {vdd}
-xprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bias probe: a unit nfet on vbn with its drain held at vbn, fed from its own source so that its
+* current is not counted
+eprobe probe 0 xdut.vbn 0 1
+vprobe probe probe_drain 0
+xprobe probe_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.save v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe)
+* Replica of the bias core resistor from a known voltage, for the design current at this corner
+vreplica replica 0 0.064
+xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=128
+
+.save v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe) i(vreplica)
 
 .tran 1n {tramp+cycles*ts} 0 2n
 
@@ -44,6 +50,6 @@ xprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 run
 set wr_singlescale
 set wr_vecnames
-wrdata supply.txt v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe)
+wrdata supply.txt v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe) i(vreplica)
 .endc
 .end
