@@ -24,3 +24,8 @@ q and qb loaded by two rto_dac cells and 15 fF each:
 | ff_hot | 1.8 ns | 0.48 uA |
 
 This is a scratch deck, not a committed bench. Offset and kickback were not measured.
+
+In the same scratch deck we integrated the current through each 1 kohm input resistor over the
+first 60 ns after the clock edge. The kickback is about 2.3 fC a side at tt (1.3 fC at ss_cold,
+3.0 fC at ff_hot), almost all of it common mode; the difference between the two sides stays under
+0.04 fC, which is 7 uV on the 5 pF of the second integrator.
