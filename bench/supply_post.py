@@ -49,14 +49,10 @@ def main():
         edges = rising_edges(time, columns[1], supply / 2)
         if len(edges) < CYCLES:
             raise MeasureError(f"{len(edges)} clock edges, expected {CYCLES}")
-        start = edges[CYCLES - WINDOW]
-        stop = start + WINDOW * PERIOD
-        if stop > time[-1] * (1 + 1e-9):
-            raise MeasureError("the run ends before the window does")
-        stop = min(stop, time[-1])
+        start, stop = edges[CYCLES - WINDOW - 1], edges[CYCLES - 1]
 
         difference = [q - qb for q, qb in zip(columns[2], columns[3])]
-        bits = sample_bits(time, difference, edges[CYCLES - WINDOW:CYCLES], 0.4 * PERIOD)
+        bits = sample_bits(time, difference, edges[CYCLES - WINDOW - 1:CYCLES - 1], 0.4 * PERIOD)
         if toggles(bits) < WINDOW // 4:
             raise MeasureError(f"bitstream toggles {toggles(bits)} times in the window")
 

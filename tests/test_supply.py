@@ -19,7 +19,7 @@ RESISTANCE = 128e3
 def waveform(early_ua=100.0, late_ua=30.0, toggle=True, probe_scale=1.0, step=PERIOD / 20):
     """Rows of a supply.txt: 80 cycles after a 1 us ramp, q toggling every cycle when asked."""
     design = design_current(SLOPE, RATIO, RESISTANCE, 27.0)
-    switch = START + 47.5 * PERIOD
+    switch = START + 46.5 * PERIOD
     rows = []
     count = int(round((START + 80 * PERIOD) / step))
     for k in range(count + 1):
