@@ -75,7 +75,8 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
      - The whole-circuit run at a 1 ns step takes about 8 minutes.
      - minor
      - Maximum step 2 ns and a 20-cycle timing run at ss_cold before the long one.
-     - The timing run and the CI time are recorded in ``doc/notes/cpu-time.md``.
+     - The timing run and the long runs are recorded in the design note on CPU time; the CI time
+       is given when the first cut is closed.
    * - R10
      - An ISI window aligned to phi lets an NRZ DAC pass, because its q edge falls in the
        previous window.
