@@ -7,29 +7,29 @@
 xota vdd vss sp sn outp outn vbn vbp vcm ota1
 
 * Input resistors, 400k a side, Rin*C1 = 4 Ts; res_high_po w=0.35 gives 996.5 ohm/um plus 718 ohm of heads
-xrinp inp sn vss sky130_fd_pr__res_high_po w=0.35 l=400.43
-xrinn inn sp vss sky130_fd_pr__res_high_po w=0.35 l=400.43
+xrinp inp sn vss sky130_fd_pr__res_high_po w=0.35 l=400.43 $ 400k, thermal noise 115 nV/rtHz for both sides
+xrinn inn sp vss sky130_fd_pr__res_high_po w=0.35 l=400.43 $ matches xrinp
 
 * DAC resistors, 280k a side, from the first measured pulse area at tt
-xrdp dacp sn vss sky130_fd_pr__res_high_po w=0.35 l=280.02
-xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=280.02
+xrdp dacp sn vss sky130_fd_pr__res_high_po w=0.35 l=280.02 $ 280k, full scale 0.4992 V from the pulse area at tt
+xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=280.02 $ matches xrdp
 
 * Integrating capacitors, 7.8 pF a side as four 1.95 pF MIM plates; top plate on the summing node
-xc1p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
-xc1p2 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
-xc1p3 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
-xc1p4 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
-xc1n1 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
-xc1n2 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
-xc1n3 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
-xc1n4 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
+xc1p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
+xc1p2 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
+xc1p3 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
+xc1p4 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
+xc1n1 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
+xc1n2 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
+xc1n3 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
+xc1n4 sp outn sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin
 
 * Resonator T network: 1M arms and a 43k shunt give 48.5M across, 5.8 kHz with C1, R2 and C2
-xrtp1 resp tp vss sky130_fd_pr__res_high_po w=0.35 l=1002.55
-xrtp2 tp sn vss sky130_fd_pr__res_high_po w=0.35 l=1002.55
-xrtn1 resn tn vss sky130_fd_pr__res_high_po w=0.35 l=1002.55
-xrtn2 tn sp vss sky130_fd_pr__res_high_po w=0.35 l=1002.55
-xrts tp tn vss sky130_fd_pr__res_high_po w=0.35 l=42.18
+xrtp1 resp tp vss sky130_fd_pr__res_high_po w=0.35 l=1002.55 $ 1M arm, outer
+xrtp2 tp sn vss sky130_fd_pr__res_high_po w=0.35 l=1002.55 $ 1M arm, inner
+xrtn1 resn tn vss sky130_fd_pr__res_high_po w=0.35 l=1002.55 $ matches xrtp1
+xrtn2 tn sp vss sky130_fd_pr__res_high_po w=0.35 l=1002.55 $ matches xrtp2
+xrts tp tn vss sky130_fd_pr__res_high_po w=0.35 l=42.18 $ 43k shunt, sets 48.5M across with the arms
 
 * Wire estimates: met3 bottom plates (3900 um2 at 0.03 fF/um2) on the outputs, routing on the summing nodes
 cwop outp vss 120f
