@@ -65,12 +65,13 @@ def main():
             raise MeasureError(f"bias probe at {probe * 1e6:.3f} uA, design current {design * 1e6:.3f} uA")
 
         total = total_current(columns, start, stop)
+        from_supply = abs(average(time, columns[4], start, stop))
     except (MeasureError, SettleError) as error:
         print(f"supply_post: {error}", file=sys.stderr)
         return 1
     print(f"bias_ua = {probe * 1e6:.4f}")
-    print(f"vdd_ua = {abs(average(time, columns[4], start, stop)) * 1e6:.4f}")
-    print(f"reference_ua = {(total - abs(average(time, columns[4], start, stop))) * 1e6:.4f}")
+    print(f"vdd_ua = {from_supply * 1e6:.4f}")
+    print(f"reference_ua = {(total - from_supply) * 1e6:.4f}")
     print(f"total_ua = {total * 1e6:.4f}")
     return 0
 

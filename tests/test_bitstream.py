@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -8,7 +7,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import bitstream
 from bitstream import MeasureError
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+import runfiles
+from runfiles import write_columns
+
 PERIOD = 781.25e-9
 
 
@@ -91,18 +92,12 @@ def write_run(folder, bits, swap=False, railed=False):
             q, qb = (1.0, 0.0) if high else (0.0, 1.0)
             v1 = 0.95 if railed else 0.5
             rows.append([t, clock, q, qb, v1, 0.4, 0.47, 0.43, 0.45, 0.6])
-    path = os.path.join(folder, "sdm_dc.txt")
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
-    return path
+    return write_columns(os.path.join(folder, "sdm_dc.txt"), names, rows)
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.0")
-    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "sdm_dc_post.py")],
-                          capture_output=True, text=True, env=environment)
+    return runfiles.run_post("sdm_dc_post.py", folder)
+
 
 
 class SdmDcPost(unittest.TestCase):

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -8,7 +7,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import pulse
 from bitstream import MeasureError, interpolate
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+import runfiles
+from runfiles import write_columns
+
 PERIOD = 781.25e-9
 PATTERN = [1, 0, 0, 0, 1, 1]
 
@@ -143,18 +144,12 @@ def write_run(folder, cycles=24, late=0.0, flip=None, railed=False, supply=1.0):
         swing = total / 7.8e-12 / 2
         plus = 0.45 + swing + (0.5 if railed else 0.0)
         rows.append([start + mark, clock, q, qb, i / 2, -i / 2, plus, 0.45 - swing, 0.1 / 400e3])
-    path = os.path.join(folder, "dac_isi.txt")
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{v:.15e}" for v in row) + "\n")
-    return path
+    return write_columns(os.path.join(folder, "dac_isi.txt"), names, rows)
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.0")
-    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "dac_isi_post.py")],
-                          capture_output=True, text=True, env=environment)
+    return runfiles.run_post("dac_isi_post.py", folder)
+
 
 
 def figures(result):

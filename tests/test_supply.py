@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -10,7 +9,9 @@ from bias_start_post import RATIO, SLOPE
 from bitstream import MeasureError
 from settle import design_current
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+import runfiles
+from runfiles import write_columns
+
 PERIOD = 781.25e-9
 START = 1e-6
 RESISTANCE = 128e3
@@ -35,17 +36,11 @@ def waveform(early_ua=100.0, late_ua=30.0, toggle=True, probe_scale=1.0, step=PE
 
 
 def write(folder, rows, header=None):
-    header = header or supply_post.COLUMNS
-    with open(os.path.join(folder, "supply.txt"), "w") as handle:
-        handle.write(" ".join(header) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_columns(os.path.join(folder, "supply.txt"), header or supply_post.COLUMNS, rows)
 
 
 def run(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.0", SIGNOFF_TEMP="27")
-    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "supply_post.py")],
-                          env=environment, capture_output=True, text=True)
+    return runfiles.run_post("supply_post.py", folder, temp="27")
 
 
 def figure(output, name):
