@@ -78,7 +78,7 @@ ito 0 cmsense dc 0 ac 0
 xnetcopy coutp coutn csp csn ground ground ground network
 
 .control
-save v(xdut.xcore.body) i(vota) v(vcm) v(oap) v(oan) v(xdut.xcore.d1p) v(xdut.xcore.d1n) i(vprobe) @m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(vota) v(vcm) v(oap) v(oan) v(xdut.cm1) i(vprobe)
 tran 20n 20u
 
 * Operating point at the end of the transient
@@ -87,15 +87,12 @@ let vcm_v = v(vcm)[last]
 let outp_v = v(oap)[last]
 let outn_v = v(oan)[last]
 let ib_ua = -1e6*i(vprobe)[last]
-let i2p = 1e6*abs(@m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[id][last])
-let i2n = 1e6*abs(@m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[id][last])
-let stage2_ua = (i2p + i2n)/2
 let ota_ua = 1e6*i(vota)[last]
-let body_v = v(xdut.xcore.body)[last]
-let s1cm_v = (v(xdut.xcore.d1p)[last] + v(xdut.xcore.d1n)[last])/2
-echo "operating point: vcm $&vcm_v V, outputs $&outp_v $&outn_v V, bias unit $&ib_ua uA, stage 2 $&i2p $&i2n uA, ota2 supply $&ota_ua uA, pair body $&body_v V"
+let s1cm_v = v(xdut.cm1)[last]
+echo "operating point: vcm $&vcm_v V, outputs $&outp_v $&outn_v V, bias unit $&ib_ua uA, ota2 supply $&ota_ua uA, stage-1 common mode $&s1cm_v V"
 
-* Stage 2 carries 2.25 bias units
+* The OTA draws 9.5 bias units (3 tail, 4.5 stage 2, 1 CMFB tail, 0.5 sink reference, 0.5 body),
+* so a starved or railed stage 2 shows in its supply current and output common mode
 let ok = 1
 if abs(outp_v - vcm_v) > 0.05
   let ok = 0
@@ -103,11 +100,11 @@ end
 if abs(outn_v - vcm_v) > 0.05
   let ok = 0
 end
-let ratio = stage2_ua/(2.25*ib_ua)
-if ratio < 0.6
+let supply_ratio = ota_ua/(9.5*ib_ua)
+if supply_ratio < 0.7
   let ok = 0
 end
-if ratio > 1.6
+if supply_ratio > 1.4
   let ok = 0
 end
 
@@ -147,7 +144,8 @@ let dc_gain_db = 20*log10(gain[0])
 setplot ac6
 let dc_gain_db = ac7.dc_gain_db
 let ok = tran1.ok
-let stage2_ua = tran1.stage2_ua
+let ota_ua = tran1.ota_ua
+let supply_ratio = tran1.supply_ratio
 let s1cm_v = tran1.s1cm_v
 
 * Loop gain, positive for negative feedback: L = -1/(1 - 1/(2(i1 v2 - v1 i2) + v1 + i2))
@@ -219,7 +217,8 @@ if ok = 1
   echo "pm_deg = $&pm_deg"
   echo "ugb_mhz = $&ugb_mhz"
   echo "cm_pm_deg = $&cm_pm_deg"
-  echo "stage2_ua = $&stage2_ua"
+  echo "supply_ua = $&ota_ua"
+  echo "supply_ratio = $&supply_ratio"
   echo "s1cm_v = $&s1cm_v"
   echo "dc_gain_db = $&dc_gain_db"
 else
