@@ -97,3 +97,85 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
        whole-circuit run, with the digital supply at its highest; a low-threshold shifter if the
        kit's fails.
      - Not built yet (decimator and shifter are pending).
+
+Review of the first transistor cut
+----------------------------------
+
+The landed first cut and the plan were read again against the specification. F1 to F3 come from the
+figures of that cut, and C1 to C6 from a review of the changes to the plan after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - At ss_cold the bias rests 1.99 % below its design current, so the start-up figure of
+       29.3 us was the time the current took to creep inside a 2 % band around the design value,
+       not the start-up itself.
+     - minor
+     - Start-up is the time until IB enters and stays within 1 % of its own final value, with no
+       value unless that final value lies within 10 % of the corner's design current.
+     - ``bias_start`` at every corner; ``tests/test_settle.py`` (known time constant, a bias 5 %
+       and 15 % off its design value, one that never starts, unequal cases in both orders).
+   * - F2
+     - Extraction renumbers devices and flattens the cell, so a bench that reads a device by name
+       (the stage-2 current) or keeps the common-mode loops on a schematic copy of the core stops
+       measuring the drawn amplifier.
+     - serious
+     - The drawn leaf is ``ota1_core`` (``ota2_core`` alike), with both common-mode loops open at
+       its ports, and ``ota1`` ties them. The loop benches take the stage-2 check from the OTA's
+       own supply current and output common mode.
+     - ``ota1_loop`` and ``ota2_loop`` print ``supply_ua`` and ``supply_ratio`` at every corner;
+       ``signoff/ota1.toml`` runs ``ota1_loop`` on the extraction.
+   * - F3
+     - The loop's mean sits about 1.1 % below the pulse-area full scale at every corner (tt:
+       0.2477 measured against 0.2504 predicted). The causes are the summing node's
+       finite-bandwidth excursion acting on Rin and the T network, the bench's 1 kohm source,
+       and the T network's DC path.
+     - minor
+     - No circuit change, because the error stays inside the 1 % FS row. The model carries the
+       three terms from its equations.
+     - The agreement bench, which waits for the model (pending).
+   * - C1
+     - A decimator that samples the bit on the rising clock edge races the comparator's next
+       decision by about 2 ns at ff_hot, and no bench would see it.
+     - serious
+     - The decimator registers the bit on the falling edge of its clock, its input delay comes
+       from the measured comparator and shifter delays, and its RTL runs inside ``sdm_dc``.
+     - Not built yet (decimator pending).
+   * - C2
+     - A model that feeds a fixed measured pulse loses the excursion on Rin and the T network,
+       the source resistance and the T network's DC path, and uses 60 % of the agreement budget
+       without saying why.
+     - serious
+     - The model drives Rd from an effective reference to its own summing node and carries the
+       source resistance and the T network.
+     - Not built yet (model and agreement pending).
+   * - C3
+     - Once ``ota1_core`` is drawn, signoff simulates its extraction, so a planted fault in its
+       schematic reaches no row.
+     - minor
+     - The diode-load fault is a patch to the layout script, rebuilt by ``make layout``.
+     - Not built yet (the fault waits for the model's SNDR row).
+   * - C4
+     - With 0/1 bits a sinc3 word reaches exactly 2^18, so a register one bit short shows only
+       when every bit of a span is 1.
+     - minor
+     - 0/1 input, 19-bit unsigned output, and a bench with an all-ones stretch.
+     - Not built yet (decimator pending).
+   * - C5
+     - Reading the stage-2 current by device name disappears once ``ota1_core`` is extracted.
+     - minor
+     - As F2.
+     - ``ota1_loop`` and ``ota2_loop`` at every corner.
+   * - C6
+     - The shifter is ratioed, so its worst case is a slow nfet against a fast pfet, which none of
+       the three corners runs.
+     - minor
+     - One crossing run at sf, 0 C, 0.9 V and vdig 1.95 V, recorded.
+     - Not built yet (level shifter pending).
