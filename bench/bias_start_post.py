@@ -1,11 +1,11 @@
-"""Bias start-up: worst settling time over the supply cases, against the design current."""
+"""Bias start-up: worst settling time over the supply cases, each against its own final current."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, read_wrdata
-from settle import SettleError, design_current, settle_time, supply_settled, worst
+from settle import SettleError, design_current, final_value, settle_time, supply_settled, worst
 
 # Core constants of netlist/bias.spice; n is fitted to IB at tt
 SLOPE = 1.1686
@@ -14,12 +14,6 @@ CASES = ["ramp1", "ramp10", "ramp1000", "dip"]
 COLUMNS = ["time", "v(sup1)", "v(sup2)", "v(sup3)", "v(sup4)", "i(vib1)", "i(vib2)", "i(vib3)",
            "i(vib4)", "i(vibp)", "i(vsup2)", "i(vrp2)", "v(vcm2)", "v(rep)", "i(vrep)"]
 AVERAGE = 20e-6
-
-
-def tail_mean(time, values, span):
-    start = time[-1] - span
-    picked = [v for t, v in zip(time, values) if t >= start]
-    return sum(picked) / len(picked)
 
 
 def main():
@@ -35,14 +29,19 @@ def main():
         for number, name in enumerate(CASES, start=1):
             event = supply_settled(time, columns[f"v(sup{number})"])
             current = columns[f"i(vib{number})"]
-            settles.append(settle_time(time, current, event, target))
+            final = final_value(time, current, AVERAGE)
+            print(f"final_{name}_pct = {100 * (final / target - 1):.3f}")
+            try:
+                settles.append(settle_time(time, current, event, target, span=AVERAGE))
+            except SettleError as error:
+                raise SettleError(f"{name}: {error}") from error
             print(f"settle_{name}_us = {1e6 * settles[-1]:.3f}")
 
-        ib = tail_mean(time, columns["i(vib2)"], AVERAGE)
-        ibp = tail_mean(time, columns["i(vibp)"], AVERAGE)
-        supply = -tail_mean(time, columns["i(vsup2)"], AVERAGE)
-        reference = -tail_mean(time, columns["i(vrp2)"], AVERAGE)
-        vcm = tail_mean(time, columns["v(vcm2)"], AVERAGE)
+        ib = final_value(time, columns["i(vib2)"], AVERAGE)
+        ibp = final_value(time, columns["i(vibp)"], AVERAGE)
+        supply = -final_value(time, columns["i(vsup2)"], AVERAGE)
+        reference = -final_value(time, columns["i(vrp2)"], AVERAGE)
+        vcm = final_value(time, columns["v(vcm2)"], AVERAGE)
         result = worst(settles)
     except KeyError as error:
         print(f"bias_start_post: environment lacks {error}", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Start-up settling of a bias current against its design value."""
+"""Start-up settling of a bias current, guarded by its design value."""
 
 import math
 
@@ -49,20 +49,41 @@ def supply_settled(time, supply, fraction=0.999):
     return crossing
 
 
-def settle_time(time, current, event, target, tolerance=0.02, floor=0.8, hold=20e-6):
-    """Time from `event` until the current enters and stays within tolerance of target.
+def final_value(time, values, span):
+    """Time-weighted mean over the last `span` of the waveform."""
+    check_waveform(time, values)
+    if not 0 < span <= time[-1] - time[0]:
+        raise SettleError(f"span {span} does not fit the waveform")
+    start = time[-1] - span
+    area = 0.0
+    for i in range(1, len(time)):
+        if time[i] <= start:
+            continue
+        left, value = time[i - 1], values[i - 1]
+        if left < start:
+            value += (values[i] - value) * (start - left) / (time[i] - left)
+            left = start
+        area += 0.5 * (value + values[i]) * (time[i] - left)
+    return area / span
 
-    The current must end above floor*target and stay in the band for at least `hold`
-    before the waveform ends, otherwise there is no value.
+
+def settle_time(time, current, event, target, tolerance=0.01, guard=0.10, span=20e-6, hold=50e-6):
+    """Time from `event` until the current enters and stays within tolerance of its final value.
+
+    The final value is the mean over the last `span`. It must lie within guard of target,
+    and the current must stay in its band for at least `hold` before the waveform ends,
+    otherwise there is no value. Keep hold well above span, so that a current still
+    creeping at the end leaves the band before its own tail mean and finds no value.
     """
     check_waveform(time, current)
     if target <= 0:
         raise SettleError(f"target {target} not positive")
     if not time[0] <= event < time[-1]:
         raise SettleError(f"event at {event} outside the waveform")
-    if current[-1] < floor * target:
-        raise SettleError(f"final current {current[-1]:.4g} below {floor} of {target:.4g}")
-    low, high = (1 - tolerance) * target, (1 + tolerance) * target
+    final = final_value(time, current, span)
+    if abs(final / target - 1) > guard:
+        raise SettleError(f"final current {final:.4g} not within {guard:.0%} of {target:.4g}")
+    low, high = final - tolerance * abs(final), final + tolerance * abs(final)
 
     last_out = None
     for i in range(len(time)):
@@ -71,7 +92,7 @@ def settle_time(time, current, event, target, tolerance=0.02, floor=0.8, hold=20
     if last_out is None:
         entry = event
     elif last_out == len(time) - 1:
-        raise SettleError(f"final current {current[-1]:.4g} outside {tolerance:.0%} of {target:.4g}")
+        raise SettleError(f"current ends outside {tolerance:.0%} of its final value {final:.4g}")
     else:
         before, after = current[last_out], current[last_out + 1]
         edge = high if before > high else low

@@ -4,7 +4,7 @@ import sys
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
-from settle import SettleError, design_current, settle_time, supply_settled, thermal_voltage, worst
+from settle import SettleError, design_current, final_value, settle_time, supply_settled, thermal_voltage, worst
 
 STEP = 0.1e-6
 TAU = 2e-6
@@ -48,42 +48,72 @@ class Supply(unittest.TestCase):
             supply_settled(time, [1.0] * len(time))
 
 
+class FinalValue(unittest.TestCase):
+    def test_ramp_mean_on_uneven_steps(self):
+        time = [0.0, 1e-6, 3e-6, 3.5e-6, 7e-6, 10e-6]
+        # mean of a ramp over its last 4 us is its value 2 us before the end
+        self.assertAlmostEqual(final_value(time, [t * 1e5 for t in time], 4e-6), 0.8, delta=1e-12)
+
+    def test_span_too_long(self):
+        time = grid(10e-6)
+        with self.assertRaises(SettleError):
+            final_value(time, [TARGET] * len(time), 20e-6)
+
+
 class Settle(unittest.TestCase):
     def test_exponential(self):
-        time = grid(60e-6)
+        time = grid(100e-6)
         current = rising(time, 5e-6)
-        # enters 2 % at tau * ln 50
-        self.assertAlmostEqual(settle_time(time, current, 5e-6, TARGET), TAU * math.log(50), delta=0.01e-6)
+        # enters 1 % at tau * ln 100
+        self.assertAlmostEqual(settle_time(time, current, 5e-6, TARGET), TAU * math.log(100), delta=0.01e-6)
 
     def test_overshoot_from_above(self):
-        time = grid(60e-6)
+        time = grid(100e-6)
         current = [TARGET * (1 + 0.5 * math.exp(-t / TAU)) for t in time]
-        self.assertAlmostEqual(settle_time(time, current, 0.0, TARGET), TAU * math.log(25), delta=0.01e-6)
+        self.assertAlmostEqual(settle_time(time, current, 0.0, TARGET), TAU * math.log(50), delta=0.01e-6)
 
     def test_inside_at_event(self):
-        time = grid(60e-6)
+        time = grid(100e-6)
         self.assertEqual(settle_time(time, [TARGET] * len(time), 10e-6, TARGET), 0.0)
 
-    def test_never_starts(self):
-        time = grid(60e-6)
-        current = rising(time, 5e-6, final=0.01 * TARGET)
-        with self.assertRaises(SettleError):
-            settle_time(time, current, 5e-6, TARGET)
+    def test_rests_5_pct_off(self):
+        time = grid(100e-6)
+        for final in (0.95 * TARGET, 1.05 * TARGET):
+            current = rising(time, 5e-6, final=final)
+            self.assertAlmostEqual(settle_time(time, current, 5e-6, TARGET), TAU * math.log(100), delta=0.01e-6)
 
-    def test_final_outside_band(self):
-        time = grid(60e-6)
-        current = rising(time, 5e-6, final=0.95 * TARGET)
-        with self.assertRaises(SettleError):
+    def test_rests_15_pct_off(self):
+        time = grid(100e-6)
+        for final in (0.85 * TARGET, 1.15 * TARGET):
+            current = rising(time, 5e-6, final=final)
+            with self.assertRaisesRegex(SettleError, "not within 10%"):
+                settle_time(time, current, 5e-6, TARGET)
+
+    def test_never_starts(self):
+        time = grid(100e-6)
+        current = rising(time, 5e-6, final=0.01 * TARGET)
+        with self.assertRaisesRegex(SettleError, "not within 10%"):
             settle_time(time, current, 5e-6, TARGET)
+        with self.assertRaisesRegex(SettleError, "not within 10%"):
+            settle_time(time, [0.0] * len(time), 5e-6, TARGET)
 
     def test_band_too_short(self):
-        time = grid(30e-6)
-        current = rising(time, 5e-6, tau=5e-6)
-        with self.assertRaises(SettleError):
+        time = grid(100e-6)
+        # enters at 35 + 9.2 us, 55.8 us before the end
+        self.assertAlmostEqual(settle_time(time, rising(time, 35e-6), 35e-6, TARGET), TAU * math.log(100), delta=0.01e-6)
+        # enters at 45 + 9.2 us, 45.8 us before the end
+        with self.assertRaisesRegex(SettleError, "in the band for"):
+            settle_time(time, rising(time, 45e-6), 45e-6, TARGET)
+
+    def test_still_creeping(self):
+        time = grid(200e-6)
+        # 3 % per 100 us: inside 1 % of the tail mean for about 43 us only
+        current = [0.0 if t < 5e-6 else TARGET * (0.95 + 0.03 * (t - 100e-6) / 100e-6) for t in time]
+        with self.assertRaisesRegex(SettleError, "in the band for"):
             settle_time(time, current, 5e-6, TARGET)
 
     def test_garbled(self):
-        time = grid(60e-6)
+        time = grid(100e-6)
         current = rising(time, 5e-6)
         current[100] = float("nan")
         with self.assertRaises(SettleError):
