@@ -29,9 +29,12 @@ xmp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * Start-up
 * The pull-up holds s high until node a, the slow node of the core, is close to its
 * final level. xmk then sinks several times the pull-up current and xms lets go of g.
-xmleak s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so tens of nA of standing current
-xmk s a vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ half of M1, sinks IB/4 once a has settled
+* xcs lifts s with a fast supply ramp, because the pull-up alone takes several us to
+* raise s past the threshold of xms at ss_cold.
+xmleak s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak enough for xmk to hold s low at ff_hot
+xmk s a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L of half M1, short so that s carries little capacitance
 xms g s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls g down hard while s is high
+xcs s vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, several times the rest of s
 
 * vcm divider
 xrcmp vrefp vcm vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ 1.5M, 0.23 uA from the references
