@@ -1,0 +1,27 @@
+"""Draws a GDS cell to a PNG with the kit's layer colours: plot_layout.py GDS PNG."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH = 900
+HEIGHT = 1200
+
+
+def main():
+    gds, png = sys.argv[1], sys.argv[2]
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH, HEIGHT)
+
+
+if __name__ == "__main__":
+    main()
