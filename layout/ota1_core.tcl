@@ -79,21 +79,28 @@ proc device {name type x y orient params} {
 set pitch 0.8
 array set track {}
 array set reach {}
+array set start {}
 
-# Tracks of a channel from y upwards, one a net; returns the y above the last
+# Tracks of a channel from y upwards, one a net, where "-" leaves a slot empty;
+# returns the y of the last
 proc channel {name y nets} {
     global track pitch
     foreach net $nets {
-        set track($name,$net) $y
+        if {$net ne "-"} {
+            set track($name,$net) $y
+        }
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch}]
 }
 
 proc note_reach {name net x} {
-    global reach
+    global reach start
     if {![info exists reach($name,$net)] || $x > $reach($name,$net)} {
         set reach($name,$net) $x
+    }
+    if {![info exists start($name,$net)] || $x < $start($name,$net)} {
+        set start($name,$net) $x
     }
 }
 
@@ -252,73 +259,72 @@ proc resistor_pair {name xc yc n l channel first second far_first far_second} {
 }
 
 # MIM capacitors: top plate on metal4 through via3 to a metal3 stub, bottom
-# plate straight up on metal3
+# plate straight out on metal3, both towards the channel below
 proc capacitor {name x yc side channel top bottom} {
     set half [expr {$side / 2.0}]
     set xc [expr {$x + $half + 0.93}]
     device $name sky130_fd_pr__cap_mim_m3_1 $xc $yc 0 [list w $side l $side]
-    set xtop [expr {$xc - $half + 0.5}]
-    set yvia [expr {$yc + $half + 2.0}]
-    vline m4 $xtop [expr {$yc + $half - 0.6}] $yvia 0.42
+    set xtop [expr {$xc - $half + 1.2}]
+    set yvia [expr {$yc - $half - 2.0}]
+    vline m4 $xtop [expr {$yc - $half + 0.6}] $yvia 0.42
     via3 $xtop $yvia
     stub3 $xtop $yvia $channel $top
-    stub3 [expr {$xc + $half + 0.5}] [expr {$yc + $half}] $channel $bottom
+    stub3 [expr {$xc + $half + 0.5}] [expr {$yc - $half}] $channel $bottom
     return [expr {$xc + $half + 0.93}]
 }
 
 # Floorplan, from the bottom up
 
-set spine_nets {vdd vss inp inn outp outn vbn vbp vcm sense gate ocm cmin
-    d1p d1n tail body bodyhalf c1 ncm ctail zp zn}
 set ports {vdd vss inp inn outp outn vbn vbp vcm sense gate ocm cmin}
+
+# The stage-1 nodes and the outputs keep an empty slot to their neighbours.
+# Nets that join several channels get a spine line. The order keeps d1p and
+# d1n apart and puts a quiet net beside each.
+set spine_nets {outp vdd d1p tail c1 ncm ctail body d1n vss outn}
 set i 0
 foreach net $spine_nets {
-    set spine($net) [expr {0.5 + $i * 1.0}]
+    set spine($net) [expr {1.5 + $i * 1.2}]
     incr i
 }
-set x0 [expr {$i * 1.0 + 3.0}]
+set x0 [expr {$i * 1.2 + 4.0}]
 
-# Matched capacitor pairs
-set ycap 14.8
-set y [channel caps 32.6 {zp zn outp outn d1p d1n sense ocm}]
-set x $x0
-set x [capacitor xccp $x $ycap 28.2 caps zp outp]
-set x [capacitor xccn [expr {$x + 2.0}] $ycap 28.2 caps zn outn]
-set x [capacitor xcs1p [expr {$x + 3.0}] $ycap 15.6 caps d1p sense]
-set x [capacitor xcs1n [expr {$x + 2.0}] $ycap 15.6 caps d1n sense]
-set x [capacitor xcop [expr {$x + 3.0}] $ycap 5 caps outp ocm]
-set x [capacitor xcon [expr {$x + 2.0}] $ycap 5 caps outn ocm]
-
-# Resistors: the long ones as 124.47 um segments, each pair interleaved
-set lsegment 124.47
-set yres [expr {$y + 2.6 + 2.13 + ($lsegment - 0.16) / 2.0}]
+# Resistors: 61.74 um segments, each pair interleaved, every end at the top
+set lsegment 61.74
+set ybottom_res 2.3
+set yres [expr {$ybottom_res + 2.13 + ($lsegment - 0.16) / 2.0}]
 set ytop_res [expr {$yres + ($lsegment - 0.16) / 2.0 + 2.13}]
-set y [channel resistors [expr {$ytop_res + 2.4}] {d1p d1n sense outp outn ocm body vss}]
+set y [channel passive [expr {$ytop_res + 2.4}] {body zp - d1p - vss - d1n - zn sense - outp - ocm - outn}]
 
-set x [expr {$x0 + 1.0}]
-set span [resistor_pair xrs1 [expr {$x + 23.5 * 0.83}] $yres 24 $lsegment resistors d1p d1n sense sense]
-set x [expr {[lindex $span 1] + 2.5}]
-set span [resistor_pair xro1 [expr {$x + 15.5 * 0.83}] $yres 16 $lsegment resistors outp outn ocm ocm]
-set x [expr {[lindex $span 1] + 2.5}]
-
-# xrb alone, one chain of four
-lassign [resistors xrb [expr {$x + 1.5 * 0.83}] $yres 4 124.48] xs ytop ybottom
-chain {0 1 2 3} $xs $ytop $ybottom m1
-stub [lindex $xs 0] [expr {$ytop - 0.3}] resistors body
-stub [lindex $xs 3] [expr {$ytop - 0.3}] resistors vss
-set x [expr {[lindex $xs 3] + 2.5}]
-
-# Nulling resistors, one segment each, their zero ends down to the capacitors
-set lzero 34.15
+# Nulling resistors in two segments of 16.58 um
+set lzero 16.58
 set yzero [expr {$ytop_res - 2.13 - ($lzero - 0.16) / 2.0}]
-lassign [resistors xrz [expr {$x + 0.415}] $yzero 2 $lzero] xs ytop ybottom
-stub [lindex $xs 0] [expr {$ytop - 0.3}] resistors d1p
-stub [lindex $xs 1] [expr {$ytop - 0.3}] resistors d1n
-stub [lindex $xs 0] [expr {$ybottom + 0.3}] caps zp
-stub [lindex $xs 1] [expr {$ybottom + 0.3}] caps zn
+set x [expr {$x0 + 1.0}]
+set span [resistor_pair xrz [expr {$x + 1.5 * 0.83}] $yzero 2 $lzero passive d1p d1n zp zn]
+set x [expr {[lindex $span 1] + 2.5}]
+set span [resistor_pair xrs1 [expr {$x + 47.5 * 0.83}] $yres 48 $lsegment passive d1p d1n sense sense]
+set x [expr {[lindex $span 1] + 2.5}]
+set span [resistor_pair xro1 [expr {$x + 31.5 * 0.83}] $yres 32 $lsegment passive outp outn ocm ocm]
+set x [expr {[lindex $span 1] + 2.5}]
+
+# xrb alone, one chain of eight
+lassign [resistors xrb [expr {$x + 3.5 * 0.83}] $yres 8 $lsegment] xs ytop ybottom
+chain {0 1 2 3 4 5 6 7} $xs $ytop $ybottom m1
+stub [lindex $xs 0] [expr {$ytop - 0.3}] passive body
+stub [lindex $xs 7] [expr {$ytop - 0.3}] passive vss
+
+# Matched capacitor pairs above the channel, their plates routed down into it
+set ycap [expr {$y + 2.8 + 14.1}]
+set x $x0
+set x [capacitor xcs1p $x $ycap 15.6 passive d1p sense]
+set x [capacitor xcs1n [expr {$x + 2.0}] $ycap 15.6 passive d1n sense]
+set x [capacitor xccp [expr {$x + 3.0}] $ycap 28.2 passive zp outp]
+set x [capacitor xccn [expr {$x + 2.0}] $ycap 28.2 passive zn outn]
+set x [capacitor xcop [expr {$x + 3.0}] $ycap 5 passive outp ocm]
+set x [capacitor xcon [expr {$x + 2.0}] $ycap 5 passive outn ocm]
+set y [expr {$ycap + 14.3}]
 
 # Sinks and bias devices on the substrate
-set y [channel nsd [expr {$y + 1.5}] {vss tail outp outn ctail ncm}]
+set y [channel nsd [expr {$y + 1.5}] {outp - vss - outn - tail ctail ncm}]
 set ybase [expr {$y + 2.0}]
 set nunits {}
 lappend nunits {xm4d1 sky130_fd_pr__nfet_01v8 4.5 2 1 vss vss vss}
@@ -329,15 +335,15 @@ lappend nunits {xm4p_2 sky130_fd_pr__nfet_01v8 4.5 2 1 ncm outp vss}
 lappend nunits {xm4d2 sky130_fd_pr__nfet_01v8 4.5 2 1 vss vss vss}
 lappend nunits {xm7 sky130_fd_pr__nfet_01v8 2 2 1 ncm ncm vss}
 lappend nunits {xm5t sky130_fd_pr__nfet_01v8 4 2 1 vbn ctail vss}
-lappend nunits {xmt sky130_fd_pr__nfet_01v8 6 2 2 vbn tail vss}
-set gate_y [expr {$ybase + 6 + 0.7 + 1.4}]
-channel ngate $gate_y {vss ncm vbn}
+lappend nunits {xmt sky130_fd_pr__nfet_01v8 12 2 1 vbn tail vss}
+set gate_y [expr {$ybase + 12 + 0.7 + 1.4}]
+set ygate [channel ngate $gate_y {vss ncm vbn}]
 set extent [row $nunits [expr {$x0 + 2.0}] $ybase ngate nsd]
 row_taps $extent ptap nsd vss
-set y [expr {$gate_y + 2 * $pitch}]
+set y $ygate
 
 # Input pair and CMFB pair, common-centroid in one p-well in deep n-well
-set y [channel dsd [expr {$y + 1.5}] {vdd body tail d1p d1n c1 ncm ctail}]
+set y [channel dsd [expr {$y + 1.5}] {d1p - tail - d1n - body c1 ncm ctail vdd}]
 set ybase [expr {$y + 1.0 + 0.4 + 2.8}]
 set dunits {}
 set order {A B B A Ca Cb Cb Ca A B B A}
@@ -355,7 +361,7 @@ foreach kind $order {
     }
 }
 set gate_y [expr {$ybase + 15 + 0.7 + 2.0 + 0.4 + 1.5}]
-channel dgate $gate_y {inp inn cmin vcm}
+set ygate [channel dgate $gate_y {inp vcm inn cmin}]
 set extent [row $dunits [expr {$x0 + 5.0}] $ybase dgate dsd]
 lassign [row_taps $extent ptap dsd body] ylow yhigh
 lassign $extent x1 x2
@@ -368,10 +374,10 @@ sky130::deep_nwell_draw
 set xring [expr {$dx1 - 0.03}]
 mcon $xring [expr {($dy1 + $dy2) / 2.0}]
 stub $xring [expr {($dy1 + $dy2) / 2.0}] dsd vdd
-set y [expr {$gate_y + 3 * $pitch}]
+set y $ygate
 
 # Loads, stage 2, CMFB mirror and body bias in one n-well
-set y [channel psd [expr {$y + 2.0}] {vdd outp outn d1p d1n c1 ncm bodyhalf body}]
+set y [channel psd [expr {$y + 2.0}] {outp - d1p - vdd - d1n - outn - c1 ncm bodyhalf body}]
 set ybase [expr {$y + 2.0}]
 set punits {}
 lappend punits {xmd1 sky130_fd_pr__pfet_01v8_lvt 8 2 1 vdd vdd vdd}
@@ -397,34 +403,45 @@ lappend punits {xm6c sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp ncm vdd}
 lappend punits {xmb1 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp bodyhalf vdd}
 lappend punits {xmb2 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp body bodyhalf}
 set gate_y [expr {$ybase + 8 + 0.7 + 1.4}]
-channel pgate $gate_y {vdd d1p d1n gate c1 vbp}
+channel pgate $gate_y {d1p - vdd - d1n - gate c1 vbp}
 set extent [row $punits [expr {$x0 + 2.0}] $ybase pgate psd]
 lassign [row_taps $extent ntap psd vdd] ylow yhigh
 lassign $extent x1 x2
 rect nwell [expr {$x1 - 1.9}] [expr {$ylow - 0.9}] [expr {$x2 + 1.0}] [expr {$yhigh + 0.6}]
 
-# Tracks run left to the spine, which joins each net's tracks
+# Tracks of spine nets run left to their spine line, ports without one run
+# to the cell's left edge, and the rest span only their stubs
 
 array set lowest {}
 array set highest {}
 foreach key [array names reach] {
     lassign [split $key ,] name net
     set y $track($key)
-    hline m2 $y [expr {$spine($net) - 0.19}] [expr {$reach($key) + 0.16}] 0.3
-    via2 $spine($net) $y
-    if {![info exists lowest($net)] || $y < $lowest($net)} {set lowest($net) $y}
-    if {![info exists highest($net)] || $y > $highest($net)} {set highest($net) $y}
+    set x2 [expr {$reach($key) + 0.16}]
+    if {[info exists spine($net)]} {
+        hline m2 $y [expr {$spine($net) - 0.19}] $x2 0.3
+        via2 $spine($net) $y
+        if {![info exists lowest($net)] || $y < $lowest($net)} {set lowest($net) $y}
+        if {![info exists highest($net)] || $y > $highest($net)} {set highest($net) $y}
+    } elseif {[lsearch $ports $net] >= 0} {
+        hline m2 $y 0.3 $x2 0.3
+        set label($net) [list m2 0.3 [expr {$y - 0.15}] 0.9 [expr {$y + 0.15}]]
+    } else {
+        hline m2 $y [expr {$start($key) - 0.16}] $x2 0.3
+    }
 }
 foreach net [array names lowest] {
-    vline m3 $spine($net) $lowest($net) [expr {$highest($net) + 1.0}] 0.4
+    set ytop [expr {$highest($net) + 1.0}]
+    vline m3 $spine($net) $lowest($net) $ytop 0.4
+    set label($net) [list m3 [expr {$spine($net) - 0.2}] [expr {$ytop - 0.6}] [expr {$spine($net) + 0.2}] $ytop]
 }
 
-# Ports, labelled on the spine in the schematic's order
+# Ports in the schematic's order
 set index 1
 foreach net $ports {
-    set ytop [expr {$highest($net) + 1.0}]
-    box values [g [expr {$spine($net) - 0.2}]]um [g [expr {$ytop - 0.6}]]um [g [expr {$spine($net) + 0.2}]]um [g $ytop]um
-    label $net c m3
+    lassign $label($net) layer x1 y1 x2 y2
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $net c $layer
     port $net make $index
     incr index
 }

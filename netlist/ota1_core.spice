@@ -4,61 +4,40 @@
 * ports (sense and gate, ocm and cmin), so that the loop bench can break it.
 * ota1 ties them.
 
-* Long poly resistors in series segments of 124.47 um, as drawn. Every segment
-* adds a contact head, so a chain of n segments is 0.74 um a segment shorter
-* than one device of the same value (within 0.01 % at tt).
-.subckt ota1_r24 a b sub
-xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr2 n1 n2 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr3 n2 n3 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr4 n3 n4 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr5 n4 n5 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr6 n5 n6 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr7 n6 n7 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr8 n7 n8 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr9 n8 n9 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr10 n9 n10 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr11 n10 n11 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr12 n11 n12 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr13 n12 n13 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr14 n13 n14 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr15 n14 n15 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr16 n15 n16 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr17 n16 n17 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr18 n17 n18 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr19 n18 n19 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr20 n19 n20 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr21 n20 n21 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr22 n21 n22 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr23 n22 n23 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr24 n23 b sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-.ends ota1_r24
+* Poly resistors as drawn, in series segments. Every segment brings its own
+* contact heads, so the segments are shortened to hold each chain's value
+* (within 0.01 % of one device of the full length, at tt).
+.subckt ota1_r8 a b sub
+xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr2 n1 n2 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr3 n2 n3 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr4 n3 n4 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr5 n4 n5 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr6 n5 n6 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr7 n6 n7 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr8 n7 b sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+.ends ota1_r8
 
-.subckt ota1_r16 a b sub
-xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr2 n1 n2 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr3 n2 n3 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr4 n3 n4 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr5 n4 n5 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr6 n5 n6 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr7 n6 n7 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr8 n7 n8 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr9 n8 n9 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr10 n9 n10 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr11 n10 n11 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr12 n11 n12 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr13 n12 n13 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr14 n13 n14 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr15 n14 n15 sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-xr16 n15 b sub sky130_fd_pr__res_high_po w=0.35 l=124.47
-.ends ota1_r16
+.subckt ota1_r32 a b sub
+x1 a n1 sub ota1_r8
+x2 n1 n2 sub ota1_r8
+x3 n2 n3 sub ota1_r8
+x4 n3 b sub ota1_r8
+.ends ota1_r32
 
-.subckt ota1_r4 a b sub
-xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=124.48
-xr2 n1 n2 sub sky130_fd_pr__res_high_po w=0.35 l=124.48
-xr3 n2 n3 sub sky130_fd_pr__res_high_po w=0.35 l=124.48
-xr4 n3 b sub sky130_fd_pr__res_high_po w=0.35 l=124.48
-.ends ota1_r4
+.subckt ota1_r48 a b sub
+x1 a n1 sub ota1_r8
+x2 n1 n2 sub ota1_r8
+x3 n2 n3 sub ota1_r8
+x4 n3 n4 sub ota1_r8
+x5 n4 n5 sub ota1_r8
+x6 n5 b sub ota1_r8
+.ends ota1_r48
+
+.subckt ota1_rz a b sub
+xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=16.58
+xr2 n1 b sub sky130_fd_pr__res_high_po w=0.35 l=16.58
+.ends ota1_rz
 
 .subckt ota1_core vdd vss inp inn outp outn vbn vbp vcm sense gate ocm cmin
 
@@ -70,8 +49,8 @@ xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 p
 * Stage-1 loads under local common-mode control
 xm2p d1p gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ reference for the stage-2 mirror
 xm2n d1n gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xm2p
-xrs1p d1p sense vss ota1_r24 $ 3 Mohm sense, sets stage-1 gain with ro
-xrs1n d1n sense vss ota1_r24 $ matched to xrs1p
+xrs1p d1p sense vss ota1_r48 $ 3 Mohm sense, sets stage-1 gain with ro
+xrs1n d1n sense vss ota1_r48 $ matched to xrs1p
 xcs1p d1p sense sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 500 fF bypass keeps the local loop fast
 xcs1n d1n sense sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ matched to xcs1p
 
@@ -82,14 +61,14 @@ xm4p outp ncm vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 p
 xm4n outn ncm vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matched to xm4p
 
 * Miller compensation
-xrzp d1p zp vss sky130_fd_pr__res_high_po w=0.35 l=34.15 $ 35k puts the nulling zero below the unity-gain frequency
-xrzn d1n zn vss sky130_fd_pr__res_high_po w=0.35 l=34.15 $ matched to xrzp
+xrzp d1p zp vss ota1_rz $ 35k puts the nulling zero below the unity-gain frequency
+xrzn d1n zn vss ota1_rz $ matched to xrzp
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2 $ 1.6 pF sets the unity-gain frequency
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2 $ matched to xccp
 
 * Output common-mode sense
-xro1p outp ocm vss ota1_r16 $ 2 Mohm, light next to the 400k load
-xro1n outn ocm vss ota1_r16 $ matched to xro1p
+xro1p outp ocm vss ota1_r32 $ 2 Mohm, light next to the 400k load
+xro1n outn ocm vss ota1_r32 $ matched to xro1p
 xcop outp ocm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF bypass for the CMFB loop
 xcon outn ocm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcop
 
@@ -108,6 +87,6 @@ xm7 ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * tails at 0.9 V and 0 C.
 xmb1 bodyhalf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units in series, half a unit
 xmb2 body vbp bodyhalf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the series pair
-xrb body vss vss ota1_r4 $ 500k, below 0.3 V of forward bias at every corner
+xrb body vss vss ota1_r8 $ 500k, below 0.3 V of forward bias at every corner
 
 .ends ota1_core
