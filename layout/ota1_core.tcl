@@ -1,22 +1,17 @@
 # ota1_core drawn from the kit's device generators, written as ota1_core.gds
 
-# Every device sits in a row whose gates rise to a gate channel above it and
-# whose sources and drains drop to a channel below it. Channels are horizontal
-# metal2 tracks fed by vertical metal1 stubs, and a spine of vertical metal3
-# lines on the left joins the tracks of one net across channels.
-
 drc off
 load ota1_core -force
 box values 0 0 0 0
 
 # Drawing helpers, in um on the 5 nm grid
 
-proc g {x} {
+proc ongrid {x} {
     return [format %.3f [expr {round($x * 200.0) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     paint $layer
 }
 
@@ -62,19 +57,22 @@ proc via3 {x y} {
 # Devices: the generator draws the cell, which is then placed with its own
 # origin at (x, y)
 
-proc device {name type x y orient params} {
+proc device {name type x y params} {
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
     set def [instance list celldef $name]
     select cell $name
     delete
     box values 0 0 0 0
-    getcell $def $orient child 0 0 parent [g $x]um [g $y]um
+    getcell $def child 0 0 parent [ongrid $x]um [ongrid $y]um
     identify $name
     select clear
 }
 
-# Channels and the spine
+# Channels and the spine. Every device sits in a row whose gates rise to a
+# channel above it and whose sources and drains drop to a channel below it.
+# A channel is a set of metal2 tracks fed by metal1 stubs, and a spine of
+# metal3 lines on the left joins the tracks of one net across channels.
 
 set pitch 0.8
 array set track {}
@@ -125,7 +123,7 @@ proc stub3 {x y name net} {
 # Tap strips: li over a row of tap contacts
 
 proc ptap {x1 x2 y} {
-    box values [g $x1]um [g [expr {$y - 0.085}]]um [g $x2]um [g [expr {$y + 0.085}]]um
+    box values [ongrid $x1]um [ongrid [expr {$y - 0.085}]]um [ongrid $x2]um [ongrid [expr {$y + 0.085}]]um
     sky130::subconn_draw
 }
 
@@ -157,7 +155,7 @@ proc row {units x0 ybase gates below} {
             set pad 0.16
         }
         set yc [expr {$ybase + $w / 2.0 + $shift}]
-        device $name $type $xc $yc 0 [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+        device $name $type $xc $yc [list w $w l $l nf $nf guard 0 topc 1 botc 0]
 
         # gate contacts joined and lifted to the gate channel
         set ypad [expr {$ybase + $w + $pad + 0.115}]
@@ -181,6 +179,14 @@ proc row {units x0 ybase gates below} {
     return [list $x0 [expr {$x - 0.8}] $ybase $top]
 }
 
+proc tallest {units} {
+    set w 0
+    foreach unit $units {
+        set w [expr {max($w, [lindex $unit 2])}]
+    }
+    return $w
+}
+
 # Tap strips above and below a row, tied by a metal1 line on its left to the
 # rail's track in the lower channel
 proc row_taps {extent kind below rail} {
@@ -201,7 +207,7 @@ proc row_taps {extent kind below rail} {
 # An array of n strips of res_high_po 0.35 at 0.83 um pitch, centred on
 # (xc, yc). Returns the strips' x and the y of their top and bottom contacts.
 proc resistors {name xc yc n l} {
-    device $name sky130_fd_pr__res_high_po_0p35 $xc $yc 0 [list w 0.35 l $l nx $n guard 0]
+    device $name sky130_fd_pr__res_high_po_0p35 $xc $yc [list w 0.35 l $l nx $n guard 0]
     set xs {}
     for {set i 0} {$i < $n} {incr i} {
         lappend xs [expr {$xc + ($i - ($n - 1) / 2.0) * 0.83}]
@@ -263,7 +269,7 @@ proc resistor_pair {name xc yc n l channel first second far_first far_second} {
 proc capacitor {name x yc side channel top bottom} {
     set half [expr {$side / 2.0}]
     set xc [expr {$x + $half + 0.93}]
-    device $name sky130_fd_pr__cap_mim_m3_1 $xc $yc 0 [list w $side l $side]
+    device $name sky130_fd_pr__cap_mim_m3_1 $xc $yc [list w $side l $side]
     set xtop [expr {$xc - $half + 1.2}]
     set yvia [expr {$yc - $half - 2.0}]
     vline m4 $xtop [expr {$yc - $half + 0.6}] $yvia 0.42
@@ -336,7 +342,7 @@ lappend nunits {xm4d2 sky130_fd_pr__nfet_01v8 4.5 2 1 vss vss vss}
 lappend nunits {xm7 sky130_fd_pr__nfet_01v8 2 2 1 ncm ncm vss}
 lappend nunits {xm5t sky130_fd_pr__nfet_01v8 4 2 1 vbn ctail vss}
 lappend nunits {xmt sky130_fd_pr__nfet_01v8 12 2 1 vbn tail vss}
-set gate_y [expr {$ybase + 12 + 0.7 + 1.4}]
+set gate_y [expr {$ybase + [tallest $nunits] + 2.1}]
 set ygate [channel ngate $gate_y {vss ncm vbn}]
 set extent [row $nunits [expr {$x0 + 2.0}] $ybase ngate nsd]
 row_taps $extent ptap nsd vss
@@ -360,7 +366,7 @@ foreach kind $order {
         Cb {lappend dunits [list xm5b_$count(Cb) sky130_fd_pr__nfet_01v8_lvt 4 1 1 vcm ncm ctail]}
     }
 }
-set gate_y [expr {$ybase + 15 + 0.7 + 2.0 + 0.4 + 1.5}]
+set gate_y [expr {$ybase + [tallest $dunits] + 4.6}]
 set ygate [channel dgate $gate_y {inp vcm inn cmin}]
 set extent [row $dunits [expr {$x0 + 5.0}] $ybase dgate dsd]
 lassign [row_taps $extent ptap dsd body] ylow yhigh
@@ -369,7 +375,7 @@ set dx1 [expr {$x1 - 3.4}]
 set dx2 [expr {$x2 + 2.6}]
 set dy1 [expr {$ylow - 2.0}]
 set dy2 [expr {$yhigh + 1.9}]
-box values [g $dx1]um [g $dy1]um [g $dx2]um [g $dy2]um
+box values [ongrid $dx1]um [ongrid $dy1]um [ongrid $dx2]um [ongrid $dy2]um
 sky130::deep_nwell_draw
 set xring [expr {$dx1 - 0.03}]
 mcon $xring [expr {($dy1 + $dy2) / 2.0}]
@@ -381,8 +387,8 @@ set y [channel psd [expr {$y + 2.0}] {outp - d1p - vdd - d1n - outn - c1 ncm bod
 set ybase [expr {$y + 2.0}]
 set punits {}
 lappend punits {xmd1 sky130_fd_pr__pfet_01v8_lvt 8 2 1 vdd vdd vdd}
-set half {P3 N3 P2 N2 P3 N3 N2 P2 N3 P3}
-set order [concat $half [lreverse $half]]
+set left {P3 N3 P2 N2 P3 N3 N2 P2 N3 P3}
+set order [concat $left [lreverse $left]]
 set count(P3) 0
 set count(N3) 0
 set count(P2) 0
@@ -402,7 +408,7 @@ lappend punits {xm6b sky130_fd_pr__pfet_01v8_lvt 2 2 1 c1 ncm vdd}
 lappend punits {xm6c sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp ncm vdd}
 lappend punits {xmb1 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp bodyhalf vdd}
 lappend punits {xmb2 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp body bodyhalf}
-set gate_y [expr {$ybase + 8 + 0.7 + 1.4}]
+set gate_y [expr {$ybase + [tallest $punits] + 2.1}]
 channel pgate $gate_y {d1p - vdd - d1n - gate c1 vbp}
 set extent [row $punits [expr {$x0 + 2.0}] $ybase pgate psd]
 lassign [row_taps $extent ntap psd vdd] ylow yhigh
@@ -440,7 +446,7 @@ foreach net [array names lowest] {
 set index 1
 foreach net $ports {
     lassign $label($net) layer x1 y1 x2 y2
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     label $net c $layer
     port $net make $index
     incr index
