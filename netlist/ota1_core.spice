@@ -44,7 +44,7 @@ xr2 n1 b sub sky130_fd_pr__res_high_po w=0.35 l=16.58
 * Input pair and tail
 xm1p d1p inp tail body sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion for gm/Id at 3 uA
 xm1n d1n inn tail body sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to xm1p
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six bias units, 6 uA
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six unit widths in one finger as drawn, a little over six unit currents by the narrow-width effect
 
 * Stage-1 loads under local common-mode control
 xm2p d1p gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ reference for the stage-2 mirror
