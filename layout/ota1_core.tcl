@@ -312,11 +312,11 @@ set x [expr {[lindex $span 1] + 2.5}]
 set span [resistor_pair xro1 [expr {$x + 31.5 * 0.83}] $yres 32 $lsegment passive outp outn ocm ocm]
 set x [expr {[lindex $span 1] + 2.5}]
 
-# xrb alone, one chain of eight
-lassign [resistors xrb [expr {$x + 3.5 * 0.83}] $yres 8 $lsegment] xs ytop ybottom
-chain {0 1 2 3 4 5 6 7} $xs $ytop $ybottom m1
+# xrb alone, one chain of twelve
+lassign [resistors xrb [expr {$x + 5.5 * 0.83}] $yres 12 $lsegment] xs ytop ybottom
+chain {0 1 2 3 4 5 6 7 8 9 10 11} $xs $ytop $ybottom m1
 stub [lindex $xs 0] [expr {$ytop - 0.3}] passive body
-stub [lindex $xs 7] [expr {$ytop - 0.3}] passive vss
+stub [lindex $xs 11] [expr {$ytop - 0.3}] passive vss
 
 # Matched capacitor pairs above the channel, their plates routed down into it
 set ycap [expr {$y + 2.8 + 14.1}]
@@ -362,8 +362,8 @@ foreach kind $order {
     switch $kind {
         A  {lappend dunits [list xm1p_$count(A) sky130_fd_pr__nfet_01v8_lvt 15 1 2 inp d1p tail]}
         B  {lappend dunits [list xm1n_$count(B) sky130_fd_pr__nfet_01v8_lvt 15 1 2 inn d1n tail]}
-        Ca {lappend dunits [list xm5a_$count(Ca) sky130_fd_pr__nfet_01v8_lvt 4 1 1 cmin c1 ctail]}
-        Cb {lappend dunits [list xm5b_$count(Cb) sky130_fd_pr__nfet_01v8_lvt 4 1 1 vcm ncm ctail]}
+        Ca {lappend dunits [list xm5a_$count(Ca) sky130_fd_pr__nfet_01v8_lvt 8 1 1 cmin c1 ctail]}
+        Cb {lappend dunits [list xm5b_$count(Cb) sky130_fd_pr__nfet_01v8_lvt 8 1 1 vcm ncm ctail]}
     }
 }
 set gate_y [expr {$ybase + [tallest $dunits] + 4.6}]

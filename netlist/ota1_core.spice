@@ -34,6 +34,14 @@ x5 n4 n5 sub ota1_r8
 x6 n5 b sub ota1_r8
 .ends ota1_r48
 
+.subckt ota1_r12 a b sub
+x1 a n1 sub ota1_r8
+xr9 n1 n2 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr10 n2 n3 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr11 n3 n4 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+xr12 n4 b sub sky130_fd_pr__res_high_po w=0.35 l=61.74
+.ends ota1_r12
+
 .subckt ota1_rz a b sub
 xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=16.58
 xr2 n1 b sub sky130_fd_pr__res_high_po w=0.35 l=16.58
@@ -74,19 +82,20 @@ xcon outn ocm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcop
 
 * Output CMFB amplifier. The sink diode takes a unit current plus the pair's
 * difference current, so both halves of the pair steer the sinks.
-xm5a c1 cmin ctail body sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pair fits at 0.45 V input and 0.9 V supply
-xm5b ncm vcm ctail body sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm5a
+xm5a c1 cmin ctail body sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low Vgs, so xm5t keeps its drain voltage at ss and 0 C
+xm5b ncm vcm ctail body sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xm5a
 xm5t ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two bias units
 xm6a c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, one unit at balance
 xm6b ncm c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm5a into the sink diode
 xm6c ncm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, the sink diode's current at balance
 xm7 ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink reference, one unit
 
-* Forward body bias for both lvt pairs, which sit in one deep n-well: a bias
-* half unit into 500k gives 0.19 to 0.27 V, so the pairs keep 0.1 V on their
-* tails at 0.9 V and 0 C.
+* Forward body bias for both lvt pairs, which sit in one deep n-well. A bias
+* half unit into 750k gives 0.28 V at 0 C and 0.40 V at 70 C. The bias is PTAT,
+* but the sources rise with temperature too, so the junctions stay below 0.3 V
+* of forward bias while the tails keep their drain voltage at ss, 0.9 V and 0 C.
 xmb1 bodyhalf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units in series, half a unit
 xmb2 body vbp bodyhalf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the series pair
-xrb body vss vss ota1_r8 $ 500k, below 0.3 V of forward bias at every corner
+xrb body vss vss ota1_r12 $ 750k, the least that holds the common-mode margin with resistors low at ss and 0 C
 
 .ends ota1_core
