@@ -24,11 +24,18 @@ rclk clk_source clk 500
 vphi phi_source 0 pulse(0 {vdd} {tstart+0.1*ts} 2n 2n {ts/2-2n} {ts})
 rphi phi_source phi 500
 
-* Comparator input: the bits 1 0 0 0 1 1 from the first clock edge on, a square wave of 6 periods.
-* Its mean is zero, so the integrator stays near vcm without a DC input.
-vcp cp_source 0 pulse({vicm+vbit/2} {vicm-vbit/2} {tstart+0.5*ts+20n} 2n 2n {3*ts-2n} {6*ts})
+* Comparator input: the bits 1 0 0 1 1 0 from the first clock edge on, changing half a period
+* ahead of each decision. The pattern holds every pair of bits, its mean is zero, and the
+* integrator moves at most one step either side of vcm, so even a DAC of twice the area stays
+* inside the output range.
+.param tchange={tstart+0.5*ts+20n}
+.param vhigh={vicm+vbit/2}
+.param vlow={vicm-vbit/2}
+vcp cp_source 0 pwl(0 {vhigh} {tchange} {vhigh} {tchange+2n} {vlow} {tchange+2*ts} {vlow} {tchange+2*ts+2n} {vhigh}
++ {tchange+4*ts} {vhigh} {tchange+4*ts+2n} {vlow} {tchange+5*ts} {vlow} {tchange+5*ts+2n} {vhigh} {tchange+6*ts} {vhigh}) r={tchange}
 rcp cp_source cp 1k
-vcn cn_source 0 pulse({vicm-vbit/2} {vicm+vbit/2} {tstart+0.5*ts+20n} 2n 2n {3*ts-2n} {6*ts})
+vcn cn_source 0 pwl(0 {vlow} {tchange} {vlow} {tchange+2n} {vhigh} {tchange+2*ts} {vhigh} {tchange+2*ts+2n} {vlow}
++ {tchange+4*ts} {vlow} {tchange+4*ts+2n} {vhigh} {tchange+5*ts} {vhigh} {tchange+5*ts+2n} {vlow} {tchange+6*ts} {vlow}) r={tchange}
 rcn cn_source cn 1k
 
 xbias vdd 0 vrefp vrefn vbn vbp vcm bias

@@ -9,7 +9,7 @@ from pulse import isi, period_areas
 
 PERIOD = 781.25e-9
 CYCLES = 24
-PATTERN = [1, 0, 0, 0, 1, 1]
+PATTERN = [1, 0, 0, 1, 1, 0]
 WARMUP = len(PATTERN)
 SAMPLES = (0.08, 0.35, 0.62, 0.95)
 C1 = 7.8e-12

@@ -11,7 +11,7 @@ import runfiles
 from runfiles import write_columns
 
 PERIOD = 781.25e-9
-PATTERN = [1, 0, 0, 0, 1, 1]
+PATTERN = [1, 0, 0, 1, 1, 0]
 
 
 class Charge(unittest.TestCase):
