@@ -1,0 +1,49 @@
+Whole modulator at +0.25 FS, references up 10 us before vdd
+.include ../netlist/sdm.spice
+
+.param ts=781.25n
+.param tramp=1u
+.param tlead=10u
+.param tup={tlead+tramp}
+.param cycles=384
+.param vin=0.125
+.param vicm=0.45
+
+* References first, then vdd from a source that holds it at 0 V until then
+vsupply supply 0 pwl(0 0 {tlead} 0 {tup} {vdd})
+rsupply supply vdd 2
+vrefp_source refp 0 pwl(0 0 {tramp} {vrefp})
+rrefp refp vrefp 20
+vrefn_source refn 0 pwl(0 0 {tramp} {vrefn})
+rrefn refn vrefn 20
+
+* Clock phases start once vdd is up, 2 ns edges through 500 ohm
+vclk clk_source 0 pulse(0 {vdd} {tup} 2n 2n {ts/2-2n} {ts})
+rclk clk_source clk 500
+vphi phi_source 0 pulse(0 {vdd} {tup+0.1*ts} 2n 2n {ts/2-2n} {ts})
+rphi phi_source phi 500
+
+* Input at +0.25 FS, 1k a side, rising with vdd
+vinp inp_source 0 pwl(0 0 {tlead} 0 {tup} {vicm+vin/2})
+rinp inp_source inp 1k
+vinn inn_source 0 pwl(0 0 {tlead} 0 {tup} {vicm-vin/2})
+rinn inn_source inn 1k
+
+xdut vdd 0 inp inn vrefp vrefn clk phi q qb sdm
+
+* Pin loads: the bit goes to a level shifter on the digital side
+cloadq q 0 5f
+cloadqb qb 0 5f
+
+.save v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
+.save v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
+
+.tran 1n {tup+cycles*ts} 0 2n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.txt v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn) v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
+.endc
+.end

@@ -1,0 +1,85 @@
+"""Reference current while vdd is held off, then the weighted mean once vdd is up."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bitstream import MeasureError, interpolate, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
+from sdm_dc_post import COLUMNS as SDM_COLUMNS
+from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, settled
+from supply_post import average
+
+LEAD = 10e-6
+RAMP = 1e-6
+QUIET = 5e-6
+OFF_LEVEL = 0.05
+COLUMNS = SDM_COLUMNS + ["v(vdd)", "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)"]
+
+
+def lead_currents(columns):
+    """Currents while only the references are up, in amperes.
+
+    Means are over the last QUIET before vdd starts to rise, after the references have
+    charged their loads. A source that delivers current reads negative in ngspice, so
+    the figures are drawn from vrefp and vrefn and pushed into the vdd source.
+    """
+    time = columns[0]
+    supply_node, supply, refp, refn = columns[10:14]
+    lead = [k for k, t in enumerate(time) if t <= LEAD]
+    if not lead or time[lead[-1]] < LEAD - QUIET:
+        raise MeasureError("the waveform does not cover the lead")
+    highest = max(supply_node[k] for k in lead)
+    if highest > OFF_LEVEL:
+        raise MeasureError(f"vdd reached {highest:.3f} V before it was due to rise")
+    start = LEAD - QUIET
+    return {
+        "vrefp": -average(time, refp, start, LEAD),
+        "vrefn": -average(time, refn, start, LEAD),
+        "into_vdd": average(time, supply, start, LEAD),
+        "vrefp_peak": max(-refp[k] for k in lead),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.0"))
+    target_cm = (float(os.environ.get("SIGNOFF_VREFP", "0.8")) + float(os.environ.get("SIGNOFF_VREFN", "0.1"))) / 2
+    try:
+        columns = read_wrdata(os.path.join(folder, "power_up.txt"), COLUMNS)
+        time = columns[0]
+        currents = lead_currents(columns)
+
+        edges = rising_edges(time, columns[1], supply / 2)
+        if len(edges) < CYCLES:
+            raise MeasureError(f"{len(edges)} clock edges after vdd rose, expected {CYCLES}")
+        edges = edges[:CYCLES]
+        if edges[0] < LEAD + RAMP:
+            raise MeasureError(f"clock running at {edges[0]:.3e} s, before vdd was up")
+        level = interpolate(time, columns[10], edges[0])
+        if abs(level - supply) > 0.02 * supply:
+            raise MeasureError(f"vdd at {level:.3f} V on the first clock edge")
+
+        difference = [q - qb for q, qb in zip(columns[2], columns[3])]
+        bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
+        problems = settled(columns, edges[CYCLES - WINDOW], supply, target_cm)
+        if problems:
+            raise MeasureError("not settled when the window opens: " + "; ".join(problems))
+        window = bits[-WINDOW:]
+        if toggles(window) < WINDOW // 8:
+            raise MeasureError(f"bitstream toggles {toggles(window)} times in the window")
+        mean = weighted_mean(bits, WINDOW)
+    except MeasureError as error:
+        print(f"power_up_post: {error}", file=sys.stderr)
+        return 1
+    print(f"vrefp_lead_ua = {currents['vrefp'] * 1e6:.4f}")
+    print(f"vrefp_peak_ua = {currents['vrefp_peak'] * 1e6:.4f}")
+    print(f"vrefn_lead_ua = {currents['vrefn'] * 1e6:.4f}")
+    print(f"into_vdd_ua = {currents['into_vdd'] * 1e6:.4f}")
+    print(f"mean = {mean:.5f}")
+    print(f"toggles = {toggles(window)}")
+    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
