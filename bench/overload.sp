@@ -1,0 +1,51 @@
+Whole modulator at +0.25 FS with a 40-cycle overload of +1.2 FS
+.include ../netlist/sdm.spice
+
+.param ts=781.25n
+.param tramp=1u
+.param cycles=384
+.param vin=0.125
+.param vover=0.6
+.param vicm=0.45
+.param tover={tramp+48*ts}
+.param tback={tover+40*ts}
+.param tedge=10n
+
+* Supply and references, ramped together so that vrefp never leads vdd
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
+rsupply supply vdd 2
+vrefp_source refp 0 pwl(0 0 {tramp} {vrefp})
+rrefp refp vrefp 20
+vrefn_source refn 0 pwl(0 0 {tramp} {vrefn})
+rrefn refn vrefn 20
+
+* Clock phases from the bench, 2 ns edges through 500 ohm
+vclk clk_source 0 pulse(0 {vdd} {tramp} 2n 2n {ts/2-2n} {ts})
+rclk clk_source clk 500
+vphi phi_source 0 pulse(0 {vdd} {tramp+0.1*ts} 2n 2n {ts/2-2n} {ts})
+rphi phi_source phi 500
+
+* Input at +0.25 FS, +1.2 FS from cycle 48 to cycle 88, 1k a side
+vinp inp_source 0 pwl(0 {vicm+vin/2} {tover} {vicm+vin/2} {tover+tedge} {vicm+vover/2} {tback} {vicm+vover/2} {tback+tedge} {vicm+vin/2})
+rinp inp_source inp 1k
+vinn inn_source 0 pwl(0 {vicm-vin/2} {tover} {vicm-vin/2} {tover+tedge} {vicm-vover/2} {tback} {vicm-vover/2} {tback+tedge} {vicm-vin/2})
+rinn inn_source inn 1k
+
+xdut vdd 0 inp inn vrefp vrefn clk phi q qb sdm
+
+* Pin loads: the bit goes to a level shifter on the digital side
+cloadq q 0 5f
+cloadqb qb 0 5f
+
+.save v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
+.save v(inp_source) v(inn_source)
+
+.tran 1n {tramp+cycles*ts} 0 2n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata overload.txt v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn) v(inp_source) v(inn_source)
+.endc
+.end
