@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sdm unit signoff test clean
+.PHONY: all sdm unit signoff test clean crossings power-up overload mismatch
 
 all: test
 
@@ -26,6 +26,45 @@ signoff:
 test: unit signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# One-off runs outside CI, each from a scratch configuration under build/
+
+# Passives against devices: resistors and capacitors high with fast devices, low with slow ones
+crossings:
+	@mkdir -p build
+	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
+		'[[corner]]' 'name = "ff_hot_rc_high"' 'process = "ff"' 'vdd = 1.1' 'temp = 70' \
+		'res = "high"' 'cap = "high"' 'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.6}' \
+		'[[corner]]' 'name = "ss_cold_rc_low"' 'process = "ss"' 'vdd = 0.9' 'temp = 0' \
+		'res = "low"' 'cap = "low"' 'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.95}' > build/cross.toml
+	@for bench in bias_start ota1_loop ota2_loop dac_isi; do \
+		for corner in ff_hot_rc_high ss_cold_rc_low; do \
+			signoff sim -j 1 build/cross.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
+
+# References up 10 us before vdd (design review R11)
+power-up:
+	@mkdir -p build
+	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
+		'[[bench]]' 'name = "power_up"' 'deck = "bench/power_up.sp"' \
+		'post = "python3 bench/power_up_post.py"' 'minutes = 15' > build/power_up.toml
+	signoff sim -j 1 build/power_up.toml power_up --corner tt
+	signoff sim -j 1 build/power_up.toml power_up --corner ss_cold
+
+# +1.2 FS for 40 cycles, then +0.25 FS, at the slow and cold corner
+overload:
+	@mkdir -p build
+	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
+		'[[bench]]' 'name = "overload"' 'deck = "bench/overload.sp"' \
+		'post = "python3 bench/overload_post.py"' 'minutes = 15' > build/overload.toml
+	signoff sim -j 1 build/overload.toml overload --corner ss_cold
+
+# sdm_dc at tt over 16 fixed-seed mismatch samples, at +0.25 FS and at zero input, two runs at a time
+mismatch:
+	signoff sim -j 2 --out build/mismatch/quarter signoff/rto_sdm.toml sdm_dc --corner tt --samples 16
+	signoff sim -j 2 --out build/mismatch/zero signoff/rto_sdm.toml sdm_dc --corner tt --samples 16 --at vin=0
+	$(PYTHON) bench/mismatch.py build/mismatch/quarter/spec/sdm_dc build/mismatch/zero/spec/sdm_dc
 
 clean:
 	rm -rf build

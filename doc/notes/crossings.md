@@ -11,5 +11,48 @@ ranges, with `signoff sim ... --corner ss_cold --at vdd=1.1` (slow devices, 0 C,
 | `ota2_loop`, pm_deg / ugb_mhz / cm_pm_deg | 76.2 / 4.25 / 92.9 | 67.6 / 6.55 / 102.3 |
 | `dac_isi`, isi_pct / isi0_pct | 0.0006 / 0.007 | 0.044 / 0.052 |
 
-The third crossing, passives against transistors (resistors and capacitors high with fast devices,
-and low with slow devices), has not been run. It stays on the pending list.
+## Passives against devices
+
+The third crossing sets the resistors and capacitors against the devices. Corner ff_hot_rc_high has
+fast devices at 1.1 V and 70 C with resistors and capacitors high, and ss_cold_rc_low has slow
+devices at 0.9 V and 0 C with them low. Both keep the references at 0.8 and 0.1 V, and vdig is
+1.6 V at the fast one and 1.95 V at the slow one. `make crossings` writes the two corners into
+build/cross.toml and runs `signoff sim -j 1 build/cross.toml BENCH --corner CORNER` for every bench
+in the table. Every binding row held.
+
+| Bench | ff, RC high, 1.1 V, 70 C | ss, RC low, 0.9 V, 0 C |
+|---|---|---|
+| `bias_start`, settle_us | 9.9 (IB -0.20 %) | 23.3 (IB -0.22 %) |
+| `ota1_loop`, pm_deg / ugb_mhz / cm_pm_deg | 65.3 / 6.41 / 115.1 | 66.2 / 5.76 / 46.5 |
+| `ota1_loop`, dc_gain_db | 57.6 | 54.2 |
+| `ota2_loop`, pm_deg / ugb_mhz / cm_pm_deg | 69.6 / 5.25 / 110.9 | 70.6 / 4.58 / 71.0 |
+| `ota2_loop`, dc_gain_db | 55.8 | 52.2 |
+| `dac_isi`, isi_pct / isi0_pct | 0.022 / 0.023 | 0.064 / 0.018 |
+| `dac_isi`, fs_v | 0.5025 | 0.4911 |
+
+The slow devices with low resistors and capacitors are the hard case for ota1. Both of its
+common-mode loops still cross near 1.1 MHz, as at ss_cold, but with 47.5 degrees (stage 1) and
+46.5 degrees (output) against 81 and 76 degrees there. The row asks for 45, so 1.5 degrees are
+left before mismatch. A lower pole has moved onto the crossing. We ran ota1_loop at that corner a
+few more times to find what moves it:
+
+| Run | cm_pm_deg |
+|---|---|
+| ss, RC low, 0.9 V, 0 C (`--corner ss_cold_rc_low`) | 46.5 |
+| the same at 1.0 V and at 1.1 V (`--at vdd=1.0`, `--at vdd=1.1`) | 45.9, 46.0 |
+| the same at 27 C (`--at temp=27`) | 72.1 |
+| ss, RC nominal, 0.9 V, 0 C | 63.2 |
+| ss, RC high, 0.9 V, 0 C (ss_cold) | 76.3 |
+| tt, RC low, 0.9 V, 0 C | 82.0 |
+
+The last two scratch corners (ss_cold_rc_typ, with no res and cap key, and tt_cold_rc_low) were
+added to a file of the same form as build/cross.toml. Supply headroom is therefore not the cause.
+The margin falls as the resistors and capacitors fall, and only with slow devices at 0 C. The bias
+current grows as its core resistor falls (1.11 µA a unit against 0.82 µA at ss_cold), while ota1
+draws less against it (supply_ratio 0.77 against 0.86), so some branch of ota1 is short of current
+at this corner. The DC gain of 54.2 dB is also below the 55 dB that the plan asks of ota1. ota1 is
+being drawn now, so the cure belongs with its layout and is not made here.
+
+The bias settles in 23.3 µs at the slow corner, inside the 50 µs row and faster than at ss_cold
+(29.3 µs). The full scale from the pulse area falls to 0.491 V there (1.8 % low), a gain term that a 1-bit loop
+carries into its mean at +0.25 FS as 0.45 % FS.
