@@ -7,12 +7,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, interpolate, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
 from sdm_dc_post import COLUMNS as SDM_COLUMNS
 from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, settled
+from overload_post import outside
 from supply_post import average
 
 LEAD = 10e-6
 RAMP = 1e-6
 QUIET = 5e-6
 OFF_LEVEL = 0.05
+RAIL = 0.1
+BIAS_BAND = 0.005
 COLUMNS = SDM_COLUMNS + ["v(vdd)", "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)"]
 
 
@@ -38,6 +41,17 @@ def lead_currents(columns):
         "into_vdd": average(time, supply, start, LEAD),
         "vrefp_peak": max(-refp[k] for k in lead),
     }
+
+
+def start_times(columns, supply):
+    """Seconds after vdd is up until vbn stays within BIAS_BAND of its final level, and until
+    every integrator output has left the rails for good."""
+    time = columns[0]
+    up = LEAD + RAMP
+    final = columns[9][-1]
+    bias = outside(time, columns[9], final * (1 - BIAS_BAND), final * (1 + BIAS_BAND), up, time[-1])
+    railed = [t for values in columns[4:8] for t in outside(time, values, RAIL, supply - RAIL, up, time[-1])]
+    return (max(bias, default=up) - up, max(railed, default=up) - up)
 
 
 def main():
@@ -68,6 +82,7 @@ def main():
         if toggles(window) < WINDOW // 8:
             raise MeasureError(f"bitstream toggles {toggles(window)} times in the window")
         mean = weighted_mean(bits, WINDOW)
+        bias_time, start_time = start_times(columns, supply)
     except MeasureError as error:
         print(f"power_up_post: {error}", file=sys.stderr)
         return 1
@@ -75,6 +90,8 @@ def main():
     print(f"vrefp_peak_ua = {currents['vrefp_peak'] * 1e6:.4f}")
     print(f"vrefn_lead_ua = {currents['vrefn'] * 1e6:.4f}")
     print(f"into_vdd_ua = {currents['into_vdd'] * 1e6:.4f}")
+    print(f"bias_us = {bias_time * 1e6:.2f}")
+    print(f"integrators_us = {start_time * 1e6:.2f}")
     print(f"mean = {mean:.5f}")
     print(f"toggles = {toggles(window)}")
     print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")

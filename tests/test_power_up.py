@@ -66,6 +66,27 @@ class LeadCurrents(unittest.TestCase):
                 power_up_post.lead_currents(columns)
 
 
+class StartTimes(unittest.TestCase):
+    def test_known_times(self):
+        # v1p railed until the edge of cycle 5 after vdd is up; vbn 1 % high until cycle 3
+        with tempfile.TemporaryDirectory() as folder:
+            columns = read_wrdata(write_run(folder), power_up_post.COLUMNS)
+        time = columns[0]
+        for k, t in enumerate(time):
+            if UP <= t <= UP + 5 * PERIOD + 0.5e-9:
+                columns[4][k] = 0.95
+            if UP <= t <= UP + 3 * PERIOD + 0.5e-9:
+                columns[9][k] = 0.606
+        bias, start = power_up_post.start_times(columns, 1.0)
+        self.assertAlmostEqual(bias / PERIOD, 3.0, places=6)
+        self.assertAlmostEqual(start / PERIOD, 5.0, places=6)
+
+    def test_nothing_railed_after_vdd(self):
+        with tempfile.TemporaryDirectory() as folder:
+            columns = read_wrdata(write_run(folder), power_up_post.COLUMNS)
+        self.assertEqual(power_up_post.start_times(columns, 1.0), (0.0, 0.0))
+
+
 class Post(unittest.TestCase):
     def run_post(self, **options):
         with tempfile.TemporaryDirectory() as folder:
