@@ -53,11 +53,12 @@ def main():
             raise MeasureError("the overload runs into the window")
 
         # Each integrator must reach a rail, then leave it before the window opens
-        recovery = {}
+        reached, recovery = {}, {}
         for name, plus, minus in (("v1", columns[4], columns[5]), ("v2", columns[6], columns[7])):
             railed = outside(time, plus, low, high, start, end) + outside(time, minus, low, high, start, end)
             if not railed:
                 raise MeasureError(f"{name} never reached a rail after the overload began")
+            reached[name] = (min(railed) - start) / PERIOD
             last = max(railed)
             if last >= window_open:
                 raise MeasureError(f"{name} still on a rail at {last:.4e} s, after the window opened")
@@ -78,6 +79,8 @@ def main():
         return 1
     print(f"overload_cycles = {(stop - start) / PERIOD:.2f}")
     print(f"overload_ones = {during.count(1) / len(during):.4f}")
+    print(f"v1_railed_cycles = {reached['v1']:.2f}")
+    print(f"v2_railed_cycles = {reached['v2']:.2f}")
     print(f"v1_recovery_cycles = {recovery['v1']:.2f}")
     print(f"v2_recovery_cycles = {recovery['v2']:.2f}")
     print(f"mean = {mean:.5f}")

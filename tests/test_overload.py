@@ -68,6 +68,8 @@ class Post(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result)
         self.assertAlmostEqual(values["overload_cycles"], 39.5, places=2)
+        self.assertAlmostEqual(values["v1_railed_cycles"], 2.0, places=2)
+        self.assertAlmostEqual(values["v2_railed_cycles"], 1.0, places=2)
         self.assertAlmostEqual(values["v1_recovery_cycles"], 8.0, places=2)
         self.assertAlmostEqual(values["v2_recovery_cycles"], 4.0, places=2)
         self.assertLess(values["error_pct_fs"], 0.5)
