@@ -60,10 +60,12 @@ overload:
 		'post = "python3 bench/overload_post.py"' 'minutes = 15' > build/overload.toml
 	signoff sim -j 1 build/overload.toml overload --corner ss_cold
 
-# sdm_dc at tt over 16 fixed-seed mismatch samples, at +0.25 FS and at zero input, two runs at a time
+# sdm_dc at tt over 16 fixed-seed mismatch samples, at +0.25 FS and at zero input, two runs at a time.
+# The zero-input run misses the +0.25 FS rows by design, so its status is ignored. The summary
+# still fails on any sample that printed no mean.
 mismatch:
 	signoff sim -j 2 --out build/mismatch/quarter signoff/rto_sdm.toml sdm_dc --corner tt --samples 16
-	signoff sim -j 2 --out build/mismatch/zero signoff/rto_sdm.toml sdm_dc --corner tt --samples 16 --at vin=0
+	-signoff sim -j 2 --out build/mismatch/zero signoff/rto_sdm.toml sdm_dc --corner tt --samples 16 --at vin=0
 	$(PYTHON) bench/mismatch.py build/mismatch/quarter/spec/sdm_dc build/mismatch/zero/spec/sdm_dc
 
 clean:

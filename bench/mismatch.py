@@ -11,6 +11,7 @@ from bitstream import MeasureError
 INPUT_FS = 0.25
 FULL_SCALE_MV = 500.0
 SAMPLES = 16
+PAIRING_V = 100e-6
 
 
 def read_figure(path, name):
@@ -30,27 +31,49 @@ def read_figure(path, name):
     raise MeasureError(f"{path} prints no {name}")
 
 
-def sample_means(folder):
-    """Mean of every sample's run, by sample number."""
+def final_vbn(path):
+    """Last vbn of an sdm_dc.txt waveform."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            last = None
+            for line in handle:
+                if line.strip():
+                    last = line.split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if last is None or "v(xdut.vbn)" not in header or len(last) != len(header):
+        raise MeasureError(f"{path} holds no vbn")
+    return float(last[header.index("v(xdut.vbn)")])
+
+
+def sample_runs(folder):
+    """Mean and final vbn of every sample's run, by sample number."""
     try:
         names = os.listdir(folder)
     except OSError as error:
         raise MeasureError(f"cannot list {folder}: {error}") from error
-    means = {}
+    runs = {}
     for name in names:
         match = re.search(r"_sample_(\d+)$", name)
         if match:
-            means[int(match.group(1))] = read_figure(os.path.join(folder, name, "post.log"), "mean")
-    return means
+            run = os.path.join(folder, name)
+            runs[int(match.group(1))] = (read_figure(os.path.join(run, "post.log"), "mean"),
+                                         final_vbn(os.path.join(run, "sdm_dc.txt")))
+    return runs
 
 
 def pair(quarter, zero, count=SAMPLES):
-    """(sample, mean at +0.25 FS, mean at zero input) for samples 1..count, all present in both."""
-    # A sample number draws the same mismatch in both runs, so its zero-input mean is its offset
+    """(sample, mean at +0.25 FS, mean at zero input) for samples 1..count, and the largest vbn
+    difference within a pair."""
+    # vbn depends on the bias cell's draw alone, so a pair that differs there drew different mismatch
     missing = sorted(set(range(1, count + 1)) - (set(quarter) & set(zero)))
     if missing:
         raise MeasureError(f"samples {missing} lack a run at one of the inputs")
-    return [(n, quarter[n], zero[n]) for n in range(1, count + 1)]
+    worst = max(abs(quarter[n][1] - zero[n][1]) for n in range(1, count + 1))
+    if worst > PAIRING_V:
+        raise MeasureError(f"vbn differs by {worst * 1e6:.1f} uV within a pair: the runs drew different mismatch")
+    return [(n, quarter[n][0], zero[n][0]) for n in range(1, count + 1)], worst
 
 
 def spread(values):
@@ -81,7 +104,8 @@ def main(arguments):
         print("usage: mismatch.py QUARTER_FOLDER ZERO_FOLDER", file=sys.stderr)
         return 2
     try:
-        rows = figures(pair(sample_means(arguments[0]), sample_means(arguments[1])))
+        pairs, worst = pair(sample_runs(arguments[0]), sample_runs(arguments[1]))
+        rows = figures(pairs)
         summary = {key: spread([row[key] for row in rows])
                    for key in ("offset_pct_fs", "offset_mv", "error_pct_fs", "gain_error_pct")}
     except MeasureError as error:
@@ -93,6 +117,7 @@ def main(arguments):
         print(f"| {row['sample']} | {row['offset_pct_fs']:+.3f} | {row['offset_mv']:+.2f} | "
               f"{row['error_pct_fs']:+.3f} | {row['gain_error_pct']:+.3f} |")
     print()
+    print(f"pairing_vbn_uv = {worst * 1e6:.2f}")
     for key, (mean, sigma, low, high) in summary.items():
         print(f"{key}_mean = {mean:.4f}")
         print(f"{key}_sigma = {sigma:.4f}")

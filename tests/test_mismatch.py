@@ -11,12 +11,20 @@ from bitstream import MeasureError
 import runfiles
 
 
-def write_samples(folder, means, prefix="tt"):
+NAMES = ["time", "v(clk)", "v(q)", "v(qb)", "v(xdut.v1p)", "v(xdut.v1n)",
+         "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm)", "v(xdut.vbn)"]
+
+
+def write_samples(folder, means, prefix="tt", shift=0.0):
+    """Sample folders as signoff leaves them; sample n ends with vbn = 0.63 + n mV, plus shift."""
     for sample, mean in means.items():
         run = os.path.join(folder, f"{prefix}_sample_{sample}")
         os.makedirs(run)
         with open(os.path.join(run, "post.log"), "w") as handle:
             handle.write(f"mean = {mean:.5f}\ntoggles = 170\nerror_pct_fs = {100 * abs(mean - 0.25):.4f}\n")
+        vbn = 0.63 + sample * 1e-3 + shift
+        runfiles.write_columns(os.path.join(run, "sdm_dc.txt"), NAMES,
+                               [[0.0] + [0.45] * 9, [3e-4] + [0.45] * 8 + [vbn]])
     os.makedirs(os.path.join(folder, prefix))
 
 
@@ -48,8 +56,21 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(row["gain_error_pct"], -1.0)
 
     def test_missing_sample_fails(self):
-        quarter = {n: 0.25 for n in range(1, 17)}
-        zero = {n: 0.0 for n in range(1, 16)}
+        quarter = {n: (0.25, 0.64) for n in range(1, 17)}
+        zero = {n: (0.0, 0.64) for n in range(1, 16)}
+        with self.assertRaises(MeasureError):
+            mismatch.pair(quarter, zero)
+
+    def test_pairs_and_their_vbn(self):
+        quarter = {n: (0.25, 0.64 + n * 1e-3) for n in range(1, 17)}
+        zero = {n: (0.0, 0.64 + n * 1e-3 + 2e-6) for n in range(1, 17)}
+        pairs, worst = mismatch.pair(quarter, zero)
+        self.assertEqual(pairs[4], (5, 0.25, 0.0))
+        self.assertAlmostEqual(worst, 2e-6)
+
+    def test_different_draws_fail(self):
+        quarter = {n: (0.25, 0.64 + n * 1e-3) for n in range(1, 17)}
+        zero = {n: (0.0, 0.64 + (17 - n) * 1e-3) for n in range(1, 17)}
         with self.assertRaises(MeasureError):
             mismatch.pair(quarter, zero)
 
@@ -67,6 +88,15 @@ class Script(unittest.TestCase):
             self.assertAlmostEqual(float(values["offset_mv_max"]), 500 * 0.002 * 7.5, places=3)
             self.assertAlmostEqual(float(values["gain_error_pct_sigma"]), 0.0, places=2)
             self.assertIn("| 16 |", result.stdout)
+            self.assertAlmostEqual(float(values["pairing_vbn_uv"]), 0.0, places=2)
+
+    def test_unpaired_runs_fail(self):
+        with tempfile.TemporaryDirectory() as quarter, tempfile.TemporaryDirectory() as zero:
+            write_samples(quarter, {n: 0.25 for n in range(1, 17)})
+            write_samples(zero, {n: 0.0 for n in range(1, 17)}, shift=0.5e-3)
+            result = run_script(quarter, zero)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("different mismatch", result.stderr)
 
     def test_failed_sample_fails(self):
         with tempfile.TemporaryDirectory() as quarter, tempfile.TemporaryDirectory() as zero:
