@@ -33,26 +33,26 @@ in the table. Every binding row held.
 The slow devices with low resistors and capacitors are the hard case for ota1. Both of its
 common-mode loops still cross near 1.1 MHz, as at ss_cold, but with 47.5 degrees (stage 1) and
 46.5 degrees (output) against 81 and 76 degrees there. The row asks for 45, so 1.5 degrees are
-left before mismatch. A lower pole has moved onto the crossing. We ran ota1_loop at that corner a
-few more times to find what moves it:
+left before mismatch. Because the crossing hardly moves, we think a lower pole has come down
+towards it. We ran ota1_loop a few more times to find what moves it:
 
-| Run | cm_pm_deg |
-|---|---|
-| ss, RC low, 0.9 V, 0 C (`--corner ss_cold_rc_low`) | 46.5 |
-| the same at 1.0 V and at 1.1 V (`--at vdd=1.0`, `--at vdd=1.1`) | 45.9, 46.0 |
-| the same at 27 C (`--at temp=27`) | 72.1 |
-| ss, RC nominal, 0.9 V, 0 C | 63.2 |
-| ss, RC high, 0.9 V, 0 C (ss_cold) | 76.3 |
-| tt, RC low, 0.9 V, 0 C | 82.0 |
+| Run | Corner | cm_pm_deg |
+|---|---|---|
+| ss, RC low, 0.9 V, 0 C | ss_cold_rc_low | 46.5 |
+| the same at 1.0 V and at 1.1 V (`--at vdd=1.0`, `--at vdd=1.1`) | ss_cold_rc_low | 45.9, 46.0 |
+| the same at 27 C (`--at temp=27`) | ss_cold_rc_low | 72.1 |
+| ss, RC nominal, 0.9 V, 0 C | ss_cold_rc_typ | 63.2 |
+| ss, RC high, 0.9 V, 0 C | ss_cold | 76.3 |
+| tt, RC low, 0.9 V, 0 C | tt_cold_rc_low | 82.0 |
 
-The last two scratch corners (ss_cold_rc_typ, with no res and cap key, and tt_cold_rc_low) were
-added to a file of the same form as build/cross.toml. Supply headroom is therefore not the cause.
+Corners ss_cold_rc_typ (no res or cap key) and tt_cold_rc_low were written into a scratch file of
+the same form as build/cross.toml. Supply headroom is not the cause, since 1.1 V changes nothing.
 The margin falls as the resistors and capacitors fall, and only with slow devices at 0 C. The bias
 current grows as its core resistor falls (1.11 µA a unit against 0.82 µA at ss_cold), while ota1
 draws less against it (supply_ratio 0.77 against 0.86), so some branch of ota1 is short of current
-at this corner. The DC gain of 54.2 dB is also below the 55 dB that the plan asks of ota1. ota1 is
-being drawn now, so the cure belongs with its layout and is not made here.
+at this corner. The DC gain of 54.2 dB is also below the 55 dB that the plan asks of ota1.
+ota1_core is being drawn now, so it is not changed here and the finding goes to its owner.
 
 The bias settles in 23.3 µs at the slow corner, inside the 50 µs row and faster than at ss_cold
-(29.3 µs). The full scale from the pulse area falls to 0.491 V there (1.8 % low), a gain term that a 1-bit loop
-carries into its mean at +0.25 FS as 0.45 % FS.
+(29.3 µs). The full scale from the pulse area falls to 0.491 V there (1.8 % low), a gain term
+that a 1-bit loop carries into its mean at +0.25 FS as 0.45 % FS.
