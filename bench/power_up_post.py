@@ -20,12 +20,7 @@ COLUMNS = SDM_COLUMNS + ["v(vdd)", "i(vsupply)", "i(vrefp_source)", "i(vrefn_sou
 
 
 def lead_currents(columns):
-    """Currents while only the references are up, in amperes.
-
-    Means are over the last QUIET before vdd starts to rise, after the references have
-    charged their loads. A source that delivers current reads negative in ngspice, so
-    the figures are drawn from vrefp and vrefn and pushed into the vdd source.
-    """
+    """Mean currents over the last QUIET before vdd rises, and the highest vrefp current of the lead."""
     time = columns[0]
     supply_node, supply, refp, refn = columns[10:14]
     lead = [k for k, t in enumerate(time) if t <= LEAD]
@@ -34,6 +29,8 @@ def lead_currents(columns):
     highest = max(supply_node[k] for k in lead)
     if highest > OFF_LEVEL:
         raise MeasureError(f"vdd reached {highest:.3f} V before it was due to rise")
+    # A delivering source reads negative in ngspice, so these are drawn from the references
+    # and pushed into the vdd source
     start = LEAD - QUIET
     return {
         "vrefp": -average(time, refp, start, LEAD),
