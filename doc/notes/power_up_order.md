@@ -17,35 +17,38 @@ before vdd was up. The lead currents are means over the last 5 µs before vdd st
 
 `make power-up` writes the scratch configuration build/power_up.toml and runs
 `signoff sim -j 1 build/power_up.toml power_up --corner tt` and then the same with
-`--corner ss_cold`. Each run takes about 5 minutes on one thread.
+`--corner ss_cold`. Each run takes about 5 minutes on one thread. Because the lead current comes
+from forward-biased junctions, we also ran the hot corner once with
+`signoff sim -j 1 --out build/signoff/power_up_ff_hot build/power_up.toml power_up --corner ff_hot`
+after `make power-up` had written the configuration.
 
 ## Results
 
-| Figure (power_up) | tt | ss_cold |
-|---|---|---|
-| Current drawn from vrefp before vdd rises, µA (`vrefp_lead_ua`) | 65.5 | 18.3 |
-| Of that, current into the vdd source, µA (`into_vdd_ua`) | 62.9 | 15.8 |
-| Current returned into vrefn, µA (`vrefn_lead_ua`, negative) | 0.23 | 0.21 |
-| Highest vrefp current during the lead, µA (`vrefp_peak_ua`) | 65.6 | 19.1 |
-| vbn within 0.5 % of its final level, µs after vdd is up (`bias_us`) | 8.7 | 22.8 |
-| Every integrator output off the rails, µs after vdd is up (`integrators_us`) | 4.1 | 16.4 |
-| Weighted mean at +0.25 FS (`mean`) | 0.24774 | 0.25000 |
-| Error, % FS, limit 1 (`error_pct_fs`) | 0.226 | 0.000 |
+| Figure (power_up) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Current drawn from vrefp before vdd rises, µA (`vrefp_lead_ua`) | 65.5 | 18.3 | 314.1 |
+| Of that, current into the vdd source, µA (`into_vdd_ua`) | 62.9 | 15.8 | 311.4 |
+| Current returned into vrefn, µA (`vrefn_lead_ua`, negative) | 0.23 | 0.21 | 0.26 |
+| Highest vrefp current during the lead, µA (`vrefp_peak_ua`) | 65.6 | 19.1 | 314.2 |
+| vbn within 0.5 % of its final level, µs after vdd is up (`bias_us`) | 8.7 | 22.8 | 6.6 |
+| Every integrator output off the rails, µs after vdd is up (`integrators_us`) | 4.1 | 16.4 | 1.9 |
+| Weighted mean at +0.25 FS (`mean`) | 0.24774 | 0.25000 | 0.24750 |
+| Error, % FS, limit 1 (`error_pct_fs`) | 0.226 | 0.000 | 0.250 |
 
 The window opens 100 µs (128 cycles) after vdd is up, well after the bias and both integrators
-have settled. The errors match the normal supply ramp of sdm_dc (0.226 % FS at tt and 0.012 % FS
-at ss_cold), so the early references leave no trace on the DC mean once vdd is up.
+have settled. The errors match the normal supply ramp of sdm_dc (0.226 % FS at tt, 0.012 % FS
+at ss_cold and 0.250 % FS at ff_hot), so the early references leave no trace on the DC mean once
+vdd is up.
 
 ## What the lead current means
 
 About 60 µA was expected from the review, and tt gives 65.5 µA. Almost all of it, 62.9 µA, leaves
 through the switch wells into vdd. The vcm divider returns 0.23 µA into vrefn, and the remaining
 2.4 µA reaches ground by other paths. At 0 C the junctions conduct less and the current falls to
-18.3 µA. Junction current grows with temperature, so at 70 C it will be larger than at tt. That
-corner was not run.
+18.3 µA. At ff_hot (70 C) it rises to 314 µA, five times the 60 µA that the whole IP may draw.
 
 In this bench the vdd source sinks the current and holds vdd at 0 V. If vdd is left floating
 instead, the same current charges vdd towards vrefp less a junction drop, and the circuit runs
-partly powered from the reference. That case was not run either. The sequencing rule stays in
-the datasheet as it is, because at tt the references alone would then feed more current than the
-60 µA that the whole IP may draw.
+partly powered from the reference. That case was not run. The sequencing rule stays in
+the datasheet as it is, and the datasheet should give the ff_hot figure beside it, because a
+reference source sized for the few µA of normal operation would be overloaded.
