@@ -1,0 +1,99 @@
+"""Reference current while vdd is held off, then the weighted mean once vdd is up."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bitstream import MeasureError, interpolate, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
+from sdm_dc_post import COLUMNS as SDM_COLUMNS
+from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, settled
+from overload_post import outside
+from supply_post import average
+
+LEAD = 10e-6
+RAMP = 1e-6
+QUIET = 5e-6
+OFF_LEVEL = 0.05
+RAIL = 0.1
+BIAS_BAND = 0.005
+COLUMNS = SDM_COLUMNS + ["v(vdd)", "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)"]
+
+
+def lead_currents(columns):
+    """Mean currents over the last QUIET before vdd rises, and the highest vrefp current of the lead."""
+    time = columns[0]
+    supply_node, supply, refp, refn = columns[10:14]
+    lead = [k for k, t in enumerate(time) if t <= LEAD]
+    if not lead or time[lead[-1]] < LEAD - QUIET:
+        raise MeasureError("the waveform does not cover the lead")
+    highest = max(supply_node[k] for k in lead)
+    if highest > OFF_LEVEL:
+        raise MeasureError(f"vdd reached {highest:.3f} V before it was due to rise")
+    # A delivering source reads negative in ngspice, so these are drawn from the references
+    # and pushed into the vdd source
+    start = LEAD - QUIET
+    return {
+        "vrefp": -average(time, refp, start, LEAD),
+        "vrefn": -average(time, refn, start, LEAD),
+        "into_vdd": average(time, supply, start, LEAD),
+        "vrefp_peak": max(-refp[k] for k in lead),
+    }
+
+
+def start_times(columns, supply):
+    """Seconds after vdd is up until vbn stays within BIAS_BAND of its final level, and until
+    every integrator output has left the rails for good."""
+    time = columns[0]
+    up = LEAD + RAMP
+    final = columns[9][-1]
+    bias = outside(time, columns[9], final * (1 - BIAS_BAND), final * (1 + BIAS_BAND), up, time[-1])
+    railed = [t for values in columns[4:8] for t in outside(time, values, RAIL, supply - RAIL, up, time[-1])]
+    return (max(bias, default=up) - up, max(railed, default=up) - up)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.0"))
+    target_cm = (float(os.environ.get("SIGNOFF_VREFP", "0.8")) + float(os.environ.get("SIGNOFF_VREFN", "0.1"))) / 2
+    try:
+        columns = read_wrdata(os.path.join(folder, "power_up.txt"), COLUMNS)
+        time = columns[0]
+        currents = lead_currents(columns)
+
+        edges = rising_edges(time, columns[1], supply / 2)
+        if len(edges) < CYCLES:
+            raise MeasureError(f"{len(edges)} clock edges after vdd rose, expected {CYCLES}")
+        edges = edges[:CYCLES]
+        if edges[0] < LEAD + RAMP:
+            raise MeasureError(f"clock running at {edges[0]:.3e} s, before vdd was up")
+        level = interpolate(time, columns[10], edges[0])
+        if abs(level - supply) > 0.02 * supply:
+            raise MeasureError(f"vdd at {level:.3f} V on the first clock edge")
+
+        difference = [q - qb for q, qb in zip(columns[2], columns[3])]
+        bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
+        problems = settled(columns, edges[CYCLES - WINDOW], supply, target_cm)
+        if problems:
+            raise MeasureError("not settled when the window opens: " + "; ".join(problems))
+        window = bits[-WINDOW:]
+        if toggles(window) < WINDOW // 8:
+            raise MeasureError(f"bitstream toggles {toggles(window)} times in the window")
+        mean = weighted_mean(bits, WINDOW)
+        bias_time, start_time = start_times(columns, supply)
+    except MeasureError as error:
+        print(f"power_up_post: {error}", file=sys.stderr)
+        return 1
+    print(f"vrefp_lead_ua = {currents['vrefp'] * 1e6:.4f}")
+    print(f"vrefp_peak_ua = {currents['vrefp_peak'] * 1e6:.4f}")
+    print(f"vrefn_lead_ua = {currents['vrefn'] * 1e6:.4f}")
+    print(f"into_vdd_ua = {currents['into_vdd'] * 1e6:.4f}")
+    print(f"bias_us = {bias_time * 1e6:.2f}")
+    print(f"integrators_us = {start_time * 1e6:.2f}")
+    print(f"mean = {mean:.5f}")
+    print(f"toggles = {toggles(window)}")
+    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
