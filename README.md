@@ -21,35 +21,52 @@ starts from the same state whatever the previous bit was.
 
 ## Results
 
-All figures below come from the schematics (no block is drawn yet), with estimated wire loads,
-and were made by `signoff sim signoff/rto_sdm.toml BENCH --corner CORNER` on the netlists of this
-commit (the offset with `--samples 16`). `make test` runs them all again and leaves the
-table in `build/signoff/rto_sdm/spec/table.md`. The corners are tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high)
-and ff_hot (ff, 1.1 V, 70 C, resistors and capacitors low). The supply row is taken at 1.0 V and
-27 C in each process corner, as the specification asks.
+ota1_core, the first OTA's core with both common-mode loops, is drawn in Magic and extracted
+(capacitance only), and every bench that uses ota1 simulates that extraction: `ota1_loop`,
+`offset`, `dac_isi`, `sdm_dc` and `supply`. The other cells (bias, ota2_core, comparator, rto_dac)
+are still schematics with estimated wire loads. signoff prints "met on the schematic" for a bench
+while any of its cells is undrawn, and its report names those cells; ota1_core is not among them.
+The figures below come from the clean run that `signoff run signoff/rto_sdm.toml --only faults`
+makes before it plants the fault, on the netlists and layout of this commit (the offset over 16
+mismatch samples). `make test` runs them all again and leaves the table in
+`build/signoff/rto_sdm/spec/table.md`. The corners are tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C,
+resistors and capacitors high) and ff_hot (ff, 1.1 V, 70 C, resistors and capacitors low). The
+supply row is taken at 1.0 V and 27 C in each process corner, as the specification asks.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Weighted mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.226 | 0.012 | 0.250 | schematic |
-| Total current, µA (`supply`) | ≤ 60 | 32.9 | 29.0 | 37.9 | schematic |
-| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.0 | 73.0 | 61.4 | schematic |
-| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.99 | 4.69 | 8.49 | schematic |
-| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 103.1 | 76.3 | 105.5 | schematic |
+| Weighted mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.232 | 0.031 | 0.220 | ota1_core extracted |
+| Total current, µA (`supply`) | ≤ 60 | 34.1 | 30.5 | 38.9 | ota1_core extracted |
+| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.1 | 72.0 | 62.8 | extracted |
+| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.61 | 4.97 | 7.54 | extracted |
+| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.4 | 101.1 | extracted |
+| ota1 DC gain, dB (`ota1_loop`, reported) | | 57.3 | 55.5 | 57.3 | extracted |
 | ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 71.0 | 77.2 | 66.4 | schematic |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 90.0 | 102.9 | schematic |
-| Bias settling, µs (`bias_start`) | ≤ 50 | 11.3 | 29.3 | 9.7 | schematic |
-| Bias settling at ss_cold, stretch, µs (`bias_start`) | ≤ 20 | | 29.3 (open) | | schematic |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.029 | 0.001 | 0.040 | schematic |
-| DAC ISI of the 0 pair, % (`dac_isi`, reported) | | 0.027 | 0.025 | 0.041 | schematic |
-| Full scale from the measured pulse area, V (`dac_isi`) | 0.5 | 0.4992 | 0.4950 | 0.4991 | schematic |
-| Input offset, sigma of 16 samples, mV (`offset`, reported) | | 1.66 | | | schematic |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 90.0 | 102.8 | schematic |
+| Bias start-up, µs (`bias_start`) | ≤ 50 | 9.99 | 14.86 | 8.14 | schematic |
+| Bias start-up at ss_cold, stretch, µs (`bias_start`) | ≤ 20 | | 14.86 | | schematic |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.009 | 0.0004 | 0.010 | ota1_core extracted |
+| DAC ISI of the 0 pair, % (`dac_isi`, reported) | | 0.023 | 0.011 | 0.031 | ota1_core extracted |
+| Full scale from the measured pulse area, V (`dac_isi`) | 0.5 | 0.4990 | 0.4953 | 0.4986 | ota1_core extracted |
+| Input offset, sigma of 16 samples, mV (`offset`, reported) | | 0.72 | | | extracted |
 | SNDR at -6 dBFS, dB (model) | ≥ 68 | open | open | open | model not built |
 | Model against transistors, % FS (agreement) | ≤ 0.5 | open | open | open | model not built |
 
-The whole-circuit run takes 3 min 01 s at tt and 2 min 38 s at ss_cold and ff_hot on one ngspice
-thread. Rd1 stays at 280 k, because the pulse area measured at tt already gives a full scale of
-0.4992 V, within 0.2 % of 0.5 V. Further block figures (DC gain, stage-2 current, stage-1 common mode, pulse areas, bias
-current) are printed by the same benches and kept in the design notes.
+`signoff run signoff/ota1.toml` judges the drawn cell alone: DRC in KLayout's deck and in Magic's
+full rules, LVS with netgen, and ota1's phase margin in its integrator at the three corners and at
+the passive crossing (ss devices, 0.9 V, 0 C, resistors and capacitors low), where the project adds
+its own common-mode row. It ends in SIGNOFF PASS. The cell measures 34,787 µm² and its extraction
+carries 1,325 fF of wiring capacitance (`ota1_core.area_um2`, `ota1_core.wiring_fF` in that run's
+report).
+
+![ota1_core](doc/plots/ota1_core_layout.png)
+
+With ota1_core extracted, the whole-circuit run takes 10 to 11 minutes a corner on one ngspice
+thread, while seven simulations share eight cores, against 3 minutes on the schematic. That is
+over the 7 minutes the plan allows and stands on the pending list (design note on CPU time). Rd1
+stays at 280 k, because the pulse area at tt gives a full scale of 0.4990 V, within 0.2 % of 0.5 V.
+Further block figures (OTA supply current, stage-1 common mode, pulse areas, bias current) are
+printed by the same benches and kept in the design notes.
 
 Figures marked open are not met yet, and every open item stands in `signoff/pending` with its
 reason. Noise figures, once the model exists, are estimates from `.noise`, because ngspice has no
@@ -57,25 +74,32 @@ periodic noise analysis.
 
 ## Use
 
-Two commands do everything:
-
 | Command | What it does |
 |---|---|
 | `make sdm` | the whole circuit from a supply ramp at tt, 384 cycles at +0.25 FS, printing the weighted bitstream mean and its error (`make sdm CORNER=ss_cold` for another corner) |
-| `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make layout` | draws ota1_core in Magic into `build/layout/ota1_core.gds` |
+| `make test` | the unit tests of the measurement code, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make plots` | the picture of the drawn ota1_core in `doc/plots/` |
+| `make crossings` | each block's shortest bench at the passive crossings, outside CI |
+| `make power-up` | the whole circuit with the references up 10 µs before vdd, at tt and ss_cold, outside CI |
+| `make overload` | the whole circuit at ss_cold with +1.2 FS for 40 cycles, then +0.25 FS, outside CI |
+| `make mismatch` | `sdm_dc` at tt over 16 mismatch samples, at +0.25 FS and at zero input, outside CI |
 
-The project needs these tools on the path: ngspice (45), Python 3 with its standard library, GNU
-make, and `signoff`, the project's sign-off command. `signoff` is not part of this repository. It
-runs the benches at the corners of the locked limits and judges every figure. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
-so the IP is not signed off. The kit is sky130A under `$PDK_ROOT`.
+The runs outside CI are recorded in the design notes, misses too. The project needs these tools on
+the path: ngspice (45), Magic, netgen and KLayout, Python 3 with its standard library, GNU make,
+and `signoff`, the project's sign-off command. `signoff` is not part of this repository. It runs
+the benches at the corners of the locked limits, checks the drawn cell's DRC and LVS, and judges
+every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, so the IP is not signed off. The kit is sky130A under
+`$PDK_ROOT`. `make plots` needs a Python with the klayout module (`$PYTHON_EXE`).
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | bias | `netlist/bias.spice` | self-starting bias with its start-up circuit, vcm divider from the references |
-| ota1, ota2 | `netlist/ota1.spice`, `netlist/ota2.spice` | two-stage Miller OTAs, lvt nfet input pair, lvt pfet loads under local common-mode control, mirrored lvt pfet second stage, output CMFB to vcm |
+| ota1_core, ota2_core | `netlist/ota1_core.spice`, `netlist/ota2_core.spice` | two-stage Miller OTAs, lvt nfet input pair with forward body bias in deep n-well, lvt pfet loads under local common-mode control, mirrored lvt pfet second stage, output CMFB to vcm; both common-mode loops open at the ports. ota1_core is drawn (`layout/ota1_core.tcl`) |
+| ota1, ota2 | `netlist/ota1.spice`, `netlist/ota2.spice` | each core with its common-mode loops closed (level above) |
 | comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period |
 | rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp, two nfet switches to vrefn, and their gating drivers |
 | integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1, C1 = 7.8 pF and the resonator T network (level above) |
@@ -97,15 +121,16 @@ by its next stage, and a bench gives no value when the circuit has not done what
 |---|---|---|
 | `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp, triangular window on the last 256 | `error_pct_fs`, `mean` |
 | `supply` | whole circuit at zero input, mean current over 32 cycles after start-up | `total_ua` |
-| `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `stage2_ua`, `s1cm_v`, `dc_gain_db` |
-| `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms and a dip to 0.3 V | `settle_us` |
-| `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 0 1 1 repeated, each area from one clk edge to the next | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |
+| `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
+| `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms and a dip to 0.3 V; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current | `settle_us` |
+| `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |
 | `offset` | ota1 in unity-gain feedback with its 400 k load, over 16 mismatch samples | `input_offset_mv` |
 
 The post-processing (`bench/*.py`) is product code with unit tests in `tests/`.
 
 ## Layout of the repository
 
-`netlist/` holds the circuits, `bench/` the decks and their post-processing, `signoff/` the
-configuration, the locked limits and the pending list, `tests/` the unit tests and the planted
-faults, and `doc/` the design review and the design notes.
+`netlist/` holds the circuits, `layout/` the Magic script of ota1_core and its picture's generator,
+`bench/` the decks and their post-processing, `signoff/` the configurations, the locked limits and
+the pending list, `tests/` the unit tests and the planted faults, and `doc/` the design review, the
+design notes and the plots.

@@ -1,6 +1,6 @@
 # Finite integrator gain in the dac_isi figure
 
-The bench's bit pattern 1 0 0 0 1 1 has a zero mean, so the first integrator swings around vcm
+The bench's bit pattern (1 0 0 0 1 1 at the time, 1 0 0 1 1 0 now) has a zero mean, so the first integrator swings around vcm
 without a DC input. A 1 that follows a 0 always comes after a run of zeros, though, when the
 integrator sits at one end of its swing (about 0.15 V a side at ff_hot from where the two 1-after-1
 pulses sit). ota1's finite gain lets the summing node move by that swing over the gain, and the DAC

@@ -6,6 +6,11 @@ error at +0.25 FS.
 
 ## Runs
 
+These runs were made on the design as of the split of the OTAs into their cores, before ota1_core
+was drawn: ota1 on its schematic with a 500k body resistor and the w=8 CMFB pair, and the bias
+before its start-up change. They have not been repeated on the drawn ota1_core, whose own offset
+bench reads a sigma of 0.72 mV against 1.66 mV before (`offset` at tt in `signoff run`).
+
 A mean at +0.25 FS alone mixes offset and gain error, so each sample is run twice, at +0.25 FS
 and at zero input. `make mismatch` runs
 
