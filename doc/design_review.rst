@@ -70,7 +70,8 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
        kind models.
      - none
      - No change: kind models takes a cell's layout key and simulates its extraction.
-     - The ota1 layout is not drawn yet (pending).
+     - ``ota1_loop``, ``offset``, ``dac_isi``, ``sdm_dc`` and ``supply`` simulate ota1_core's
+       extraction; each run's cell list names it as extracted by Magic.
    * - R9
      - The whole-circuit run at a 1 ns step takes about 8 minutes.
      - minor
@@ -87,7 +88,8 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
      - A reference that rises before vdd forward-biases every DAC pfet's well and powers vdd.
      - minor
      - The datasheet states the sequencing rule; every bench ramps the references with vdd.
-     - The power-up run with the references first has not been run yet (pending).
+     - ``make power-up`` at tt and ss_cold, outside CI, recorded in the design note on the
+       power-up order.
    * - L1
      - At ss_cold the modulator's 0.9 V bit drives a level shifter on the 1.8 V digital supply.
        With standard-threshold input devices the shifter may flip late or never, and no bench

@@ -15,3 +15,21 @@ The 20-cycle run gives no figure (its post needs 384 edges), which is expected. 
 well inside the 7 minutes allowed for one run. Every run shared the machine with other
 single-thread simulations, so these times are not exact to the second. `dac_isi` takes about
 10 s a corner and `supply` about 40 s.
+
+## With ota1_core extracted
+
+The extraction brings 56 transistor fingers, 176 resistor segments (each the kit's subcircuit with
+its own head resistance and two parasitic capacitors) and 739 wiring capacitors in place of the 27
+transistors and 14 resistors of the schematic. The number of time steps stays the same (20,509
+against 20,401 rows in a 40-cycle run), so the cost is in each step.
+
+| Run | Command | Wall time |
+|---|---|---|
+| 40 cycles, tt, schematic | `signoff sim -j 1 signoff/rto_sdm.toml sdm_dc --corner tt --at cycles=40 --schematic` | 30.4 s |
+| 40 cycles, tt, ota1_core extracted | the same without `--schematic` | 50.7 s |
+| 384 cycles, tt / ss_cold / ff_hot, extracted | `signoff run -j 3 signoff/rto_sdm.toml --only faults` (its clean run), beside three other simulations | 11 min 09 s / 9 min 37 s / 10 min 09 s |
+
+The two 40-cycle runs ran side by side. The long runs are over the 7 minutes that the plan allows
+a whole-circuit run, which stands on the pending list. CI still fits its 30 minutes, because the
+three corners run in parallel. Fewer and longer resistor segments in ota1_core would cut the node
+count, and have not been tried.
