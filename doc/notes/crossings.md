@@ -7,11 +7,16 @@ ranges, with `signoff sim ... --corner ss_cold --at vdd=1.1` (slow devices, 0 C,
 | Bench | ss at 1.1 V, 0 C | ff at 0.9 V, 70 C |
 |---|---|---|
 | `bias_start`, settle_us | 9.943 (IB +1.47 % against design) | 7.412 (IB -1.52 %) |
-| `ota1_loop`, pm_deg / ugb_mhz / cm_pm_deg | 71.5 / 5.50 / 79.2 | 62.6 / 7.87 / 104.7 |
+| `ota1_loop`, pm_deg / ugb_mhz / cm_pm_deg, first cut on the schematic | 71.5 / 5.50 / 79.2 | 62.6 / 7.87 / 104.7 |
+| `ota1_loop`, the same, drawn ota1_core extracted | 69.6 / 5.82 / 89.0 | 63.6 / 7.03 / 98.5 |
 | `ota2_loop`, pm_deg / ugb_mhz / cm_pm_deg | 76.2 / 4.25 / 92.9 | 67.6 / 6.55 / 102.3 |
-| `dac_isi`, isi_pct / isi0_pct | 0.0006 / 0.007 | 0.044 / 0.052 |
+| `dac_isi`, isi_pct / isi0_pct, first cut | 0.0006 / 0.007 | 0.044 / 0.052 |
+| `dac_isi`, the same, ota1_core extracted and pattern 1 0 0 1 1 0 | 0.0068 / 0.015 | 0.016 / 0.036 |
 
-The `bias_start` row was run again with the start-up change described in Bias start-up delay at ss_cold.
+The `bias_start` row was run again with the start-up change described in the note on the bias
+start-up delay. The extracted ota1 and dac_isi rows were run on the final design with
+`signoff sim -j 1 signoff/rto_sdm.toml BENCH --corner ss_cold --at vdd=1.1` and
+`--corner ff_hot --at vdd=0.9`.
 
 ## Passives against devices
 
@@ -20,7 +25,7 @@ fast devices at 1.1 V and 70 C with resistors and capacitors high, and ss_cold_r
 devices at 0.9 V and 0 C with them low. Both keep the references at 0.8 and 0.1 V, and vdig is
 1.6 V at the fast one and 1.95 V at the slow one. `make crossings` writes the two corners into
 build/cross.toml and runs `signoff sim -j 1 build/cross.toml BENCH --corner CORNER` for every bench
-in the table. Every binding row held.
+in the table. On the first cut, with ota1 on its schematic, every binding row held.
 
 | Bench | ff, RC high, 1.1 V, 70 C | ss, RC low, 0.9 V, 0 C |
 |---|---|---|
@@ -53,8 +58,27 @@ The margin falls as the resistors and capacitors fall, and only with slow device
 current grows as its core resistor falls (1.11 µA a unit against 0.82 µA at ss_cold), while ota1
 draws less against it (supply_ratio 0.77 against 0.86), so some branch of ota1 is short of current
 at this corner. The DC gain of 54.2 dB is also below the 55 dB that the plan asks of ota1.
-ota1_core is being drawn now, so it is not changed here and the finding goes to its owner.
 
-The bias settles in 23.3 µs at the slow corner, inside the 50 µs row and faster than at ss_cold
-(29.3 µs). The full scale from the pulse area falls to 0.491 V there (1.8 % low), a gain term
-that a 1-bit loop carries into its mean at +0.25 FS as 0.45 % FS.
+That cure was made with the layout. ota1_core's body resistor went from 500k to 750k and its CMFB
+pair from w=8 to w=16 (note on ota1's common-mode margin at the passive crossing). On the drawn
+cell the first cut had given only 30.9 degrees at the slow crossing, so the case is kept as a row
+of ota1's own configuration (ota1_cm_phase_margin_crossing, at least 45 degrees, extracted). Every
+bench was then run again at both corners with `make crossings`, on the final design with ota1_core
+extracted:
+
+| Bench, final design | ff, RC high, 1.1 V, 70 C | ss, RC low, 0.9 V, 0 C |
+|---|---|---|
+| `bias_start`, settle_us | 10.3 (IB -0.20 %) | 12.8 (IB -0.22 %) |
+| `ota1_loop`, pm_deg / ugb_mhz / cm_pm_deg | 67.6 / 5.70 / 108.8 | 66.1 / 6.15 / 58.0 |
+| `ota1_loop`, dc_gain_db / supply_ratio | 57.5 / 1.02 | 54.6 / 0.90 |
+| `ota2_loop`, pm_deg / ugb_mhz / cm_pm_deg | 69.6 / 5.25 / 110.9 | 70.6 / 4.58 / 71.0 |
+| `ota2_loop`, dc_gain_db / supply_ratio | 55.8 / 0.99 | 52.2 / 0.77 |
+| `dac_isi`, isi_pct / isi0_pct | 0.0055 / 0.016 | 0.0072 / 0.014 |
+| `dac_isi`, fs_v | 0.5021 | 0.4914 |
+
+Every binding row holds at both. ota1's DC gain of 54.6 dB at the slow crossing stays 0.4 dB
+under the plan's 55 dB, which is a plan target and no row. ota2 still draws only 0.77 of its design
+current there, with its tails in triode as ota1's were, but its margins hold. The bias settles
+within 13 µs at both, inside the 20 µs stretch row as well. The full scale from the pulse area
+falls to 0.491 V at the slow crossing (1.7 % low), a gain term that a 1-bit loop carries into its
+mean at +0.25 FS as about 0.45 % FS.

@@ -30,19 +30,23 @@ overload. `make overload` writes the scratch configuration build/overload.toml a
 
 ## Results at ss_cold
 
+Run with `make overload` on the final design of this issue, with ota1_core extracted and the bias
+after its start-up change. An earlier run on the first cut (ota1 on its schematic) gave the same
+picture: recovery after 3.2 and 14.2 cycles, and a mean of exactly 0.25000.
+
 | Figure (overload) | Value |
 |---|---|
 | Overload length, cycles (`overload_cycles`) | 39.99 |
-| Share of ones during the overload (`overload_ones`) | 0.975 |
-| First integrator on a rail, cycles after the overload began (`v1_railed_cycles`) | 24.1 |
-| Second integrator on a rail, cycles after the overload began (`v2_railed_cycles`) | 15.0 |
+| Share of ones during the overload (`overload_ones`) | 1.000 |
+| First integrator on a rail, cycles after the overload began (`v1_railed_cycles`) | 25.1 |
+| Second integrator on a rail, cycles after the overload began (`v2_railed_cycles`) | 17.1 |
 | First integrator off its rail for good, cycles after the overload ended (`v1_recovery_cycles`) | 3.2 |
-| Second integrator off its rail for good, cycles after the overload ended (`v2_recovery_cycles`) | 14.2 |
-| Weighted mean over the last 256 cycles (`mean`) | 0.25000 |
-| Error, % FS, limit 1 (`error_pct_fs`) | 0.000 |
+| Second integrator off its rail for good, cycles after the overload ended (`v2_recovery_cycles`) | 13.6 |
+| Weighted mean over the last 256 cycles (`mean`) | 0.24976 |
+| Error, % FS, limit 1 (`error_pct_fs`) | 0.024 |
 
 Both integrators saturated and both recovered well before the window opened. The second
 integrator takes longer, which we expect, because it goes on integrating the first one's output
 while that is still far from vcm. The mean is within 1 % FS of +0.25 FS again. It is as good as the
-plain ss_cold run of sdm_dc (0.012 % FS), so the overload leaves no trace on the DC mean 40 cycles
+plain ss_cold run of sdm_dc (0.031 % FS), so the overload leaves no trace on the DC mean 40 cycles
 later.
