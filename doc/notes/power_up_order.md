@@ -24,21 +24,30 @@ after `make power-up` had written the configuration.
 
 ## Results
 
-| Figure (power_up) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Current drawn from vrefp before vdd rises, µA (`vrefp_lead_ua`) | 65.5 | 18.3 | 314.1 |
-| Of that, current into the vdd source, µA (`into_vdd_ua`) | 62.9 | 15.8 | 311.4 |
-| Current returned into vrefn, µA (`vrefn_lead_ua`, negative) | 0.23 | 0.21 | 0.26 |
-| Highest vrefp current during the lead, µA (`vrefp_peak_ua`) | 65.6 | 19.1 | 314.2 |
-| vbn within 0.5 % of its final level, µs after vdd is up (`bias_us`) | 8.7 | 22.8 | 6.6 |
-| Every integrator output off the rails, µs after vdd is up (`integrators_us`) | 4.1 | 16.4 | 1.9 |
-| Weighted mean at +0.25 FS (`mean`) | 0.24774 | 0.25000 | 0.24750 |
-| Error, % FS, limit 1 (`error_pct_fs`) | 0.226 | 0.000 | 0.250 |
+Run with `make power-up` on the final design of this issue, with ota1_core extracted and the bias
+after its start-up change.
+
+| Figure (power_up) | tt | ss_cold |
+|---|---|---|
+| Current drawn from vrefp before vdd rises, µA (`vrefp_lead_ua`) | 65.5 | 18.3 |
+| Of that, current into the vdd source, µA (`into_vdd_ua`) | 62.9 | 15.8 |
+| Current returned into vrefn, µA (`vrefn_lead_ua`, negative) | 0.23 | 0.21 |
+| Highest vrefp current during the lead, µA (`vrefp_peak_ua`) | 65.6 | 19.1 |
+| vbn within 0.5 % of its final level, µs after vdd is up (`bias_us`) | 4.4 | 2.2 |
+| Every integrator output off the rails, µs after vdd is up (`integrators_us`) | 0.9 | 3.6 |
+| Weighted mean at +0.25 FS (`mean`) | 0.24780 | 0.24976 |
+| Error, % FS, limit 1 (`error_pct_fs`) | 0.220 | 0.024 |
 
 The window opens 100 µs (128 cycles) after vdd is up, well after the bias and both integrators
-have settled. The errors match the normal supply ramp of sdm_dc (0.226 % FS at tt, 0.012 % FS
-at ss_cold and 0.250 % FS at ff_hot), so the early references leave no trace on the DC mean once
-vdd is up.
+have settled. The errors match the normal supply ramp of sdm_dc (0.232 % FS at tt and 0.031 % FS
+at ss_cold), so the early references leave no trace on the DC mean once vdd is up. The bias
+now starts within a few microseconds of vdd, where the first cut took 8.7 µs at tt and 22.8 µs at
+ss_cold, because of its new start-up kick.
+
+One further run at ff_hot, on the first cut (`signoff sim -j 1 --out build/signoff/power_up_ff_hot
+build/power_up.toml power_up --corner ff_hot`), drew 314 µA from vrefp before vdd rose, 311 µA of
+it into vdd. The lead current flows through the DAC switches' wells, which this issue did not
+change.
 
 ## What the lead current means
 
