@@ -49,6 +49,7 @@ supply row is taken at 1.0 V and 27 C in each process corner, as the specificati
 | DAC ISI of the 0 pair, % (`dac_isi`, reported) | | 0.023 | 0.011 | 0.031 | ota1_core extracted |
 | Full scale from the measured pulse area, V (`dac_isi`) | 0.5 | 0.4990 | 0.4953 | 0.4986 | ota1_core extracted |
 | Input offset, sigma of 16 samples, mV (`offset`, reported) | | 0.72 | | | extracted |
+| Modulator offset / DC error at +0.25 FS, sigma of 16 samples (`make mismatch`, reported) | | 1.52 mV / 0.30 % FS | | | ota1_core extracted |
 | SNDR at -6 dBFS, dB (model) | ≥ 68 | open | open | open | model not built |
 | Model against transistors, % FS (agreement) | ≤ 0.5 | open | open | open | model not built |
 
