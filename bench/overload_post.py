@@ -4,9 +4,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
+from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits
 from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, settled
+from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, window_mean
 
 FULL_SCALE = 0.5
 OVERLOAD_CYCLES = 40
@@ -66,13 +66,7 @@ def main():
 
         difference = [q - qb for q, qb in zip(columns[2], columns[3])]
         bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
-        problems = settled(columns, window_open, supply, target_cm)
-        if problems:
-            raise MeasureError("not settled when the window opens: " + "; ".join(problems))
-        window = bits[-WINDOW:]
-        if toggles(window) < WINDOW // 8:
-            raise MeasureError(f"bitstream toggles {toggles(window)} times in the window")
-        mean = weighted_mean(bits, WINDOW)
+        mean, window_toggles = window_mean(columns, edges, supply, target_cm)
         during = [b for e, b in zip(edges, bits) if start <= e <= stop]
     except MeasureError as error:
         print(f"overload_post: {error}", file=sys.stderr)
@@ -84,7 +78,7 @@ def main():
     print(f"v1_recovery_cycles = {recovery['v1']:.2f}")
     print(f"v2_recovery_cycles = {recovery['v2']:.2f}")
     print(f"mean = {mean:.5f}")
-    print(f"toggles = {toggles(window)}")
+    print(f"toggles = {window_toggles}")
     print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
     return 0
 

@@ -4,9 +4,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, interpolate, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
+from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
 from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, settled
+from sdm_dc_post import CYCLES, INPUT_FS, window_mean
 from overload_post import outside
 from supply_post import average
 
@@ -70,15 +70,7 @@ def main():
         if abs(level - supply) > 0.02 * supply:
             raise MeasureError(f"vdd at {level:.3f} V on the first clock edge")
 
-        difference = [q - qb for q, qb in zip(columns[2], columns[3])]
-        bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
-        problems = settled(columns, edges[CYCLES - WINDOW], supply, target_cm)
-        if problems:
-            raise MeasureError("not settled when the window opens: " + "; ".join(problems))
-        window = bits[-WINDOW:]
-        if toggles(window) < WINDOW // 8:
-            raise MeasureError(f"bitstream toggles {toggles(window)} times in the window")
-        mean = weighted_mean(bits, WINDOW)
+        mean, window_toggles = window_mean(columns, edges, supply, target_cm)
         bias_time, start_time = start_times(columns, supply)
     except MeasureError as error:
         print(f"power_up_post: {error}", file=sys.stderr)
@@ -90,7 +82,7 @@ def main():
     print(f"bias_us = {bias_time * 1e6:.2f}")
     print(f"integrators_us = {start_time * 1e6:.2f}")
     print(f"mean = {mean:.5f}")
-    print(f"toggles = {toggles(window)}")
+    print(f"toggles = {window_toggles}")
     print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
     return 0
 

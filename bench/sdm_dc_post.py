@@ -37,6 +37,20 @@ def settled(columns, at, supply, target_cm):
     return problems
 
 
+def window_mean(columns, edges, supply, target_cm):
+    """Weighted mean of the bits in the last WINDOW periods, once the circuit has settled."""
+    time = columns[0]
+    difference = [q - qb for q, qb in zip(columns[2], columns[3])]
+    bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
+    problems = settled(columns, edges[CYCLES - WINDOW], supply, target_cm)
+    if problems:
+        raise MeasureError("not settled when the window opens: " + "; ".join(problems))
+    window = bits[-WINDOW:]
+    if toggles(window) < WINDOW // 8:
+        raise MeasureError(f"bitstream toggles {toggles(window)} times in the window")
+    return weighted_mean(bits, WINDOW), toggles(window)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VDD", "1.0"))
@@ -48,21 +62,12 @@ def main():
         if len(edges) < CYCLES:
             raise MeasureError(f"{len(edges)} clock edges, expected {CYCLES}")
         edges = edges[:CYCLES]
-        difference = [q - qb for q, qb in zip(columns[2], columns[3])]
-        bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
-        window_open = edges[CYCLES - WINDOW]
-        problems = settled(columns, window_open, supply, target_cm)
-        if problems:
-            raise MeasureError("not settled when the window opens: " + "; ".join(problems))
-        window = bits[-WINDOW:]
-        if toggles(window) < WINDOW // 8:
-            raise MeasureError(f"bitstream toggles {toggles(window)} times in the window")
-        mean = weighted_mean(bits, WINDOW)
+        mean, window_toggles = window_mean(columns, edges, supply, target_cm)
     except MeasureError as error:
         print(f"sdm_dc_post: {error}", file=sys.stderr)
         return 1
     print(f"mean = {mean:.5f}")
-    print(f"toggles = {toggles(window)}")
+    print(f"toggles = {window_toggles}")
     print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
     return 0
 
