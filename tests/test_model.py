@@ -1,5 +1,6 @@
 """Known answers of the loop model and its spectrum routine."""
 
+import json
 import os
 import sys
 import unittest
@@ -8,7 +9,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model.loop import Amplifier, ideal_parameters, pulse_areas, simulate
+from model.parameters import ParameterError, checked, fit_references, from_blocks
 from model.spectrum import SpectrumError, sine, sndr, tone
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 SAMPLE_RATE = 1.28e6
 CYCLES = 65536
@@ -51,6 +55,69 @@ class IdealLoop(unittest.TestCase):
         areas = pulse_areas(ideal_parameters(), 1)
         self.assertAlmostEqual(areas[(1, 1)], 0.7 * 0.5 * 781.25e-9 / 280e3, delta=1e-16)
         self.assertAlmostEqual(areas[(0, 0)], -areas[(1, 1)], delta=1e-16)
+
+
+def figures():
+    """Block-run figures typed in for tests: tt-like values, 4kT/R resistor noise."""
+    with open(os.path.join(CASES, "model_figures.json")) as handle:
+        return json.load(handle)
+
+
+def dc_mean(p, level=0.25, cycles=16384):
+    bits = simulate(p, np.full(cycles, level), noise=False)["bits"]
+    return np.mean(2.0 * bits[512:] - 1)
+
+
+class Excursion(unittest.TestCase):
+
+    def test_halving_bandwidth_doubles_the_excursion_term(self):
+        # References fitted to the same pulse areas each time, so the DAC's own share of
+        # the excursion stays in the area and what is left acts on Rin and the T network
+        values = checked(figures())
+        terms = []
+        reference = dc_mean(fit_references(ideal_parameters(), values))
+        for bandwidth in (6.6e6, 3.3e6):
+            p = ideal_parameters(ota1=Amplifier(gain=733, bandwidth_hz=bandwidth))
+            terms.append(dc_mean(fit_references(p, values)) - reference)
+        self.assertLess(terms[0], -0.0005)
+        self.assertLess(terms[1], terms[0])
+        self.assertGreater(terms[1] / terms[0], 1.6)
+        self.assertLess(terms[1] / terms[0], 2.4)
+
+    def test_source_and_t_network_pull_the_mean_down(self):
+        values = checked(figures())
+        plain = dc_mean(fit_references(ideal_parameters(resonator=False), values))
+        with_t = dc_mean(fit_references(ideal_parameters(), values))
+        with_source = dc_mean(fit_references(ideal_parameters(rsource=1e3), values))
+        self.assertLess(with_t, plain)
+        self.assertLess(with_source - with_t, -0.0003)
+
+
+class BlockFigures(unittest.TestCase):
+
+    def test_typed_figures_give_parameters(self):
+        p = from_blocks(figures(), vcm=0.45)
+        self.assertAlmostEqual(p.ota1.high, 0.6, places=6)
+        self.assertAlmostEqual(p.rsource, 1e3)
+
+    def test_missing_figure_fails(self):
+        values = figures()
+        del values["ota2_ugb_hz"]
+        with self.assertRaises(ParameterError):
+            from_blocks(values, vcm=0.45)
+
+    def test_garbled_figure_fails(self):
+        for garbage in (float("nan"), "1.2e6", None, 1e12):
+            values = figures()
+            values["ota1_ugb_hz"] = garbage
+            with self.assertRaises(ParameterError):
+                from_blocks(values, vcm=0.45)
+
+    def test_no_output_range_fails(self):
+        values = figures()
+        values["ota1_high_v"] = 0.40
+        with self.assertRaises(ParameterError):
+            from_blocks(values, vcm=0.45)
 
 
 class Spectrum(unittest.TestCase):
