@@ -228,5 +228,12 @@ if ok = 1
 else
   echo "no figures: operating point or unity crossing out of range"
 end
+
+* Differential loop gain for the datasheet's plot
+setplot ac1
+let loop_gain = -1/(1-1/(2*(ac1.i(vtp)*ac2.v(oap)-ac1.v(oap)*ac2.i(vtp))+ac1.v(oap)+ac2.i(vtp)))
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_gain.txt loop_gain
 .endc
 .end
