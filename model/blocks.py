@@ -1,0 +1,557 @@
+"""Block runs at one corner that give the loop model its parameters."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from model.deck import ROOT, DeckError, compose, statements
+
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+from bitstream import MeasureError, interpolate, read_wrdata, rising_edges  # noqa: E402
+from pulse import isi, period_areas  # noqa: E402
+
+MODEL = os.path.join(ROOT, "model")
+NETLIST = os.path.join(ROOT, "netlist")
+PERIOD = 781.25e-9
+BOLTZMANN = 1.380649e-23
+TIMEOUT = 600
+
+# Loop resistors by instance, each with its twin on the other side
+RESISTORS = {
+    "rin": ("integrator1.spice", "xrinp", "xrinn"),
+    "rd1": ("integrator1.spice", "xrdp", "xrdn"),
+    "rarm": ("integrator1.spice", "xrtp1", "xrtn2"),
+    "rshunt": ("integrator1.spice", "xrts", "xrts"),
+    "r2": ("integrator2.spice", "xr2p", "xr2n"),
+    "rd2": ("integrator2.spice", "xrdp", "xrdn"),
+}
+CAPACITORS = {
+    "c1": ("integrator1.spice", "sn", "outp"),
+    "c2": ("integrator2.spice", "sn", "outp"),
+}
+
+# Input steps of ota_integrator.sp (tstep, trise, tfall)
+STEP_START = 0.5e-6
+STEP_HIGH = 6e-6
+STEP_LOW = 12e-6
+
+# dac_pulse.sp runs the bits 1 0 0 1 1 0 1 0 0 from its first clock edge
+PATTERN = [1, 0, 0, 1, 1, 0]
+DAC_CYCLES = 9
+ONE_AFTER_ONE = 4
+ZERO_AFTER_ZERO = 8
+WAVEFORM_POINTS = 100
+
+COMPARATOR_CYCLES = 4
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=(.*)$")
+FAILURE = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I)
+
+
+class BlockError(Exception):
+    pass
+
+
+# Reading ngspice output
+
+def parse_figures(text, names):
+    """Values printed as `name = number` for every name asked for, each exactly once."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if name in found:
+            raise BlockError(f"line {number}: {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BlockError(f"line {number}: {name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(found[name]):
+            raise BlockError(f"line {number}: {name} is {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError("no figure for " + ", ".join(missing))
+    return found
+
+
+def check_log(text, deck):
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BlockError(f"{deck}: {line.strip()}")
+
+
+def read_raw(path):
+    """Real vectors of an ngspice ASCII raw file, by name."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error}") from error
+    points, names, start = None, [], None
+    for index, line in enumerate(lines):
+        if line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "real" not in line:
+            raise BlockError(f"{path} is not real data")
+        elif line.startswith("Variables:"):
+            cursor = index + 1
+            while cursor < len(lines) and not lines[cursor].startswith("Values:"):
+                names.append(lines[cursor].split()[1])
+                cursor += 1
+            start = cursor + 1
+            break
+    if not points or not names or start is None:
+        raise BlockError(f"{path} has no header")
+    try:
+        values = [float(line.split()[-1]) for line in lines[start:] if line.strip()]
+    except ValueError as error:
+        raise BlockError(f"{path}: {error}") from error
+    if len(values) != points * len(names):
+        raise BlockError(f"{path}: {len(values)} values for {points} points of {len(names)} vectors")
+    data = np.array(values).reshape(points, len(names))
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def columns(path, names):
+    try:
+        return [np.array(column) for column in read_wrdata(path, names)]
+    except MeasureError as error:
+        raise BlockError(str(error)) from error
+
+
+# Geometry from the netlists
+
+def instance(statement_list, name):
+    for statement in statement_list:
+        words = statement.split()
+        if words[0].lower() == name:
+            return words
+    raise BlockError(f"no instance {name}")
+
+
+def geometry(words):
+    params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    try:
+        return float(params["w"]), float(params["l"])
+    except (KeyError, ValueError):
+        raise BlockError(f"{words[0]} has no plain w and l") from None
+
+
+def netlist_statements(name):
+    path = os.path.join(NETLIST, name)
+    try:
+        with open(path) as handle:
+            return statements(handle.read().splitlines())
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error}") from error
+
+
+def loop_geometry():
+    """w and l of each loop resistor and capacitor plate, and the plates per capacitor."""
+    result = {}
+    for element, (name, plus, minus) in RESISTORS.items():
+        found = netlist_statements(name)
+        words = instance(found, plus)
+        if "sky130_fd_pr__res_high_po" not in [word.lower() for word in words]:
+            raise BlockError(f"{name}: {plus} is not res_high_po")
+        if geometry(instance(found, minus)) != geometry(words):
+            raise BlockError(f"{name}: {plus} and {minus} differ")
+        result[element] = geometry(words) + (1,)
+    for element, (name, top, bottom) in CAPACITORS.items():
+        plates = []
+        for statement in netlist_statements(name):
+            words = statement.split()
+            if "sky130_fd_pr__cap_mim_m3_1" in [word.lower() for word in words]:
+                if [word.lower() for word in words[1:3]] == [top, bottom]:
+                    plates.append(geometry(words))
+        if not plates:
+            raise BlockError(f"{name}: no plate between {top} and {bottom}")
+        if len(set(plates)) > 1:
+            raise BlockError(f"{name}: plates between {top} and {bottom} differ in size")
+        result[element] = plates[0] + (len(plates),)
+    return result
+
+
+def geometry_params(shapes):
+    params = {}
+    for element, (width, length, _) in shapes.items():
+        params[f"{element}_w"] = width
+        params[f"{element}_l"] = length
+    return params
+
+
+def header_settings(header):
+    """Temperature and supply of the corner, from the header's .temp and .param lines."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BlockError(f"cannot read {header}: {error}") from error
+    temp = re.search(r"^\s*\.temp\s+(\S+)", text, re.M | re.I)
+    vdd = re.search(r"^\s*\.param\s+vdd\s*=\s*(\S+)", text, re.M | re.I)
+    if not temp or not vdd:
+        raise BlockError(f"{header} lacks .temp or vdd")
+    return float(temp.group(1)), float(vdd.group(1))
+
+
+# Plausibility
+
+def check_range(values, ranges):
+    for name, (low, high) in ranges.items():
+        if not low <= values[name] <= high:
+            raise BlockError(f"{name} = {values[name]:.6g} lies outside {low:.4g} to {high:.4g}")
+
+
+def passive_ranges(shapes):
+    ranges = {}
+    # res_high_po: about 350 ohm a square plus 700 ohm of heads, MIM about 2 fF/um2
+    for element in RESISTORS:
+        width, length, _ = shapes[element]
+        nominal = 349 * length / width + 700
+        ranges[f"{element}_ohm"] = (0.6 * nominal, 1.6 * nominal)
+    for element in CAPACITORS:
+        width, length, count = shapes[element]
+        nominal = 2e-15 * width * length * count
+        ranges[f"{element}_f"] = (0.6 * nominal, 1.6 * nominal)
+    return ranges
+
+
+# Measurements
+
+def log_interpolate(frequency, values, at):
+    return np.interp(np.log(at), np.log(frequency), values)
+
+
+def dc_gain(frequency, gain):
+    """Gain at the lowest frequency, which must sit on the flat part."""
+    if abs(np.angle(gain[0], deg=True)) > 1:
+        raise BlockError(f"gain at {frequency[0]:.3g} Hz has a phase of {np.angle(gain[0], deg=True):.2f} deg")
+    return abs(gain[0])
+
+
+def unity_gain_frequency(frequency, gain):
+    """Gain-bandwidth product where the gain's phase passes -90 degrees.
+
+    The ratio of output to summing node levels out near C1/(C1 + Cload) above the OTA's
+    bandwidth, because C1 couples the summing node straight to the output, so the ratio's
+    own crossing of 1 says little. The product of frequency and gain on the integrating
+    part of the curve is what sets the summing node's excursion.
+    """
+    phase = np.unwrap(np.angle(gain)) * 180 / np.pi
+    below = np.nonzero(phase <= -90)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BlockError("the gain's phase never passes -90 deg")
+    k = below[0]
+    fraction = (-90 - phase[k - 1]) / (phase[k] - phase[k - 1])
+    log_frequency = np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1])
+    magnitude = np.exp(np.log(abs(gain[k - 1])) + fraction * np.log(abs(gain[k]) / abs(gain[k - 1])))
+    return math.exp(log_frequency) * magnitude
+
+
+def device_contributions(vectors):
+    """Each device's output noise, leaving out the parts that ngspice lists under it."""
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    whole = [name for name in names
+             if not any(other != name and (name.startswith(other + ".") or name.startswith(other + "_"))
+                        for other in names)]
+    return {name: vectors[name] for name in whole}
+
+
+def ota_noise(vectors, path, gain_frequency, gain, beta_frequency, beta):
+    """Input-referred density of the OTA's own devices, and the band average from 20 Hz to 10 kHz.
+
+    Their output noise is divided by the noise gain A/(1 - A*beta) of the integrator, with A the
+    in-place gain and beta the feedback factor from the outputs to the summing nodes.
+    """
+    frequency = vectors.get("frequency")
+    if frequency is None or "onoise_spectrum" not in vectors:
+        raise BlockError("noise run without its spectrum")
+    parts = device_contributions(vectors)
+    total = np.sqrt(sum(value ** 2 for value in parts.values()))
+    if np.max(abs(total / vectors["onoise_spectrum"] - 1)) > 0.01:
+        raise BlockError("device noise does not add up to the output noise")
+    own = [value for name, value in parts.items() if path in name]
+    if not own:
+        raise BlockError(f"no noise from devices under {path}")
+    output = np.sqrt(sum(value ** 2 for value in own))
+
+    def at_noise(source_frequency, values):
+        return (log_interpolate(source_frequency, values.real, frequency)
+                + 1j * log_interpolate(source_frequency, values.imag, frequency))
+
+    a, b = at_noise(gain_frequency, gain), at_noise(beta_frequency, beta)
+    noise_gain = abs(a / (1 - a * b))
+    if np.min(noise_gain) < 1:
+        raise BlockError("noise gain below 1")
+    density = output / noise_gain
+    band = np.linspace(20, 10e3, 4000)
+    power = np.exp(log_interpolate(frequency, np.log(density ** 2), band))
+    average = math.sqrt(np.trapezoid(power, band) / (band[-1] - band[0]))
+    at_1khz = math.exp(log_interpolate(frequency, np.log(density), 1e3))
+    return average, at_1khz
+
+
+def output_limits(time_points, plus, minus, supply):
+    """Per-side high and low levels that the outputs hold with a large input, worst of the two sides."""
+    rise_end = STEP_START + STEP_HIGH
+    fall_end = rise_end + STEP_LOW
+    for name, values in (("plus", plus), ("minus", minus)):
+        for end in (rise_end, fall_end):
+            window = values[(time_points >= end - 1e-6) & (time_points <= end)]
+            if len(window) < 2 or np.ptp(window) > 5e-3:
+                raise BlockError(f"{name} output still moving before {end * 1e6:.1f} us")
+    start = time_points >= STEP_START
+    high = min(np.max(plus[start]), np.max(minus[start]))
+    low = max(np.min(plus[start]), np.min(minus[start]))
+    if not supply / 2 < high <= supply + 0.05 or not -0.05 <= low < supply / 2:
+        raise BlockError(f"output limits {low:.3f} V and {high:.3f} V")
+    return high, low
+
+
+def crossings(time_points, values, threshold):
+    above = values >= threshold
+    found = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (threshold - values[k]) / (values[k + 1] - values[k])
+        found.append(time_points[k] + fraction * (time_points[k + 1] - time_points[k]))
+    return found
+
+
+def comparator_delay(time_points, clock, q, qb, supply, bits):
+    """Worst delay from a clk edge to the later of the q and qb crossings, with the bit checked."""
+    edges = rising_edges(list(time_points), list(clock), supply / 2)
+    if len(edges) < len(bits) + 1:
+        raise BlockError(f"{len(edges)} clock edges, expected {len(bits) + 1}")
+    q_edges = crossings(time_points, q, supply / 2)
+    qb_edges = crossings(time_points, qb, supply / 2)
+    worst = 0.0
+    for edge, bit in zip(edges[1:], bits):
+        window = edge + PERIOD / 2
+        q_after = [t for t in q_edges if edge < t < window]
+        qb_after = [t for t in qb_edges if edge < t < window]
+        if len(q_after) != 1 or len(qb_after) != 1:
+            raise BlockError(f"edge at {edge * 1e9:.1f} ns: q and qb did not each switch once")
+        level = interpolate(list(time_points), list(q - qb), window)
+        if (level > 0) != (bit == 1):
+            raise BlockError(f"edge at {edge * 1e9:.1f} ns latched the wrong bit")
+        worst = max(worst, q_after[0] - edge, qb_after[0] - edge)
+    return worst
+
+
+def dac_figures(time_points, plus, minus, sum_plus, sum_minus, edges, bits):
+    """Charge of each pair of bits, and the summing node difference over two periods."""
+    difference = list(plus - minus)
+    try:
+        areas = period_areas(list(time_points), difference, edges)
+        pairs = isi(areas[1:], bits[1:])
+    except MeasureError as error:
+        raise BlockError(str(error)) from error
+    result = {
+        "q11_c": pairs["one_after_one"],
+        "q10_c": pairs["one_after_zero"],
+        "q00_c": pairs["zero_after_zero"],
+        "q01_c": pairs["zero_after_one"],
+    }
+    summing = sum_plus - sum_minus
+    for key, period in (("vs11_v", ONE_AFTER_ONE), ("vs00_v", ZERO_AFTER_ZERO)):
+        if bits[period] != bits[period - 1] or bits[period] != (1 if key == "vs11_v" else 0):
+            raise BlockError(f"period {period} is not the pair {key}")
+        start, stop = edges[period], edges[period + 1]
+        samples = np.linspace(start, stop, WAVEFORM_POINTS, endpoint=False)
+        result[key] = [float(v) for v in np.interp(samples, time_points, summing)]
+    return result
+
+
+# Runs
+
+def run_deck(folder, name, params=None, header=None, netlist=None):
+    try:
+        text = compose(os.path.join(MODEL, f"{name}.sp"), header, netlist, params)
+    except DeckError as error:
+        raise BlockError(str(error)) from error
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    started = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=TIMEOUT, env=dict(os.environ, TMPDIR="/tmp"))
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BlockError(f"{name}: ngspice did not finish: {error}") from error
+    seconds = time.monotonic() - started
+    output = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if done.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {done.returncode}")
+    check_log(output, name)
+    return output, seconds
+
+
+def passives(folder, header, netlist, shapes, temperature):
+    names = [f"{element}_ohm" for element in RESISTORS] + [f"{element}_plate_f" for element in CAPACITORS]
+    output, seconds = run_deck(folder, "passives", geometry_params(shapes), header, netlist)
+    found = parse_figures(output, names)
+    values = {f"{element}_ohm": found[f"{element}_ohm"] for element in RESISTORS}
+    for element in CAPACITORS:
+        values[f"{element}_f"] = found[f"{element}_plate_f"] * shapes[element][2]
+    check_range(values, passive_ranges(shapes))
+
+    names = [f"{element}_noise_a_rthz" for element in RESISTORS] + ["lone_noise_v_rthz"]
+    output, more = run_deck(folder, "resistor_noise", geometry_params(shapes), header, netlist)
+    noise = parse_figures(output, names)
+    kelvin = temperature + 273.15
+    ranges = {"lone_noise_v_rthz": (60e-9, 110e-9)}
+    for element in RESISTORS:
+        thermal = math.sqrt(4 * BOLTZMANN * kelvin / values[f"{element}_ohm"])
+        ranges[f"{element}_noise_a_rthz"] = (0.9 * thermal, 1.5 * thermal)
+    check_range(noise, ranges)
+    values.update(noise)
+    return values, {"passives": seconds, "resistor_noise": more}
+
+
+def otas(folder, header, netlist, supply):
+    output, seconds = run_deck(folder, "ota_integrator", None, header, netlist)
+    operating = parse_figures(output, ["ota1_op_cm_v", "ota2_op_cm_v", "ota1_op_diff_v",
+                                       "ota2_op_diff_v", "vcm_v"])
+    for ota in ("ota1", "ota2"):
+        if abs(operating[f"{ota}_op_cm_v"] - operating["vcm_v"]) > 0.05:
+            raise BlockError(f"{ota} output common mode {operating[f'{ota}_op_cm_v']:.3f} V")
+        if abs(operating[f"{ota}_op_diff_v"]) > 0.01:
+            raise BlockError(f"{ota} output difference {operating[f'{ota}_op_diff_v']:.4f} V")
+
+    gain_columns = columns(os.path.join(folder, "gain.txt"),
+                           ["frequency", "gain1_re", "gain1_im", "gain2_re", "gain2_im"])
+    beta_columns = columns(os.path.join(folder, "beta.txt"),
+                           ["frequency", "beta1_re", "beta1_im", "beta2_re", "beta2_im"])
+    limit_columns = columns(os.path.join(folder, "limits.txt"),
+                            ["time", "v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)"])
+    values = {}
+    for index, ota in ((1, "ota1"), (2, "ota2")):
+        gain = gain_columns[2 * index - 1] + 1j * gain_columns[2 * index]
+        beta = beta_columns[2 * index - 1] + 1j * beta_columns[2 * index]
+        values[f"{ota}_a0"] = dc_gain(gain_columns[0], gain)
+        values[f"{ota}_ugb_hz"] = unity_gain_frequency(gain_columns[0], gain)
+        high, low = output_limits(limit_columns[0], limit_columns[2 * index - 1],
+                                  limit_columns[2 * index], supply)
+        values[f"{ota}_out_high_v"], values[f"{ota}_out_low_v"] = high, low
+        vectors = read_raw(os.path.join(folder, f"noise{index}.raw"))
+        average, at_1khz = ota_noise(vectors, f".xint{index}.xota.", gain_columns[0], gain,
+                                     beta_columns[0], beta)
+        values[f"{ota}_noise_v_rthz"], values[f"{ota}_noise_1khz_v_rthz"] = average, at_1khz
+        check_range(values, {
+            f"{ota}_a0": (30, 1e5),
+            f"{ota}_ugb_hz": (0.3e6, 50e6),
+            f"{ota}_noise_v_rthz": (5e-9, 2e-6),
+            f"{ota}_noise_1khz_v_rthz": (5e-9, 2e-6),
+        })
+    return values, {"ota_integrator": seconds}
+
+
+def comparator(folder, header, netlist, supply):
+    _, seconds = run_deck(folder, "comparator_delay", None, header, netlist)
+    time_points, clock, q, qb = columns(os.path.join(folder, "comparator.txt"),
+                                        ["time", "v(clk)", "v(q)", "v(qb)"])
+    bits = [1 if k % 2 == 0 else 0 for k in range(COMPARATOR_CYCLES - 1)]
+    values = {"comparator_delay_s": comparator_delay(time_points, clock, q, qb, supply, bits)}
+    check_range(values, {"comparator_delay_s": (0.2e-9, 100e-9)})
+    return values, {"comparator_delay": seconds}
+
+
+def dacs(folder, header, netlist, supply):
+    _, seconds = run_deck(folder, "dac_pulse", None, header, netlist)
+    names = ["time", "v(clk)", "v(q)", "v(qb)", "i(vmeas1p)", "i(vmeas1n)", "i(vmeas2p)",
+             "i(vmeas2n)", "v(xint1.sp)", "v(xint1.sn)", "v(xint2.sp)", "v(xint2.sn)"]
+    data = dict(zip(names, columns(os.path.join(folder, "dac_pulse.txt"), names)))
+    time_points = data["time"]
+    edges = rising_edges(list(time_points), list(data["v(clk)"]), supply / 2)
+    if len(edges) < DAC_CYCLES + 1:
+        raise BlockError(f"{len(edges)} clock edges, expected {DAC_CYCLES + 1}")
+    edges = edges[:DAC_CYCLES + 1]
+    bits = [PATTERN[k % len(PATTERN)] for k in range(DAC_CYCLES)]
+    for k, bit in enumerate(bits):
+        for fraction in (0.08, 0.35, 0.62, 0.95):
+            at = edges[k] + fraction * PERIOD
+            level = interpolate(list(time_points), list(data["v(q)"] - data["v(qb)"]), at)
+            if (level > 0) != (bit == 1):
+                raise BlockError(f"period {k}: the comparator did not hold a {bit}")
+
+    values = {}
+    for index in (1, 2):
+        found = dac_figures(time_points, data[f"i(vmeas{index}p)"], data[f"i(vmeas{index}n)"],
+                            data[f"v(xint{index}.sp)"], data[f"v(xint{index}.sn)"], edges, bits)
+        for key, value in found.items():
+            values[f"dac{index}_{key}"] = value
+        check_range(values, {
+            f"dac{index}_q11_c": (50e-15, 5e-12),
+            f"dac{index}_q10_c": (50e-15, 5e-12),
+            f"dac{index}_q00_c": (-5e-12, -50e-15),
+            f"dac{index}_q01_c": (-5e-12, -50e-15),
+        })
+        for key in ("vs11_v", "vs00_v"):
+            peak = max(abs(v) for v in values[f"dac{index}_{key}"])
+            if peak > 0.1:
+                raise BlockError(f"dac{index}_{key} reaches {peak:.3f} V")
+    return values, {"dac_pulse": seconds}
+
+
+def characterise(folder, header, netlist):
+    """Every model parameter at the corner of the header, in SI units."""
+    os.makedirs(folder, exist_ok=True)
+    temperature, supply = header_settings(header)
+    shapes = loop_geometry()
+    values, seconds = {}, {}
+    for found, taken in (passives(folder, header, netlist, shapes, temperature),
+                         otas(folder, header, netlist, supply),
+                         comparator(folder, header, netlist, supply),
+                         dacs(folder, header, netlist, supply)):
+        values.update(found)
+        seconds.update(taken)
+    values["run_seconds"] = seconds
+    return values
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"blocks: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        values = characterise(folder, header, netlist)
+    except (BlockError, MeasureError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(folder, "blocks.json"), "w") as handle:
+        json.dump(values, handle, indent=1)
+    for name, value in values.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.6g}")
+        elif name.startswith("dac"):
+            print(f"{name[:-2]}_peak_v = {max(value, key=abs):.6g}")
+    for name, seconds in values["run_seconds"].items():
+        print(f"{name} run: {seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

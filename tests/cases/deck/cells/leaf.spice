@@ -1,0 +1,4 @@
+* Leaf cell
+.subckt leaf a b
+r1 a b 1k
+.ends leaf

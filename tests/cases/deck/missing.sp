@@ -1,0 +1,3 @@
+Include of a file that is not there
+.include levels/absent.spice
+.end

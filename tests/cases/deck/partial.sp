@@ -1,0 +1,3 @@
+A file with one supplied cell and one of its own
+.include partial.spice
+.end
