@@ -245,22 +245,21 @@ def dc_gain(frequency, gain):
 
 
 def unity_gain_frequency(frequency, gain):
-    """Gain-bandwidth product where the gain's phase passes -90 degrees.
+    """A0 times the -3 dB frequency, the unity-gain frequency of the single-pole fit.
 
     The ratio of output to summing node levels out near C1/(C1 + Cload) above the OTA's
     bandwidth, because C1 couples the summing node straight to the output, so the ratio's
-    own crossing of 1 says little. The product of frequency and gain on the integrating
-    part of the curve is what sets the summing node's excursion.
+    own crossing of 1 says little.
     """
-    phase = np.unwrap(np.angle(gain)) * 180 / np.pi
-    below = np.nonzero(phase <= -90)[0]
+    magnitude = abs(gain)
+    corner = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < corner)[0]
     if len(below) == 0 or below[0] == 0:
-        raise BlockError("the gain's phase never passes -90 deg")
+        raise BlockError("the gain never falls 3 dB")
     k = below[0]
-    fraction = (-90 - phase[k - 1]) / (phase[k] - phase[k - 1])
-    log_frequency = np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1])
-    magnitude = np.exp(np.log(abs(gain[k - 1])) + fraction * np.log(abs(gain[k]) / abs(gain[k - 1])))
-    return math.exp(log_frequency) * magnitude
+    fraction = math.log(corner / magnitude[k - 1]) / math.log(magnitude[k] / magnitude[k - 1])
+    pole = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction
+    return magnitude[0] * pole
 
 
 def device_contributions(vectors):
@@ -306,18 +305,38 @@ def ota_noise(vectors, path, gain_frequency, gain, beta_frequency, beta):
     return average, at_1khz
 
 
+def stop_level(time_points, values, start, end, centre):
+    """Level where the output, driven hard from one side to the other, stops following.
+
+    The linear rate is taken while the output is within 0.1 V of its centre, and the output
+    has stopped once it moves at less than a tenth of that rate over 100 ns.
+    """
+    grid = np.arange(start, end, 20e-9)
+    level = np.interp(grid, time_points, values)
+    inside = np.nonzero(abs(level - centre) < 0.1)[0]
+    if len(inside) < 3:
+        raise BlockError(f"output never within 0.1 V of {centre:.3f} V between {start * 1e6:.1f} and {end * 1e6:.1f} us")
+    rate = abs(np.polyfit(grid[inside], level[inside], 1)[0])
+    slope = abs(level[5:] - level[:-5]) / (grid[5] - grid[0])
+    for k in range(inside[-1], len(slope)):
+        if slope[k] < rate / 10:
+            return level[k + 5]
+    raise BlockError(f"output still moving at {end * 1e6:.1f} us")
+
+
 def output_limits(time_points, plus, minus, supply):
-    """Per-side high and low levels that the outputs hold with a large input, worst of the two sides."""
+    """Per-side high and low levels where the outputs stop following, worst of the two sides."""
     rise_end = STEP_START + STEP_HIGH
     fall_end = rise_end + STEP_LOW
-    for name, values in (("plus", plus), ("minus", minus)):
-        for end in (rise_end, fall_end):
-            window = values[(time_points >= end - 1e-6) & (time_points <= end)]
-            if len(window) < 2 or np.ptp(window) > 5e-3:
-                raise BlockError(f"{name} output still moving before {end * 1e6:.1f} us")
-    start = time_points >= STEP_START
-    high = min(np.max(plus[start]), np.max(minus[start]))
-    low = max(np.min(plus[start]), np.min(minus[start]))
+    highs, lows = [], []
+    for values in (plus, minus):
+        centre = interpolate(list(time_points), list(values), STEP_START)
+        for start, end in ((STEP_START, rise_end), (rise_end, fall_end)):
+            level = stop_level(time_points, values, start, end, centre)
+            (highs if level > centre else lows).append(level)
+    if len(highs) != 2 or len(lows) != 2:
+        raise BlockError("each output must reach one limit on each side")
+    high, low = min(highs), max(lows)
     if not supply / 2 < high <= supply + 0.05 or not -0.05 <= low < supply / 2:
         raise BlockError(f"output limits {low:.3f} V and {high:.3f} V")
     return high, low
