@@ -22,21 +22,21 @@ PERIOD = 781.25e-9
 BOLTZMANN = 1.380649e-23
 TIMEOUT = 600
 
-# Loop resistors by instance, each with its twin on the other side
+# Loop resistors by instance, all instances of one element drawn alike
 RESISTORS = {
-    "rin": ("integrator1.spice", "xrinp", "xrinn"),
-    "rd1": ("integrator1.spice", "xrdp", "xrdn"),
-    "rarm": ("integrator1.spice", "xrtp1", "xrtn2"),
-    "rshunt": ("integrator1.spice", "xrts", "xrts"),
-    "r2": ("integrator2.spice", "xr2p", "xr2n"),
-    "rd2": ("integrator2.spice", "xrdp", "xrdn"),
+    "rin": ("integrator1.spice", ["xrinp", "xrinn"]),
+    "rd1": ("integrator1.spice", ["xrdp", "xrdn"]),
+    "rarm": ("integrator1.spice", ["xrtp1", "xrtp2", "xrtn1", "xrtn2"]),
+    "rshunt": ("integrator1.spice", ["xrts"]),
+    "r2": ("integrator2.spice", ["xr2p", "xr2n"]),
+    "rd2": ("integrator2.spice", ["xrdp", "xrdn"]),
 }
 CAPACITORS = {
     "c1": ("integrator1.spice", "sn", "outp"),
     "c2": ("integrator2.spice", "sn", "outp"),
 }
 
-# Input steps of ota_integrator.sp (tstep, trise, tfall)
+# Input steps of ota_integrator.sp, which must match its tstep, trise and tfall
 STEP_START = 0.5e-6
 STEP_HIGH = 6e-6
 STEP_LOW = 12e-6
@@ -124,6 +124,8 @@ def read_raw(path):
     if len(values) != points * len(names):
         raise BlockError(f"{path}: {len(values)} values for {points} points of {len(names)} vectors")
     data = np.array(values).reshape(points, len(names))
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path} holds a value that is not finite")
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
@@ -164,14 +166,17 @@ def netlist_statements(name):
 def loop_geometry():
     """w and l of each loop resistor and capacitor plate, and the plates per capacitor."""
     result = {}
-    for element, (name, plus, minus) in RESISTORS.items():
+    for element, (name, instances) in RESISTORS.items():
         found = netlist_statements(name)
-        words = instance(found, plus)
-        if "sky130_fd_pr__res_high_po" not in [word.lower() for word in words]:
-            raise BlockError(f"{name}: {plus} is not res_high_po")
-        if geometry(instance(found, minus)) != geometry(words):
-            raise BlockError(f"{name}: {plus} and {minus} differ")
-        result[element] = geometry(words) + (1,)
+        shapes = set()
+        for label in instances:
+            words = instance(found, label)
+            if "sky130_fd_pr__res_high_po" not in [word.lower() for word in words]:
+                raise BlockError(f"{name}: {label} is not res_high_po")
+            shapes.add(geometry(words))
+        if len(shapes) > 1:
+            raise BlockError(f"{name}: {', '.join(instances)} differ")
+        result[element] = shapes.pop() + (1,)
     for element, (name, top, bottom) in CAPACITORS.items():
         plates = []
         for statement in netlist_statements(name):

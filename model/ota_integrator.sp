@@ -107,7 +107,8 @@ alter iout1n acmag=0
 alter iout2p acmag=0
 alter iout2n acmag=0
 
-* Output noise with each device's share
+* Output noise with each device's share. Each noise run leaves its integrated plot
+* current, so we step back to the spectra before writing them.
 set filetype=ascii
 noise v(out1p, out1n) vin1p dec 20 10 10k 1
 setplot previous
@@ -116,7 +117,7 @@ noise v(out2p, out2n) vin2p dec 20 10 10k 1
 setplot previous
 write noise2.raw
 
-* Both outputs to their limits and back
+* Both outputs to their limits and back, tstep + trise + tfall
 tran 20n 18.5u
 wrdata limits.txt v(out1p) v(out1n) v(out2p) v(out2n)
 .endc
