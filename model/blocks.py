@@ -31,9 +31,10 @@ RESISTORS = {
     "r2": ("integrator2.spice", ["xr2p", "xr2n"]),
     "rd2": ("integrator2.spice", ["xrdp", "xrdn"]),
 }
+# Integrating capacitors by the nodes of their plates, one pair a side
 CAPACITORS = {
-    "c1": ("integrator1.spice", "sn", "outp"),
-    "c2": ("integrator2.spice", "sn", "outp"),
+    "c1": ("integrator1.spice", [("sn", "outp"), ("sp", "outn")]),
+    "c2": ("integrator2.spice", [("sn", "outp"), ("sp", "outn")]),
 }
 
 # Input steps of ota_integrator.sp, which must match its tstep, trise and tfall
@@ -148,6 +149,8 @@ def instance(statement_list, name):
 
 def geometry(words):
     params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    if set(params) != {"w", "l"}:
+        raise BlockError(f"{words[0]} has parameters other than w and l")
     try:
         return float(params["w"]), float(params["l"])
     except (KeyError, ValueError):
@@ -177,18 +180,18 @@ def loop_geometry():
         if len(shapes) > 1:
             raise BlockError(f"{name}: {', '.join(instances)} differ")
         result[element] = shapes.pop() + (1,)
-    for element, (name, top, bottom) in CAPACITORS.items():
-        plates = []
+    for element, (name, sides) in CAPACITORS.items():
+        plates = {side: [] for side in sides}
         for statement in netlist_statements(name):
-            words = statement.split()
-            if "sky130_fd_pr__cap_mim_m3_1" in [word.lower() for word in words]:
-                if [word.lower() for word in words[1:3]] == [top, bottom]:
-                    plates.append(geometry(words))
-        if not plates:
-            raise BlockError(f"{name}: no plate between {top} and {bottom}")
-        if len(set(plates)) > 1:
-            raise BlockError(f"{name}: plates between {top} and {bottom} differ in size")
-        result[element] = plates[0] + (len(plates),)
+            words = [word.lower() for word in statement.split()]
+            if "sky130_fd_pr__cap_mim_m3_1" in words and tuple(words[1:3]) in plates:
+                plates[tuple(words[1:3])].append(geometry(words))
+        found = list(plates.values())
+        if not found[0]:
+            raise BlockError(f"{name}: no plate between {' and '.join(sides[0])}")
+        if any(sorted(side) != sorted(found[0]) for side in found) or len(set(found[0])) > 1:
+            raise BlockError(f"{name}: the plates of {element} differ in size or number")
+        result[element] = found[0][0] + (len(found[0]),)
     return result
 
 

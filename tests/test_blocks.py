@@ -1,3 +1,4 @@
+import contextlib
 import math
 import os
 import shutil
@@ -97,6 +98,24 @@ class Plausibility(unittest.TestCase):
                 blocks.check_range({"rd1_ohm": value}, {"rd1_ohm": (low, high)})
 
 
+@contextlib.contextmanager
+def edited_integrators(name, edit):
+    """The loop geometry read from copies of the integrators, one of them edited."""
+    with tempfile.TemporaryDirectory() as folder:
+        for integrator in ("integrator1.spice", "integrator2.spice"):
+            shutil.copy(os.path.join(blocks.NETLIST, integrator), folder)
+        path = os.path.join(folder, name)
+        with open(path) as handle:
+            text = edit(handle.read())
+        with open(path, "w") as handle:
+            handle.write(text)
+        saved, blocks.NETLIST = blocks.NETLIST, folder
+        try:
+            yield
+        finally:
+            blocks.NETLIST = saved
+
+
 class Geometry(unittest.TestCase):
     def test_read_from_the_netlists(self):
         shapes = blocks.loop_geometry()
@@ -106,37 +125,30 @@ class Geometry(unittest.TestCase):
         self.assertEqual(shapes["c2"], (24.85, 24.85, 4))
 
     def test_changed_rd2_reaches_the_parameters(self):
-        with tempfile.TemporaryDirectory() as folder:
-            for name in ("integrator1.spice", "integrator2.spice"):
-                shutil.copy(os.path.join(blocks.NETLIST, name), folder)
-            path = os.path.join(folder, "integrator2.spice")
-            with open(path) as handle:
-                text = handle.read().replace("l=731.58", "l=651.2")
-            with open(path, "w") as handle:
-                handle.write(text)
-            saved, blocks.NETLIST = blocks.NETLIST, folder
-            try:
-                shapes = blocks.loop_geometry()
-            finally:
-                blocks.NETLIST = saved
+        with edited_integrators("integrator2.spice", lambda text: text.replace("l=731.58", "l=651.2")):
+            shapes = blocks.loop_geometry()
         self.assertEqual(shapes["rd2"], (0.35, 651.2, 1))
+        self.assertEqual(blocks.geometry_params(shapes)["rd2_l"], 651.2)
 
     def test_sides_that_differ_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            for name in ("integrator1.spice", "integrator2.spice"):
-                shutil.copy(os.path.join(blocks.NETLIST, name), folder)
-            path = os.path.join(folder, "integrator2.spice")
-            with open(path) as handle:
-                text = handle.read().replace("xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=731.58",
-                                             "xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=700")
-            with open(path, "w") as handle:
-                handle.write(text)
-            saved, blocks.NETLIST = blocks.NETLIST, folder
-            try:
-                with self.assertRaisesRegex(BlockError, "differ"):
-                    blocks.loop_geometry()
-            finally:
-                blocks.NETLIST = saved
+        def edit(text):
+            return text.replace("xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=731.58",
+                                "xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=700")
+        with edited_integrators("integrator2.spice", edit):
+            with self.assertRaisesRegex(BlockError, "differ"):
+                blocks.loop_geometry()
+
+    def test_capacitor_sides_that_differ_fail(self):
+        def edit(text):
+            return "".join(line + "\n" for line in text.splitlines() if not line.startswith("xc1n4 "))
+        with edited_integrators("integrator1.spice", edit):
+            with self.assertRaisesRegex(BlockError, "plates of c1"):
+                blocks.loop_geometry()
+
+    def test_multiplier_fails(self):
+        with edited_integrators("integrator1.spice", lambda text: text.replace("l=280.02 $", "l=280.02 m=2 $")):
+            with self.assertRaisesRegex(BlockError, "other than w and l"):
+                blocks.loop_geometry()
 
     def test_header_settings(self):
         self.assertEqual(blocks.header_settings(os.path.join(CASES, "header_tt.spice")), (27.0, 1.0))
