@@ -2,6 +2,7 @@ import contextlib
 import math
 import os
 import shutil
+import subprocess
 import sys
 import tempfile
 import time
@@ -337,6 +338,39 @@ class Pulses(unittest.TestCase):
         time_points, plus, minus, sum_plus, sum_minus, edges = self.waveforms(bits, 2.5e-6)
         with self.assertRaises(BlockError):
             blocks.dac_figures(time_points, minus, plus, sum_plus, sum_minus, edges, bits)
+
+
+class Command(unittest.TestCase):
+    def run_command(self, **settings):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        environment.update(settings)
+        return subprocess.run([sys.executable, "-m", "model.blocks"], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+
+    def test_without_the_environment_fails(self):
+        done = self.run_command()
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn(" = ", done.stdout)
+
+    def test_missing_header_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.run_command(SIGNOFF_DIR=folder, SIGNOFF_HEADER=os.path.join(folder, "absent.spice"),
+                                    SIGNOFF_NETLIST=os.path.join(CASES, "no_cells.spice"))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("absent.spice", done.stderr)
+        self.assertNotIn(" = ", done.stdout)
+
+
+class NgspiceError(unittest.TestCase):
+    def test_error_in_a_run_fails(self):
+        saved, blocks.MODEL = blocks.MODEL, CASES
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaisesRegex(BlockError, "broken: .*vmissing"):
+                    blocks.run_deck(folder, "broken", None, os.path.join(ROOT, "tests", "cases", "deck", "header.spice"),
+                                    os.path.join(CASES, "no_cells.spice"))
+        finally:
+            blocks.MODEL = saved
 
 
 class ResistorNoise(unittest.TestCase):

@@ -54,6 +54,11 @@ class Compose(unittest.TestCase):
         with self.assertRaisesRegex(DeckError, "defined twice: leaf"):
             compose(case("partial.sp"), HEADER, NETLIST)
 
+    def test_whole_circuit_bench(self):
+        text = compose(os.path.join(ROOT, "bench", "sdm_dc.sp"), HEADER, case("leaf_cells.spice"))
+        self.assertEqual(subckts(text), ["ota1", "integrator1", "ota2", "integrator2", "sdm"])
+        self.assertTrue(text.startswith("Whole modulator at +0.25 FS from a supply ramp\n"))
+
     def test_missing_netlist_fails(self):
         with self.assertRaises(DeckError):
             compose(case("top.sp"), HEADER, case("cells/absent.spice"))

@@ -1,0 +1,11 @@
+* Stand-ins for the modulator's leaf cells, as the cell netlist lists them
+.subckt bias vdd vss vrefp vrefn vbn vbp vcm
+.ends bias
+.subckt ota1_core vdd vss inp inn outp outn vbn vbp vcm sense gate ocm cmin
+.ends ota1_core
+.subckt ota2_core vdd vss inp inn outp outn vbn vbp vcm sense gate ocm cmin
+.ends ota2_core
+.subckt comparator vdd vss inp inn clk q qb
+.ends comparator
+.subckt rto_dac vdd vss vrefp vrefn phi q qb dacp dacn
+.ends rto_dac
