@@ -57,7 +57,9 @@ A few figures need a word on how they are taken.
   its inputs from an ideal source and gave 451, 48.2 and 28.9 nV/√Hz at 10 Hz, 1 kHz and 10 kHz,
   the same as the figures from the integrator to 0.3 %.
 - **Resistor noise.** Each resistor's short-circuit noise current is read through a 0 V source
-  and a 1 V/A transresistance. At 1 kHz it is 4kT/R within 0.1 % at every corner. The lone
+  and a 1 V/A transresistance. At 1 kHz it is 4kT/R within 0.1 % at every corner. The same deck
+  run at 20 Hz at tt (a scratch copy) gives the same densities, so the resistors' noise is white
+  in the band. The lone
   400k res_high_po reads 81.4 nV/√Hz at 27 C (the tt run, and the unit test
   `test_lone_resistor`, which simulates it at tt).
 - **Comparator delay.** From clk rising through vdd/2 to the later of q and qb crossing vdd/2, in
