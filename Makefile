@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sdm unit layout plots signoff test clean crossings power-up overload mismatch
+.PHONY: all sdm unit layout plots signoff test clean crossings power-up overload mismatch model rd2-trim
 
 all: test
 
@@ -23,10 +23,30 @@ layout:
 	cd build/layout && $(MAGIC) ../../layout/ota1_core.tcl </dev/null >ota1_core.log 2>&1
 	@test -s build/layout/ota1_core.gds || { tail -20 build/layout/ota1_core.log; exit 1; }
 
-# Pictures for the documents
+# Pictures for the documents: the drawn cell, then the model at every corner, ota1's
+# loop gain and the DAC pulses at tt, plotted by model/plots.py
 plots: layout
 	mkdir -p doc/plots
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/ota1_core.gds doc/plots/ota1_core_layout.png
+	rm -rf build/plots
+	signoff sim -j 3 --out build/plots signoff/rto_sdm.toml model --corner tt,ss_cold,ff_hot
+	signoff sim -j 1 --out build/plots-loop signoff/rto_sdm.toml ota1_loop --corner tt
+	signoff sim -j 1 --out build/plots-dac signoff/rto_sdm.toml dac_isi --corner tt
+	mkdir -p build/plots/spec/ota1_loop build/plots/spec/dac_isi
+	ln -sfn ../../../plots-loop/spec/ota1_loop/tt build/plots/spec/ota1_loop/tt
+	ln -sfn ../../../plots-dac/spec/dac_isi/tt build/plots/spec/dac_isi/tt
+	$(PYTHON) -m model.plots build/plots/spec doc/plots
+
+# Model bench at one corner
+model: layout
+	signoff sim -j 1 signoff/rto_sdm.toml model --corner $(CORNER)
+
+# Rd2 for the best worst-corner SNDR: the model bench at every corner, then a sweep of
+# the model alone on their block figures
+rd2-trim: layout
+	rm -rf build/rd2-trim
+	signoff sim -j 3 --out build/rd2-trim signoff/rto_sdm.toml model --corner tt,ss_cold,ff_hot
+	$(PYTHON) -m model.trim build/rd2-trim/spec/model
 
 # Unit tests of the measurement code
 unit:

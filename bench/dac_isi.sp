@@ -57,8 +57,8 @@ rinn mid inn 1k
 
 * Second DAC and the second integrator's input resistors as loads
 xdac2 vdd 0 vrefp vrefn phi q qb d2p d2n rto_dac
-xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
-xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
+xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
+xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 xr2p v1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=400.43
 xr2n v1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=400.43
 

@@ -27,8 +27,8 @@ xr2n inn sp 0 sky130_fd_pr__res_high_po w=0.35 l=400.43
 * DAC resistors, driven (phi high) through the switch
 rdacp ground dacp 2k
 rdacn ground dacn 2k
-xrdp dacp sn 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
-xrdn dacn sp 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
+xrdp dacp sn 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
+xrdn dacn sp 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 * C2
 xc2p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc2p2 sn outp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85

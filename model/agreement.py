@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from model.bench import BenchError, block_figures, corner_setting, corner_vcm
+from model.blocks import BlockError
 from model.deck import DeckError, compose
 from model.loop import simulate
 from model.parameters import ParameterError, from_blocks
@@ -60,7 +61,7 @@ def main():
         measured = transistor_mean(folder, header, netlist)
         p = from_blocks(block_figures(folder), corner_vcm())
         predicted = model_mean(p)
-    except (BenchError, DeckError, MeasureError, ParameterError, OSError,
+    except (BenchError, BlockError, DeckError, MeasureError, ParameterError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

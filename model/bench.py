@@ -6,8 +6,9 @@ import sys
 
 import numpy as np
 
+from model.blocks import BlockError, MeasureError, characterise
 from model.loop import PERIOD, simulate
-from model.parameters import ParameterError, from_blocks, input_noise
+from model.parameters import FIGURES, ParameterError, from_blocks, input_noise
 from model.spectrum import SpectrumError, sine, sndr, tone
 
 CYCLES = 65536
@@ -30,7 +31,6 @@ def corner_setting(name):
 
 def block_figures(folder):
     """Transistor block runs at this corner, through the corner's header and netlist."""
-    from model.blocks import characterise
     return characterise(folder, corner_setting("HEADER"), corner_setting("NETLIST"))
 
 
@@ -58,7 +58,7 @@ def main():
         p = from_blocks(figures, corner_vcm())
         noisy = sndr_run(p)
         quiet = sndr_run(p, noise=False)
-    except (BenchError, ParameterError, SpectrumError) as error:
+    except (BenchError, BlockError, MeasureError, ParameterError, SpectrumError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -68,6 +68,8 @@ def main():
     with open(os.path.join(folder, "figures.json"), "w") as handle:
         json.dump({"figures": figures, "bin": noisy["bin"], "cycles": CYCLES}, handle, indent=1)
 
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
     print(f"sqnr_db = {quiet['sndr_db']:.2f}")
     print(f"noise_uv = {noise_rms * 1e6:.2f}")
     print(f"noise_db = {20 * np.log10(signal_rms / noise_rms):.2f}")

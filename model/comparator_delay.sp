@@ -42,8 +42,8 @@ xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
 cwd1p d1p 0 5f
 cwd1n d1n 0 5f
 xdac2 vdd 0 vrefp vrefn phi q qb d2p d2n rto_dac
-xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
-xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
+xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
+xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 cwd2p d2p 0 5f
 cwd2n d2n 0 5f
 

@@ -35,7 +35,7 @@ class Parameters:
     rd1: float = 280e3
     c1: float = 7.8e-12
     r2: float = 400e3
-    rd2: float = 730e3
+    rd2: float = 775e3
     c2: float = 5e-12
     rg_arm: float = 1e6
     rg_shunt: float = 43e3

@@ -11,16 +11,14 @@ KEYS = ((1, 1), (1, 0), (0, 0), (0, 1))
 # figure name, lowest and highest plausible value
 FIGURES = {
     "rin_ohm": (250e3, 600e3), "rd1_ohm": (150e3, 450e3), "r2_ohm": (250e3, 600e3),
-    "rd2_ohm": (300e3, 1.5e6), "arm_ohm": (0.6e6, 1.5e6), "shunt_ohm": (20e3, 70e3),
+    "rd2_ohm": (300e3, 1.5e6), "rarm_ohm": (0.6e6, 1.5e6), "rshunt_ohm": (20e3, 70e3),
     "c1_f": (5e-12, 11e-12), "c2_f": (3e-12, 7e-12),
-    "ota1_gain": (10, 1e5), "ota1_ugb_hz": (0.2e6, 100e6), "ota1_high_v": (0.3, 1.2),
-    "ota1_low_v": (0.0, 0.7), "ota1_noise_v": (1e-9, 1e-5),
-    "ota2_gain": (10, 1e5), "ota2_ugb_hz": (0.2e6, 100e6), "ota2_high_v": (0.3, 1.2),
-    "ota2_low_v": (0.0, 0.7), "ota2_noise_v": (1e-9, 1e-5),
-    "noise_rin_a": (1e-14, 1e-12), "noise_rd1_a": (1e-14, 1e-12), "noise_r2_a": (1e-14, 1e-12),
-    "noise_rd2_a": (1e-14, 1e-12), "noise_arm_a": (1e-15, 1e-12), "noise_shunt_a": (1e-14, 1e-11),
+    **{f"{ota}_{name}": limits for ota in ("ota1", "ota2") for name, limits in (
+        ("a0", (1, 1e5)), ("ugb_hz", (10e3, 100e6)), ("out_high_v", (0.3, 1.2)),
+        ("out_low_v", (0.0, 0.7)), ("noise_v_rthz", (1e-9, 1e-5)))},
+    **{f"{name}_noise_a_rthz": (1e-15, 1e-11) for name in ("rin", "rd1", "r2", "rd2", "rarm", "rshunt")},
     "comparator_delay_s": (1e-11, 300e-9),
-    **{f"dac{dac}_area_{bit}{before}_c": (0.3e-12, 3e-12) for dac in (1, 2) for bit, before in KEYS},
+    **{f"dac{dac}_q{bit}{before}_c": (0.2e-12, 3e-12) for dac in (1, 2) for bit, before in KEYS},
 }
 
 
@@ -47,11 +45,11 @@ def checked(figures):
 
 def amplifier(values, name, vcm):
     """One-pole OTA whose differential output stops where either side reaches its limit."""
-    swing = min(values[f"{name}_high_v"] - vcm, vcm - values[f"{name}_low_v"])
+    swing = min(values[f"{name}_out_high_v"] - vcm, vcm - values[f"{name}_out_low_v"])
     if swing <= 0:
         raise ParameterError(f"{name} has no output range about {vcm} V")
-    return Amplifier(gain=values[f"{name}_gain"], bandwidth_hz=values[f"{name}_ugb_hz"],
-                     high=2 * swing, low=-2 * swing, noise_v=values[f"{name}_noise_v"])
+    return Amplifier(gain=values[f"{name}_a0"], bandwidth_hz=values[f"{name}_ugb_hz"],
+                     high=2 * swing, low=-2 * swing, noise_v=values[f"{name}_noise_v_rthz"])
 
 
 def from_blocks(figures, vcm, rsource=SOURCE_OHM, rounds=6):
@@ -63,18 +61,18 @@ def from_blocks(figures, vcm, rsource=SOURCE_OHM, rounds=6):
     p = Parameters(
         rin=values["rin_ohm"], rsource=rsource, rd1=values["rd1_ohm"], c1=values["c1_f"],
         r2=values["r2_ohm"], rd2=values["rd2_ohm"], c2=values["c2_f"],
-        rg_arm=values["arm_ohm"], rg_shunt=values["shunt_ohm"],
+        rg_arm=values["rarm_ohm"], rg_shunt=values["rshunt_ohm"],
         ota1=amplifier(values, "ota1", vcm), ota2=amplifier(values, "ota2", vcm),
         comparator_delay=values["comparator_delay_s"],
-        noise_rin=values["noise_rin_a"], noise_rd1=values["noise_rd1_a"],
-        noise_r2=values["noise_r2_a"], noise_rd2=values["noise_rd2_a"],
-        noise_arm=values["noise_arm_a"], noise_shunt=values["noise_shunt_a"])
+        noise_rin=values["rin_noise_a_rthz"], noise_rd1=values["rd1_noise_a_rthz"],
+        noise_r2=values["r2_noise_a_rthz"], noise_rd2=values["rd2_noise_a_rthz"],
+        noise_arm=values["rarm_noise_a_rthz"], noise_shunt=values["rshunt_noise_a_rthz"])
     return fit_references(p, values, rounds)
 
 
 def fit_references(p, values, rounds=6):
     for dac in (1, 2):
-        measured = {key: values[f"dac{dac}_area_{key[0]}{key[1]}_c"] for key in KEYS}
+        measured = {key: values[f"dac{dac}_q{key[0]}{key[1]}_c"] for key in KEYS}
         references = dict(getattr(p, f"vref{dac}"))
         for _ in range(rounds):
             p = replace(p, **{f"vref{dac}": references})

@@ -27,8 +27,8 @@ SIZE = (5.0, 3.2)
 
 
 def printed(folder, name):
-    """A figure that the run printed as 'name = value' in its log."""
-    with open(os.path.join(folder, "run.log")) as handle:
+    """A figure that a command bench printed as 'name = value' in its log."""
+    with open(os.path.join(folder, "command.log")) as handle:
         for line in handle:
             words = line.split()
             if len(words) == 3 and words[0] == name and words[1] == "=":

@@ -13,9 +13,9 @@ import numpy as np
 from model.bench import sndr_run
 from model.parameters import ParameterError, from_blocks
 
-CANDIDATES_KOHM = np.arange(600, 901, 25)
+CANDIDATES_KOHM = np.arange(625, 851, 25)
 LEVELS_DBFS = (-6.0,)
-SEEDS = (1, 2)
+SEEDS = (1, 2, 3)
 VCM = 0.45
 
 
@@ -35,8 +35,8 @@ def scaled(p, rd2):
 
 
 def score(p):
-    """Worst SNDR over the seeds at -6 dBFS."""
-    return min(sndr_run(p, level, seed=seed)["sndr_db"] for level in LEVELS_DBFS for seed in SEEDS)
+    """Mean SNDR over the seeds at -6 dBFS; one seed alone scatters by about 0.5 dB."""
+    return float(np.mean([sndr_run(p, level, seed=seed)["sndr_db"] for level in LEVELS_DBFS for seed in SEEDS]))
 
 
 def main(argv):

@@ -10,9 +10,9 @@ xota vdd vss sp sn outp outn vbn vbp vcm ota2
 xr2p inp sn vss sky130_fd_pr__res_high_po w=0.35 l=400.43 $ 400k, same as Rin so v1 and v2 scale alike
 xr2n inn sp vss sky130_fd_pr__res_high_po w=0.35 l=400.43 $ matches xr2p
 
-* DAC resistors, 730k a side, k2/k1 = 1.5 centred on the RC spread
-xrdp dacp sn vss sky130_fd_pr__res_high_po w=0.35 l=731.58 $ 730k, k2/k1 = 1.5 at nominal RC
-xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=731.58 $ matches xrdp
+* DAC resistors, 775k a side, from the model's best worst-corner SNDR
+xrdp dacp sn vss sky130_fd_pr__res_high_po w=0.35 l=778.02 $ 775k, set by the model over the three corners (k2/k1 = 1.41 at nominal RC)
+xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=778.02 $ matches xrdp
 
 * Integrating capacitors, 5 pF a side as four 1.25 pF MIM plates
 xc2p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF, a quarter of C2 = 5 pF for +-0.2 V at fast RC

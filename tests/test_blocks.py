@@ -120,20 +120,20 @@ def edited_integrators(name, edit):
 class Geometry(unittest.TestCase):
     def test_read_from_the_netlists(self):
         shapes = blocks.loop_geometry()
-        self.assertEqual(shapes["rd2"], (0.35, 731.58, 1))
+        self.assertEqual(shapes["rd2"], (0.35, 778.02, 1))
         self.assertEqual(shapes["rshunt"], (0.35, 42.18, 1))
         self.assertEqual(shapes["c1"], (31.08, 31.08, 4))
         self.assertEqual(shapes["c2"], (24.85, 24.85, 4))
 
     def test_changed_rd2_reaches_the_parameters(self):
-        with edited_integrators("integrator2.spice", lambda text: text.replace("l=731.58", "l=651.2")):
+        with edited_integrators("integrator2.spice", lambda text: text.replace("l=778.02", "l=651.2")):
             shapes = blocks.loop_geometry()
         self.assertEqual(shapes["rd2"], (0.35, 651.2, 1))
         self.assertEqual(blocks.geometry_params(shapes)["rd2_l"], 651.2)
 
     def test_sides_that_differ_fail(self):
         def edit(text):
-            return text.replace("xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=731.58",
+            return text.replace("xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=778.02",
                                 "xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=700")
         with edited_integrators("integrator2.spice", edit):
             with self.assertRaisesRegex(BlockError, "differ"):

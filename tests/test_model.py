@@ -58,7 +58,7 @@ class IdealLoop(unittest.TestCase):
 
 
 def figures():
-    """Block-run figures typed in for tests: tt-like values, 4kT/R resistor noise."""
+    """Block-run figures typed in from a tt block run, rounded."""
     with open(os.path.join(CASES, "model_figures.json")) as handle:
         return json.load(handle)
 
@@ -97,7 +97,7 @@ class BlockFigures(unittest.TestCase):
 
     def test_typed_figures_give_parameters(self):
         p = from_blocks(figures(), vcm=0.45)
-        self.assertAlmostEqual(p.ota1.high, 0.6, places=6)
+        self.assertAlmostEqual(p.ota1.high, 2 * (0.45 - 0.027), places=6)
         self.assertAlmostEqual(p.rsource, 1e3)
 
     def test_missing_figure_fails(self):
@@ -107,7 +107,7 @@ class BlockFigures(unittest.TestCase):
             from_blocks(values, vcm=0.45)
 
     def test_garbled_figure_fails(self):
-        for garbage in (float("nan"), "1.2e6", None, 1e12):
+        for garbage in (float("nan"), "1.2e6", None, 1e12, -5e6):
             values = figures()
             values["ota1_ugb_hz"] = garbage
             with self.assertRaises(ParameterError):
@@ -115,7 +115,7 @@ class BlockFigures(unittest.TestCase):
 
     def test_no_output_range_fails(self):
         values = figures()
-        values["ota1_high_v"] = 0.40
+        values["ota1_out_high_v"] = 0.40
         with self.assertRaises(ParameterError):
             from_blocks(values, vcm=0.45)
 

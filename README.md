@@ -104,7 +104,7 @@ that failed is on the pending list, so the IP is not signed off. The kit is sky1
 | comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period |
 | rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp, two nfet switches to vrefn, and their gating drivers |
 | integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1, C1 = 7.8 pF and the resonator T network (level above) |
-| integrator2 | `netlist/integrator2.spice` | ota2, R2 = 400k, Rd2 = 730k, C2 = 5 pF (level above) |
+| integrator2 | `netlist/integrator2.spice` | ota2, R2 = 400k, Rd2 = 775k, C2 = 5 pF (level above) |
 | sdm | `netlist/sdm.spice` | the whole modulator (level above) |
 
 The clock phases and the references come from outside. The comparator decides on the rising edge
