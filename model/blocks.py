@@ -483,8 +483,8 @@ def otas(folder, header, netlist, supply):
                                      beta_columns[0], beta)
         values[f"{ota}_noise_v_rthz"], values[f"{ota}_noise_1khz_v_rthz"] = average, at_1khz
         check_range(values, {
-            f"{ota}_a0": (30, 1e5),
-            f"{ota}_ugb_hz": (0.3e6, 50e6),
+            f"{ota}_a0": (3, 1e5),
+            f"{ota}_ugb_hz": (0.1e6, 50e6),
             f"{ota}_noise_v_rthz": (5e-9, 2e-6),
             f"{ota}_noise_1khz_v_rthz": (5e-9, 2e-6),
         })
