@@ -1,0 +1,61 @@
+Level shifter delay from the comparator's bit to the decimator's flip-flop
+.include ../netlist/comparator.spice
+.include ../netlist/rto_dac.spice
+.include ../netlist/level_shifter.spice
+
+.param ts=781.25n
+.param tstart=200n
+.param cycles=14
+.param vicm=0.45
+.param vbit=10m
+
+* Supplies and references
+vsupply vdd 0 {vdd}
+vdig_source digital 0 {vdig}
+rdig digital vdig 2
+vrefp_source refp 0 {vrefp}
+rrefp refp vrefp 20
+vrefn_source refn 0 {vrefn}
+rrefn refn vrefn 20
+vmid mid 0 {vicm}
+
+* Clock phases, 2 ns edges through 500 ohm
+vclk clk_source 0 pulse(0 {vdd} {tstart} 2n 2n {ts/2-2n} {ts})
+rclk clk_source clk 500
+vphi phi_source 0 pulse(0 {vdd} {tstart+0.1*ts} 2n 2n {ts/2-2n} {ts})
+rphi phi_source phi 500
+
+* Comparator input flips half a period ahead of each decision, so q toggles every cycle
+.param tchange={tstart+0.5*ts+20n}
+vcp cp_source 0 pulse({vicm+vbit/2} {vicm-vbit/2} {tchange} 2n 2n {ts-2n} {2*ts})
+rcp cp_source cp 1k
+vcn cn_source 0 pulse({vicm-vbit/2} {vicm+vbit/2} {tchange} 2n 2n {ts-2n} {2*ts})
+rcn cn_source cn 1k
+
+* Comparator with its bit lines and both DACs, as in the modulator
+xcmp vdd 0 cp cn clk q qb comparator
+cwq q 0 10f
+cwqb qb 0 10f
+xdac1 vdd 0 vrefp vrefn phi q qb d1p d1n rto_dac
+xdac2 vdd 0 vrefp vrefn phi q qb d2p d2n rto_dac
+xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
+xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
+xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
+xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=731.58
+
+* Shifter under test, loaded by the decimator's input flip-flop and the wire to it
+xdut vdd vdig 0 q qb out level_shifter
+cflop out 0 5f
+cwout out 0 10f
+
+.save v(clk) v(q) v(qb) v(out) i(vdig_source)
+
+.tran 0.1n {tstart+cycles*ts} 0 0.2n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata level_shifter.txt v(clk) v(q) v(qb) v(out) i(vdig_source)
+.endc
+.end

@@ -1,0 +1,21 @@
+* Level shifter from vdd to vdig, out follows in (out high while in is high)
+
+.subckt level_shifter vdd vdig vss in inb out
+
+* Pull-downs, driven from the vdd domain
+xpda x in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, overcomes a fully-on xpua from 0.65 V of gate drive at ss, 0 C and 1.95 V
+xpdb y inb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xpda
+
+* Cross-coupled pull-ups on vdig
+xpua x y vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, so the pull-down wins and the overlap current is short
+xpub y x vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xpua
+
+* Output inverter on x, so out is in
+xbp out x vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 15 fF of flip-flop and wire
+xbn out x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
+
+* Wire estimates
+cwx x vss 1f
+cwy y vss 1f
+cwout out vss 1f
+.ends level_shifter
