@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits
 from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, window_mean
+from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, bit_levels, window_mean
 
 FULL_SCALE = 0.5
 OVERLOAD_CYCLES = 40
@@ -64,8 +64,7 @@ def main():
                 raise MeasureError(f"{name} still on a rail at {last:.4e} s, after the window opened")
             recovery[name] = (last - stop) / PERIOD
 
-        difference = [q - qb for q, qb in zip(columns[2], columns[3])]
-        bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
+        bits = sample_bits(time, bit_levels(columns), edges, 0.4 * PERIOD)
         mean, window_toggles = window_mean(columns, edges, supply, target_cm)
         during = [b for e, b in zip(edges, bits) if start <= e <= stop]
     except MeasureError as error:

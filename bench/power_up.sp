@@ -17,6 +17,10 @@ rrefp refp vrefp 20
 vrefn_source refn 0 pwl(0 0 {tramp} {vrefn})
 rrefn refn vrefn 20
 
+* Digital supply for the shifter, ramped with vdd
+vdig_source digital 0 pwl(0 0 {tlead} 0 {tup} {vdig})
+rdig digital vdig 2
+
 * Clock phases start once vdd is up, 2 ns edges through 500 ohm
 vclk clk_source 0 pulse(0 {vdd} {tup} 2n 2n {ts/2-2n} {ts})
 rclk clk_source clk 500
@@ -29,13 +33,13 @@ rinp inp_source inp 1k
 vinn inn_source 0 pwl(0 0 {tlead} 0 {tup} {vicm-vin/2})
 rinn inn_source inn 1k
 
-xdut vdd 0 inp inn vrefp vrefn clk phi q qb sdm
+xdut vdd vdig 0 inp inn vrefp vrefn clk phi bit sdm
 
-* Pin loads: the bit goes to a level shifter on the digital side
-cloadq q 0 5f
-cloadqb qb 0 5f
+* The decimator's input flip-flop and the wire to it
+cflop bit 0 5f
+cwbit bit 0 10f
 
-.save v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
+.save v(clk) v(bit) v(vdig) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
 .save v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
 
 .tran 1n {tup+cycles*ts} 0 2n
@@ -44,6 +48,6 @@ cloadqb qb 0 5f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata power_up.txt v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn) v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
+wrdata power_up.txt v(clk) v(bit) v(vdig) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn) v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
 .endc
 .end

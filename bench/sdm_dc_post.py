@@ -11,7 +11,7 @@ PERIOD = 781.25e-9
 CYCLES = 384
 WINDOW = 256
 INPUT_FS = 0.25
-COLUMNS = ["time", "v(clk)", "v(q)", "v(qb)", "v(xdut.v1p)", "v(xdut.v1n)",
+COLUMNS = ["time", "v(clk)", "v(bit)", "v(vdig)", "v(xdut.v1p)", "v(xdut.v1n)",
            "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm)", "v(xdut.vbn)"]
 
 
@@ -37,11 +37,15 @@ def settled(columns, at, supply, target_cm):
     return problems
 
 
+def bit_levels(columns):
+    """The shifted bit against half its own supply, positive for a 1."""
+    return [bit - digital / 2 for bit, digital in zip(columns[2], columns[3])]
+
+
 def window_mean(columns, edges, supply, target_cm):
     """Weighted mean of the bits in the last WINDOW periods, once the circuit has settled."""
     time = columns[0]
-    difference = [q - qb for q, qb in zip(columns[2], columns[3])]
-    bits = sample_bits(time, difference, edges, 0.4 * PERIOD)
+    bits = sample_bits(time, bit_levels(columns), edges, 0.4 * PERIOD)
     problems = settled(columns, edges[CYCLES - WINDOW], supply, target_cm)
     if problems:
         raise MeasureError("not settled when the window opens: " + "; ".join(problems))

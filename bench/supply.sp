@@ -14,6 +14,10 @@ rrefp refp vrefp 20
 vrefn_source refn 0 pwl(0 0 {tramp} {vrefn})
 rrefn refn vrefn 20
 
+* Digital supply for the shifter, ramped with vdd
+vdig_source digital 0 pwl(0 0 {tramp} {vdig})
+rdig digital vdig 2
+
 * Clock phases from the bench, 2 ns edges through 500 ohm
 vclk clk_source 0 pulse(0 {vdd} {tramp} 2n 2n {ts/2-2n} {ts})
 rclk clk_source clk 500
@@ -26,11 +30,11 @@ rinp inp_source inp 1k
 vinn inn_source 0 {vicm}
 rinn inn_source inn 1k
 
-xdut vdd 0 inp inn vrefp vrefn clk phi q qb sdm
+xdut vdd vdig 0 inp inn vrefp vrefn clk phi bit sdm
 
-* Pin loads: the bit goes to a level shifter on the digital side
-cloadq q 0 5f
-cloadqb qb 0 5f
+* The decimator's input flip-flop and the wire to it
+cflop bit 0 5f
+cwbit bit 0 10f
 
 * Bias probe: a unit nfet on vbn with its drain held at vbn, fed from its own source so that its
 * current is not counted
@@ -42,7 +46,7 @@ xprobe probe_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 vreplica replica 0 0.064
 xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=128
 
-.save v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe) i(vreplica)
+.save v(clk) v(bit) v(vdig) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe) i(vreplica) i(vdig_source)
 
 .tran 1n {tramp+cycles*ts} 0 2n
 
@@ -50,6 +54,6 @@ xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=128
 run
 set wr_singlescale
 set wr_vecnames
-wrdata supply.txt v(clk) v(q) v(qb) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe) i(vreplica)
+wrdata supply.txt v(clk) v(bit) v(vdig) i(vsupply) i(vrefp_source) i(vrefn_source) i(vprobe) i(vreplica) i(vdig_source)
 .endc
 .end

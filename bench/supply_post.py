@@ -7,14 +7,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits, toggles
 from settle import SettleError, design_current
 from bias_start_post import RATIO, SLOPE
+from sdm_dc_post import bit_levels
 
 PERIOD = 781.25e-9
 CYCLES = 80
 WINDOW = 32
 PROBE_TOLERANCE = 0.1
 REPLICA_VOLTS = 0.064
-COLUMNS = ["time", "v(clk)", "v(q)", "v(qb)", "i(vsupply)", "i(vrefp_source)",
-           "i(vrefn_source)", "i(vprobe)", "i(vreplica)"]
+COLUMNS = ["time", "v(clk)", "v(bit)", "v(vdig)", "i(vsupply)", "i(vrefp_source)",
+           "i(vrefn_source)", "i(vprobe)", "i(vreplica)", "i(vdig_source)"]
 
 
 def average(time, values, start, stop):
@@ -34,9 +35,9 @@ def average(time, values, start, stop):
 
 
 def total_current(columns, start, stop):
-    """Sum of the magnitudes of the mean currents from vdd, vrefp and vrefn."""
+    """Sum of the magnitudes of the mean currents from vdd, vrefp, vrefn and vdig."""
     time = columns[0]
-    return sum(abs(average(time, columns[k], start, stop)) for k in (4, 5, 6))
+    return sum(abs(average(time, columns[k], start, stop)) for k in (4, 5, 6, 9))
 
 
 def main():
@@ -51,8 +52,7 @@ def main():
             raise MeasureError(f"{len(edges)} clock edges, expected {CYCLES}")
         start, stop = edges[CYCLES - WINDOW - 1], edges[CYCLES - 1]
 
-        difference = [q - qb for q, qb in zip(columns[2], columns[3])]
-        bits = sample_bits(time, difference, edges[CYCLES - WINDOW - 1:CYCLES - 1], 0.4 * PERIOD)
+        bits = sample_bits(time, bit_levels(columns), edges[CYCLES - WINDOW - 1:CYCLES - 1], 0.4 * PERIOD)
         if toggles(bits) < WINDOW // 4:
             raise MeasureError(f"bitstream toggles {toggles(bits)} times in the window")
 
@@ -66,12 +66,14 @@ def main():
 
         total = total_current(columns, start, stop)
         from_supply = abs(average(time, columns[4], start, stop))
+        from_digital = abs(average(time, columns[9], start, stop))
     except (MeasureError, SettleError) as error:
         print(f"supply_post: {error}", file=sys.stderr)
         return 1
     print(f"bias_ua = {probe * 1e6:.4f}")
     print(f"vdd_ua = {from_supply * 1e6:.4f}")
-    print(f"reference_ua = {(total - from_supply) * 1e6:.4f}")
+    print(f"vdig_ua = {from_digital * 1e6:.4f}")
+    print(f"reference_ua = {(total - from_supply - from_digital) * 1e6:.4f}")
     print(f"total_ua = {total * 1e6:.4f}")
     return 0
 

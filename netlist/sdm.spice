@@ -4,8 +4,9 @@
 .include integrator2.spice
 .include comparator.spice
 .include rto_dac.spice
+.include level_shifter.spice
 
-.subckt sdm vdd vss inp inn vrefp vrefn clk phi q qb
+.subckt sdm vdd vdig vss inp inn vrefp vrefn clk phi bit
 
 xbias vdd vss vrefp vrefn vbn vbp vcm bias
 
@@ -16,8 +17,9 @@ xint2 vdd vss v1p v1n v2p v2n d2p d2n vbn vbp vcm integrator2
 xcmp vdd vss v2p v2n clk q qb comparator
 xdac1 vdd vss vrefp vrefn phi q qb d1p d1n rto_dac
 xdac2 vdd vss vrefp vrefn phi q qb d2p d2n rto_dac
+xshift vdd vdig vss q qb bit level_shifter
 
-* Wire estimates: bit lines to both DACs and the pin, DAC lines to their resistors
+* Wire estimates: bit lines to both DACs and the shifter, DAC lines to their resistors
 cwq q vss 10f
 cwqb qb vss 10f
 cwd1p d1p vss 5f
