@@ -5,12 +5,14 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import bitstream
+import sdm_dc_post
 from bitstream import MeasureError
 
 import runfiles
 from runfiles import write_columns
 
 PERIOD = 781.25e-9
+DIGITAL = 1.8
 
 
 class WeightedMean(unittest.TestCase):
@@ -74,7 +76,7 @@ class Edges(unittest.TestCase):
 
 def write_run(folder, bits, swap=False, railed=False):
     """A wrdata file of the modulator: one bit a period, decided 20 ns after each clock edge."""
-    names = ["time", "v(clk)", "v(q)", "v(qb)", "v(xdut.v1p)", "v(xdut.v1n)",
+    names = ["time", "v(clk)", "v(bit)", "v(vdig)", "v(xdut.v1p)", "v(xdut.v1n)",
              "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm)", "v(xdut.vbn)"]
     start = 1e-6
     rows = [[0.0, 0, 0, 0, 0, 0, 0, 0, 0, 0]]
@@ -89,14 +91,21 @@ def write_run(folder, bits, swap=False, railed=False):
                 high = bit > 0
             if swap:
                 high = not high
-            q, qb = (1.0, 0.0) if high else (0.0, 1.0)
             v1 = 0.95 if railed else 0.5
-            rows.append([t, clock, q, qb, v1, 0.4, 0.47, 0.43, 0.45, 0.6])
+            rows.append([t, clock, DIGITAL if high else 0.0, DIGITAL, v1, 0.4, 0.47, 0.43, 0.45, 0.6])
     return write_columns(os.path.join(folder, "sdm_dc.txt"), names, rows)
 
 
 def run_post(folder):
     return runfiles.run_post("sdm_dc_post.py", folder)
+
+
+class BitLevels(unittest.TestCase):
+    def test_bit_against_half_its_supply(self):
+        columns = [[0.0, 1.0], [0.0, 0.0], [1.0, 0.8], [1.8, 1.8]]
+        levels = sdm_dc_post.bit_levels(columns)
+        self.assertAlmostEqual(levels[0], 0.1, places=12)
+        self.assertAlmostEqual(levels[1], -0.1, places=12)
 
 
 

@@ -11,7 +11,7 @@ from bitstream import MeasureError
 import runfiles
 
 
-NAMES = ["time", "v(clk)", "v(q)", "v(qb)", "v(xdut.v1p)", "v(xdut.v1n)",
+NAMES = ["time", "v(clk)", "v(bit)", "v(vdig)", "v(xdut.v1p)", "v(xdut.v1n)",
          "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm)", "v(xdut.vbn)"]
 
 

@@ -11,6 +11,7 @@ import runfiles
 from runfiles import write_columns
 
 PERIOD = 781.25e-9
+DIGITAL = 1.95
 PATTERN = [1, 1, -1, 1, 1, -1, 1, -1] * 48
 OVERLOAD = range(48, 88)
 
@@ -24,11 +25,10 @@ def write_run(folder, bits=PATTERN, overload=OVERLOAD, v1_railed=range(50, 96), 
         for offset in (0.0, 1e-9, 20e-9, 21e-9, PERIOD / 2, PERIOD / 2 + 1e-9):
             clock = 1.0 if 1e-9 <= offset < PERIOD / 2 + 1e-9 else 0.0
             high = (bits[n - 1] if offset < 21e-9 and n > 0 else bit) > 0
-            q, qb = (1.0, 0.0) if high else (0.0, 1.0)
             v1 = 0.95 if n in v1_railed else 0.5
             v2 = 0.05 if n in v2_railed else 0.43
             differential = 0.6 if n in overload else 0.125
-            rows.append([edge + offset, clock, q, qb, v1, 0.4, 0.47, v2, 0.45, 0.6,
+            rows.append([edge + offset, clock, DIGITAL if high else 0.0, DIGITAL, v1, 0.4, 0.47, v2, 0.45, 0.6,
                          0.45 + differential / 2, 0.45 - differential / 2])
     return write_columns(os.path.join(folder, "overload.txt"), overload_post.COLUMNS, rows)
 

@@ -11,6 +11,7 @@ import runfiles
 from runfiles import write_columns
 
 PERIOD = 781.25e-9
+DIGITAL = 1.8
 LEAD = 10e-6
 UP = 11e-6
 PATTERN = [1, 1, -1, 1, 1, -1, 1, -1] * 48
@@ -38,10 +39,9 @@ def write_run(folder, bits=PATTERN, early_vdd=False, early_clock=False, railed=F
                 continue
             clock = 1.0 if 1e-9 <= offset < PERIOD / 2 + 1e-9 else 0.0
             high = (bits[n - 1] if offset < 21e-9 and n > 0 else bit) > 0
-            q, qb = (1.0, 0.0) if high else (0.0, 1.0)
             vdd = min(1.0, 0.4 + 0.6 * (t - LEAD - 0.4e-6) / 0.6e-6)
             v1 = 0.95 if railed else 0.5
-            rows.append([t, clock, q, qb, v1, 0.4, 0.47, 0.43, 0.45, 0.6, vdd, -30e-6, -1e-6, 0.5e-6])
+            rows.append([t, clock, DIGITAL if high else 0.0, DIGITAL, v1, 0.4, 0.47, 0.43, 0.45, 0.6, vdd, -30e-6, -1e-6, 0.5e-6])
     return write_columns(os.path.join(folder, "power_up.txt"), power_up_post.COLUMNS, rows)
 
 

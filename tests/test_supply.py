@@ -15,10 +15,11 @@ from runfiles import write_columns
 PERIOD = 781.25e-9
 START = 1e-6
 RESISTANCE = 128e3
+DIGITAL = 1.8
 
 
-def waveform(early_ua=100.0, late_ua=30.0, toggle=True, probe_scale=1.0, step=PERIOD / 20):
-    """Rows of a supply.txt: 80 cycles after a 1 us ramp, q toggling every cycle when asked."""
+def waveform(early_ua=100.0, late_ua=30.0, toggle=True, probe_scale=1.0, digital_ua=2.0, step=PERIOD / 20):
+    """Rows of a supply.txt: 80 cycles after a 1 us ramp, the bit toggling every cycle when asked."""
     design = design_current(SLOPE, RATIO, RESISTANCE, 27.0)
     switch = START + 46.5 * PERIOD
     rows = []
@@ -29,9 +30,9 @@ def waveform(early_ua=100.0, late_ua=30.0, toggle=True, probe_scale=1.0, step=PE
         clk = 1.0 if t >= START and phase < 0.5 else 0.0
         cycle = int((t - START - 0.03 * PERIOD) // PERIOD) if t >= START + 0.03 * PERIOD else -1
         bit = (cycle % 2 == 0) if toggle else True
-        q, qb = (1.0, 0.0) if bit else (0.0, 1.0)
         supply = -(early_ua if t < switch else late_ua) * 1e-6
-        rows.append((t, clk, q, qb, supply, -1.0e-6, 0.5e-6, design * probe_scale, -0.064 / RESISTANCE))
+        rows.append((t, clk, DIGITAL if bit else 0.0, DIGITAL, supply, -1.0e-6, 0.5e-6, design * probe_scale,
+                     -0.064 / RESISTANCE, -digital_ua * 1e-6))
     return rows
 
 
@@ -78,15 +79,17 @@ class Post(unittest.TestCase):
         write(self.folder, waveform())
         result = run(self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        # 30 uA from vdd, 1 uA out of vrefp and 0.5 uA into vrefn
-        self.assertAlmostEqual(figure(result.stdout, "total_ua"), 31.5, places=2)
+        # 30 uA from vdd, 1 uA out of vrefp, 0.5 uA into vrefn and 2 uA from vdig
+        self.assertAlmostEqual(figure(result.stdout, "total_ua"), 33.5, places=2)
         self.assertAlmostEqual(figure(result.stdout, "reference_ua"), 1.5, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "vdig_ua"), 2.0, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "vdd_ua"), 30.0, places=2)
 
     def test_start_up_current_is_left_out(self):
-        write(self.folder, waveform(early_ua=100.0, late_ua=20.0))
+        write(self.folder, waveform(early_ua=100.0, late_ua=20.0, digital_ua=0.1))
         result = run(self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(figure(result.stdout, "total_ua"), 21.5, places=2)
+        self.assertAlmostEqual(figure(result.stdout, "total_ua"), 21.6, places=2)
 
     def test_stuck_bitstream_gives_no_value(self):
         write(self.folder, waveform(toggle=False))
