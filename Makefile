@@ -45,19 +45,23 @@ test: unit signoff
 
 # One-off runs outside CI, each from a scratch configuration under build/
 
-# Passives against devices: resistors and capacitors high with fast devices, low with slow ones
+# Passives against devices: resistors and capacitors high with fast devices, low with slow ones.
+# The ratioed level shifter also runs with slow nfets against fast pfets at the top of vdig.
 crossings: layout
 	@mkdir -p build
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[corner]]' 'name = "ff_hot_rc_high"' 'process = "ff"' 'vdd = 1.1' 'temp = 70' \
 		'res = "high"' 'cap = "high"' 'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.6}' \
 		'[[corner]]' 'name = "ss_cold_rc_low"' 'process = "ss"' 'vdd = 0.9' 'temp = 0' \
-		'res = "low"' 'cap = "low"' 'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.95}' > build/cross.toml
+		'res = "low"' 'cap = "low"' 'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.95}' \
+		'[[corner]]' 'name = "sf_cold"' 'process = "sf"' 'vdd = 0.9' 'temp = 0' \
+		'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.95}' > build/cross.toml
 	@for bench in bias_start ota1_loop ota2_loop dac_isi; do \
 		for corner in ff_hot_rc_high ss_cold_rc_low; do \
 			signoff sim -j 1 build/cross.toml $$bench --corner $$corner || exit 1; \
 		done; \
 	done
+	signoff sim -j 1 build/cross.toml level_shifter --corner sf_cold
 
 # References up 10 us before vdd (design review R11)
 power-up: layout

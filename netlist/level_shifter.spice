@@ -3,7 +3,7 @@
 .subckt level_shifter vdd vdig vss in inb out
 
 * Pull-downs, driven from the vdd domain
-xpda x in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, overcomes a fully-on xpua from 0.65 V of gate drive at ss, 0 C and 1.95 V
+xpda x in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, w/l of 20 against 0.21 in xpua, so it wins with 0.9 V of gate drive at slow and cold
 xpdb y inb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xpda
 
 * Cross-coupled pull-ups on vdig
