@@ -98,7 +98,9 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
      - The decimator's bench must take its bits from a transistor-level shifter on ``q`` in the
        whole-circuit run, with the digital supply at its highest; a low-threshold shifter if the
        kit's fails.
-     - Not built yet (decimator and shifter are pending).
+     - ``level_shifter`` prints ``rise_ns`` and ``fall_ns`` at every corner, and ``sdm_dc`` reads
+       the bit at the shifter's output on vdig (1.95 V at ss_cold). The decimator's part waits
+       for the decimator (pending).
 
 Review of the first transistor cut
 ----------------------------------
@@ -180,4 +182,5 @@ figures of that cut, and C1 to C6 from a review of the changes to the plan after
        the three corners runs.
      - minor
      - One crossing run at sf, 0 C, 0.9 V and vdig 1.95 V, recorded.
-     - Not built yet (level shifter pending).
+     - ``level_shifter`` at corner sf_cold, run by ``make crossings`` and recorded in the design
+       note on crossing corners.

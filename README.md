@@ -12,7 +12,7 @@ No switch ever has to conduct at mid-rail, which a 0.9 V supply could not do, an
 starts from the same state whatever the previous bit was.
 
 ```
- inp/inn ─ Rin ─┬─[ota1]─ v1 ─ R2 ─┬─[ota2]─ v2 ─[comparator]─┬─ q/qb ─► bitstream
+ inp/inn ─ Rin ─┬─[ota1]─ v1 ─ R2 ─┬─[ota2]─ v2 ─[comparator]─┬─ q/qb ─[level_shifter]─► bit on vdig
                C1 ║  (integrator1)  C2 ║ (integrator2)    clk ─┤
  vrefp/vrefn ─[rto_dac]─ Rd1 ─┘       [rto_dac]─ Rd2 ─┘ ◄─────────┘ phi
                  └──────── Rg (T network) from v2 ◄─────────────┘
@@ -22,21 +22,25 @@ starts from the same state whatever the previous bit was.
 ## Results
 
 ota1_core, the first OTA's core with both common-mode loops, is drawn in Magic and extracted
-(capacitance only), and every bench that uses ota1 simulates that extraction: `ota1_loop`,
-`offset`, `dac_isi`, `sdm_dc` and `supply`. The other cells (bias, ota2_core, comparator, rto_dac)
-are still schematics with estimated wire loads. signoff prints "met on the schematic" for a bench
-while any of its cells is undrawn, and its report names those cells; ota1_core is not among them.
-The figures below come from the clean run that `signoff run signoff/rto_sdm.toml --only faults`
-makes before it plants the fault, on the netlists and layout of this commit (the offset over 16
-mismatch samples). `make test` runs them all again and leaves the table in
-`build/signoff/rto_sdm/spec/table.md`. The corners are tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C,
-resistors and capacitors high) and ff_hot (ff, 1.1 V, 70 C, resistors and capacitors low). The
-supply row is taken at 1.0 V and 27 C in each process corner, as the specification asks.
+(capacitance only), and every bench that uses ota1 simulates that extraction: `ota1_loop`, `offset`,
+`dac_isi`, `sdm_dc` and `supply`. The other cells (bias, ota2_core, comparator, rto_dac) are still
+schematics with estimated wire loads, and so is the level shifter. signoff prints "met on the
+schematic" for a bench while any of its cells is undrawn, and its report names those cells;
+ota1_core is not among them. Except where the paragraph under the table says otherwise, the figures
+below come from the clean run that `signoff run signoff/rto_sdm.toml --only faults` makes before it
+plants the fault, on the netlists and layout of this commit (the offset over 16 mismatch samples).
+`make test` runs them all again and leaves the table in `build/signoff/rto_sdm/spec/table.md`. The
+corners are tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high) and ff_hot
+(ff, 1.1 V, 70 C, resistors and capacitors low). The supply row is taken at 1.0 V and 27 C in each
+process corner, as the specification asks.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Weighted mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.232 | 0.031 | 0.220 | ota1_core extracted |
+| Weighted mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.232 | 0.037 | 0.232 | ota1_core extracted |
 | Total current, µA (`supply`) | ≤ 60 | 34.1 | 30.5 | 38.9 | ota1_core extracted |
+| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.45 | 3.08 | 0.19 | schematic |
+| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 2.86 | 6.73 | 2.84 | schematic |
+| Level shifter vdig current, toggling every cycle, µA (`level_shifter`, reported) | | 0.056 | 0.097 | 0.057 | schematic |
 | ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.1 | 72.0 | 62.8 | extracted |
 | ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.61 | 4.97 | 7.54 | extracted |
 | ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.4 | 101.1 | extracted |
@@ -52,6 +56,15 @@ supply row is taken at 1.0 V and 27 C in each process corner, as the specificati
 | Modulator offset / DC error at +0.25 FS, sigma of 16 samples (`make mismatch`, reported) | | 1.52 mV / 0.30 % FS | | | ota1_core extracted |
 | SNDR at -6 dBFS, dB (model) | ≥ 68 | open | open | open | model not built |
 | Model against transistors, % FS (agreement) | ≤ 0.5 | open | open | open | model not built |
+
+The modulator now ends in the level shifter, so its bit leaves on vdig. The `sdm_dc` figures and
+the `supply` figure at tt were taken again with the shifter in place, with
+`signoff sim -j 1 --out build/DIR signoff/rto_sdm.toml BENCH --corner CORNER` on commit 3f20455,
+and the shifter rows with the same command on commit 101deb3, whose circuits are the same. Before
+the shifter, `sdm_dc` gave 0.232, 0.031 and 0.220 % FS. The `supply` figures at ss_cold and ff_hot
+still come from before the shifter, which adds 0.042 µA from vdig at tt (`vdig_ua` of that run).
+The shifter's own hard case, slow nfets against fast pfets at vdig 1.95 V, is in the design note on
+crossing corners (2.55 ns rising, 7.46 ns falling).
 
 `signoff run signoff/ota1.toml` judges the drawn cell alone: DRC in KLayout's deck and in Magic's
 full rules, LVS with netgen, and ota1's phase margin in its integrator at the three corners and at
@@ -81,7 +94,7 @@ periodic noise analysis.
 | `make layout` | draws ota1_core in Magic into `build/layout/ota1_core.gds` |
 | `make test` | the unit tests of the measurement code, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make plots` | the picture of the drawn ota1_core in `doc/plots/` |
-| `make crossings` | each block's shortest bench at the passive crossings, outside CI |
+| `make crossings` | each block's shortest bench at the passive crossings, and the level shifter with slow nfets against fast pfets, outside CI |
 | `make power-up` | the whole circuit with the references up 10 µs before vdd, at tt and ss_cold, outside CI |
 | `make overload` | the whole circuit at ss_cold with +1.2 FS for 40 cycles, then +0.25 FS, outside CI |
 | `make mismatch` | `sdm_dc` at tt over 16 mismatch samples, at +0.25 FS and at zero input, outside CI |
@@ -103,14 +116,15 @@ that failed is on the pending list, so the IP is not signed off. The kit is sky1
 | ota1, ota2 | `netlist/ota1.spice`, `netlist/ota2.spice` | each core with its common-mode loops closed (level above) |
 | comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period |
 | rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp, two nfet switches to vrefn, and their gating drivers |
+| level_shifter | `netlist/level_shifter.spice` | lvt nfet pull-downs driven by q and qb against a cross-coupled pfet pair on vdig, and an inverter on vdig that drives the bit (out high for a 1) |
 | integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1, C1 = 7.8 pF and the resonator T network (level above) |
 | integrator2 | `netlist/integrator2.spice` | ota2, R2 = 400k, Rd2 = 730k, C2 = 5 pF (level above) |
-| sdm | `netlist/sdm.spice` | the whole modulator (level above) |
+| sdm | `netlist/sdm.spice` | the whole modulator with its level shifter (level above) |
 
-The clock phases and the references come from outside. The comparator decides on the rising edge
-of clk, the DAC drives its resistors while phi is high (0.1 Ts to 0.6 Ts), and the bit changes only
-while phi is low. The references must never rise before vdd, because a DAC pfet switch would then
-forward-bias its n-well and power vdd through it.
+The clock phases, the references and the decimator's supply vdig (1.6 to 1.95 V) come from
+outside. The comparator decides on the rising edge of clk, the DAC drives its resistors while phi is
+high (0.1 Ts to 0.6 Ts), and the bit changes only while phi is low. The references must never rise
+before vdd, because a DAC pfet switch would then forward-bias its n-well and power vdd through it.
 
 ## Benches
 
@@ -120,8 +134,9 @@ by its next stage, and a bench gives no value when the circuit has not done what
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp, triangular window on the last 256 | `error_pct_fs`, `mean` |
-| `supply` | whole circuit at zero input, mean current over 32 cycles after start-up | `total_ua` |
+| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp, triangular window on the last 256, bits read at the shifter's output against vdig/2 | `error_pct_fs`, `mean` |
+| `supply` | whole circuit at zero input, mean current over 32 cycles after start-up, from vdd, the references and vdig | `total_ua`, `vdig_ua` |
+| `level_shifter` | comparator toggling every cycle with both DACs on its bit lines, driving the shifter into the decimator's 5 fF flip-flop and 10 fF of wire; each delay runs from the first of q and qb to cross vdd/2 to out at vdig/2, worst of six edges a direction, and there is no value unless out follows q and comes within 10 % of its rails | `rise_ns`, `fall_ns`, `vdig_ua` |
 | `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
 | `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms and a dip to 0.3 V; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current | `settle_us` |
 | `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |

@@ -82,3 +82,26 @@ current there, with its tails in triode as ota1's were, but its margins hold. Th
 within 13 µs at both, inside the 20 µs stretch row as well. The full scale from the pulse area
 falls to 0.491 V at the slow crossing (1.7 % low), a gain term that a 1-bit loop carries into its
 mean at +0.25 FS as about 0.45 % FS.
+
+## Level shifter, slow nfets against fast pfets
+
+The level shifter is ratioed. Each lvt pull-down has only vdd on its gate and must overcome a
+cross-coupled pfet on vdig, so its hard case is slow nfets against fast pfets with vdig at its
+highest, which none of the three corners runs (design review, finding C6). Corner sf_cold has sf
+devices at 0.9 V and 0 C, vdig at 1.95 V, and nominal resistors and capacitors. `make crossings`
+adds it to build/cross.toml and runs `signoff sim -j 1 build/cross.toml level_shifter --corner sf_cold`.
+We ran that command with `--out build/cross_sf` on commit 101deb3, after writing build/cross.toml
+with the target's own printf line. The ss_cold column is
+`signoff sim -j 1 signoff/rto_sdm.toml level_shifter --corner ss_cold` on the same commit. Both
+rows held with a wide margin.
+
+| Figure (`level_shifter`) | sf, 0.9 V, 0 C, vdig 1.95 V | ss_cold, for comparison |
+|---|---|---|
+| rise_ns | 2.55 | 3.08 |
+| fall_ns | 7.46 | 6.73 |
+| vdig_ua | 0.131 | 0.097 |
+
+The delays are far from the 50 ns row, and out came within 10 % of its rail on each of the twelve
+edges judged. The fall is the slower edge here, as at every corner, because the long pull-up on x
+only starts to charge it once the other side has been pulled down. The vdig current is highest at
+this corner, still inside the 0.2 µA that the budget gives the shifter.
