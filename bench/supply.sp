@@ -1,4 +1,4 @@
-Whole modulator current with zero input, reference pins included
+Whole modulator current with zero input, reference pins and vdig included
 .include ../netlist/sdm.spice
 
 .param ts=781.25n

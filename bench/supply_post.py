@@ -1,4 +1,4 @@
-"""Mean supply and reference current of the whole modulator at zero input."""
+"""Mean current of the whole modulator at zero input, from vdd, the reference pins and vdig."""
 
 import os
 import sys

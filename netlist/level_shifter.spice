@@ -2,7 +2,8 @@
 
 .subckt level_shifter vdd vdig vss in inb out
 
-* Pull-downs, driven from the vdd domain
+* Pull-downs, driven from the vdd domain. No device sits on vdd, which is a port only to name
+* the domain of in and inb.
 xpda x in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, w/l of 20 against 0.21 in xpua, so it wins with 0.9 V of gate drive at slow and cold
 xpdb y inb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xpda
 

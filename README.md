@@ -37,7 +37,7 @@ process corner, as the specification asks.
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Weighted mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.232 | 0.037 | 0.232 | ota1_core extracted |
-| Total current, µA (`supply`) | ≤ 60 | 34.1 | 30.5 | 38.9 | ota1_core extracted |
+| Total current, µA (`supply`) | ≤ 60 | 34.1 | 30.6 | 38.9 | ota1_core extracted |
 | Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.45 | 3.08 | 0.19 | schematic |
 | Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 2.86 | 6.73 | 2.84 | schematic |
 | Level shifter vdig current, toggling every cycle, µA (`level_shifter`, reported) | | 0.056 | 0.097 | 0.057 | schematic |
@@ -57,14 +57,14 @@ process corner, as the specification asks.
 | SNDR at -6 dBFS, dB (model) | ≥ 68 | open | open | open | model not built |
 | Model against transistors, % FS (agreement) | ≤ 0.5 | open | open | open | model not built |
 
-The modulator now ends in the level shifter, so its bit leaves on vdig. The `sdm_dc` figures and
-the `supply` figure at tt were taken again with the shifter in place, with
-`signoff sim -j 1 --out build/DIR signoff/rto_sdm.toml BENCH --corner CORNER` on commit 3f20455,
-and the shifter rows with the same command on commit 101deb3, whose circuits are the same. Before
-the shifter, `sdm_dc` gave 0.232, 0.031 and 0.220 % FS. The `supply` figures at ss_cold and ff_hot
-still come from before the shifter, which adds 0.042 µA from vdig at tt (`vdig_ua` of that run).
-The shifter's own hard case, slow nfets against fast pfets at vdig 1.95 V, is in the design note on
-crossing corners (2.55 ns rising, 7.46 ns falling).
+The modulator now ends in the level shifter, so its bit leaves on vdig. The `sdm_dc` and `supply`
+rows were taken again with the shifter in place, and the shifter rows were added, each with
+`signoff sim -j 1 --out build/DIR signoff/rto_sdm.toml BENCH --corner CORNER`. `sdm_dc` at all
+three corners and `supply` at tt ran on commit 3f20455, the rest on commit 101deb3, whose circuits
+are the same. Before the shifter, `sdm_dc` gave 0.232, 0.031 and 0.220 % FS and `supply` 34.1, 30.5
+and 38.9 µA. The shifter draws 0.042, 0.059 and 0.035 µA from vdig in the supply runs (`vdig_ua`).
+Its own hard case, slow nfets against fast pfets at vdig 1.95 V, is in the design note on crossing
+corners (2.55 ns rising, 7.46 ns falling).
 
 `signoff run signoff/ota1.toml` judges the drawn cell alone: DRC in KLayout's deck and in Magic's
 full rules, LVS with netgen, and ota1's phase margin in its integrator at the three corners and at
