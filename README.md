@@ -58,13 +58,13 @@ process corner, as the specification asks.
 | Model against transistors, % FS (agreement) | ≤ 0.5 | open | open | open | model not built |
 
 The modulator now ends in the level shifter, so its bit leaves on vdig. The `sdm_dc` and `supply`
-rows were taken again with the shifter in place, and the shifter rows were added, each with
-`signoff sim -j 1 --out build/DIR signoff/rto_sdm.toml BENCH --corner CORNER`. `sdm_dc` at all
-three corners and `supply` at tt ran on commit 3f20455, the rest on commit 101deb3, whose circuits
-are the same. Before the shifter, `sdm_dc` gave 0.232, 0.031 and 0.220 % FS and `supply` 34.1, 30.5
-and 38.9 µA. The shifter draws 0.042, 0.059 and 0.035 µA from vdig in the supply runs (`vdig_ua`).
-Its own hard case, slow nfets against fast pfets at vdig 1.95 V, is in the design note on crossing
-corners (2.55 ns rising, 7.46 ns falling).
+rows were taken again with the shifter in place, and the shifter rows were added, each with `signoff
+sim -j 1 --out build/DIR signoff/rto_sdm.toml BENCH --corner CORNER`. `sdm_dc` at all three corners
+and `supply` at tt ran on commit 3f20455, the shifter rows on commit 101deb3, and `supply` at
+ss_cold and ff_hot on commit f20e80b, all with the same circuits. Before the shifter, `sdm_dc` gave
+0.232, 0.031 and 0.220 % FS and `supply` 34.1, 30.5 and 38.9 µA. The shifter draws 0.042, 0.059 and
+0.035 µA from vdig in the supply runs (`vdig_ua`). Its own hard case, slow nfets against fast pfets
+at vdig 1.95 V, is in the design note on crossing corners (2.55 ns rising, 7.46 ns falling).
 
 `signoff run signoff/ota1.toml` judges the drawn cell alone: DRC in KLayout's deck and in Magic's
 full rules, LVS with netgen, and ota1's phase margin in its integrator at the three corners and at
