@@ -1,6 +1,7 @@
 Comparator delay from clk to the latched bit with 1 mV of each sign, loaded as in the modulator
 .include ../netlist/comparator.spice
 .include ../netlist/rto_dac.spice
+.include ../netlist/level_shifter.spice
 
 .param ts=781.25n
 .param tstart=200n
@@ -34,8 +35,10 @@ xcmp vdd 0 cp cn clk q qb comparator
 * Bit lines to both DACs and the level shifter's input
 cwq q 0 10f
 cwqb qb 0 10f
-cpinq q 0 5f
-cpinqb qb 0 5f
+vdig_source vdig 0 {vdig}
+xshift vdd vdig 0 q qb bit level_shifter
+cflop bit 0 5f
+cwbit bit 0 10f
 xdac1 vdd 0 vrefp vrefn phi q qb d1p d1n rto_dac
 xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
 xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02

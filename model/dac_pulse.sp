@@ -4,6 +4,7 @@ Pulse areas of both DACs at zero input, each into its own integrator
 .include ../netlist/integrator2.spice
 .include ../netlist/comparator.spice
 .include ../netlist/rto_dac.spice
+.include ../netlist/level_shifter.spice
 
 .param ts=781.25n
 .param tstart=200n
@@ -41,8 +42,10 @@ xbias vdd 0 vrefp vrefn vbn vbp vcm bias
 xcmp vdd 0 cp cn clk q qb comparator
 cwq q 0 10f
 cwqb qb 0 10f
-cpinq q 0 5f
-cpinqb qb 0 5f
+vdig_source vdig 0 {vdig}
+xshift vdd vdig 0 q qb bit level_shifter
+cflop bit 0 5f
+cwbit bit 0 10f
 
 * First DAC into the first integrator, crossed as in the modulator, with integrator2's
 * input resistors as its load and v2 at vicm

@@ -9,3 +9,5 @@
 .ends comparator
 .subckt rto_dac vdd vss vrefp vrefn phi q qb dacp dacn
 .ends rto_dac
+.subckt level_shifter vdd vdig vss in inb out
+.ends level_shifter
