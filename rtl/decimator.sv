@@ -1,0 +1,63 @@
+// Sinc3 CIC decimator of ratio 64 for the modulator's bitstream.
+// The bit is registered on the falling edge of clk_dig, half a period after the comparator
+// decides, and three integrators accumulate it at 1.28 MHz. Every 64th cycle three combs
+// difference the last integrator and word takes the result for one cycle with valid asserted.
+// Each stage wraps at 19 bits, which is exact because a word never exceeds 64^3 = 2^18.
+
+`timescale 1ns / 1ps
+
+module decimator (
+    input  logic        clk_dig,
+    input  logic        reset,
+    input  logic        bit_in,
+    output logic [18:0] word,
+    output logic        valid
+);
+
+  localparam int Width = 19;
+
+  logic             sample;
+  logic [Width-1:0] integrator1, integrator2, integrator3;
+  logic [Width-1:0] delay1, delay2, delay3;
+  logic [Width-1:0] comb1, comb2, comb3;
+  logic [5:0]       phase;
+
+  // The sample needs no reset: the integrators ignore it while reset is asserted, and the
+  // first cycle after release then always takes the bit decided at the last reset edge.
+  always_ff @(negedge clk_dig)
+    sample <= bit_in;
+
+  // Combs at the output rate
+  assign comb1 = integrator3 - delay1;
+  assign comb2 = comb1 - delay2;
+  assign comb3 = comb2 - delay3;
+
+  always_ff @(posedge clk_dig) begin
+    if (reset) begin
+      integrator1 <= '0;
+      integrator2 <= '0;
+      integrator3 <= '0;
+      delay1      <= '0;
+      delay2      <= '0;
+      delay3      <= '0;
+      phase       <= '0;
+      word        <= '0;
+      valid       <= 1'b0;
+    end else begin
+      integrator1 <= integrator1 + Width'(sample);
+      integrator2 <= integrator2 + integrator1;
+      integrator3 <= integrator3 + integrator2;
+      phase       <= phase + 6'd1;
+      valid       <= 1'b0;
+
+      if (phase == 6'd63) begin
+        delay1 <= integrator3;
+        delay2 <= comb1;
+        delay3 <= comb2;
+        word   <= comb3;
+        valid  <= 1'b1;
+      end
+    end
+  end
+
+endmodule
