@@ -1,0 +1,132 @@
+// Self-checking testbench of the decimator against the model's words
+
+`timescale 1ns / 1ps
+
+module decimator_tb;
+
+  localparam realtime Period = 781.25;
+  localparam realtime BitDelay = 5.0;
+  localparam int Depth = 32768;
+  localparam int ResetCycles = 3;
+
+  logic        clk_dig = 1'b0;
+  logic        reset = 1'b1;
+  logic        bit_in = 1'bx;
+  logic [18:0] word;
+  logic        valid;
+
+  logic        bits [Depth];
+  logic [18:0] expected [Depth];
+
+  string directory;
+  int    segments;
+  int    bits_count, words_count;
+  int    received;
+  int    failures = 0;
+  int    unknown_outputs = 0;
+  bit    released = 1'b0;
+  bit    in_segment = 1'b0;
+  int    seed = 1;
+
+  decimator dut (
+      .clk_dig(clk_dig),
+      .reset  (reset),
+      .bit_in (bit_in),
+      .word   (word),
+      .valid  (valid)
+  );
+
+  always #(Period / 2) clk_dig = ~clk_dig;
+
+  // Output checks, mid-cycle
+  always @(negedge clk_dig) begin
+    if (released) begin
+      for (int i = 0; i < 19; i++)
+        if ($isunknown(word[i])) unknown_outputs++;
+      if ($isunknown(valid)) unknown_outputs++;
+    end
+
+    if (valid === 1'b1) begin
+      if (!in_segment) begin
+        failures++;
+        $display("word %0d with valid outside a segment at %0t", word, $time);
+      end else if (received >= words_count) begin
+        failures++;
+        $display("extra word %0d at %0t", word, $time);
+      end else begin
+        if (word !== expected[received]) begin
+          failures++;
+          if (failures <= 20)
+            $display("word %0d is %0d, expected %0d", received, word, expected[received]);
+        end
+        received++;
+      end
+    end
+  end
+
+  task automatic reset_for(int cycles, bit unknown_bit);
+    for (int n = 0; n < cycles; n++) begin
+      @(posedge clk_dig);
+      #(BitDelay);
+      in_segment = 1'b0;
+      reset = 1'b1;
+      bit_in = unknown_bit ? 1'bx : 1'($random(seed));
+    end
+  endtask
+
+  // Bits change shortly after each rising edge, as the comparator's do. The first bit of a
+  // segment is the one decided on the last edge with reset asserted.
+  task automatic run_segment(int index);
+    string name;
+    int file, fields;
+
+    name = $sformatf("%s/segment%0d.txt", directory, index);
+    file = $fopen(name, "r");
+    if (file == 0) $fatal(1, "cannot open %s", name);
+    fields = $fscanf(file, "%d %d", bits_count, words_count);
+    $fclose(file);
+    if (fields != 2 || bits_count > Depth || words_count > Depth)
+      $fatal(1, "bad segment header %s", name);
+    $readmemb($sformatf("%s/segment%0d_bits.mem", directory, index), bits, 0, bits_count - 1);
+    if (words_count > 0)
+      $readmemh($sformatf("%s/segment%0d_words.mem", directory, index), expected, 0, words_count - 1);
+
+    received = 0;
+    reset = 1'b0;
+    bit_in = bits[0];
+    released = 1'b1;
+    in_segment = 1'b1;
+    for (int k = 1; k < bits_count; k++) begin
+      @(posedge clk_dig);
+      #(BitDelay);
+      bit_in = bits[k];
+    end
+
+    // One more edge takes the last bit, and its word shows until the next edge
+    @(posedge clk_dig);
+    @(negedge clk_dig);
+    #(BitDelay);
+    if (received != words_count) begin
+      failures += words_count - received;
+      $display("segment %0d: %0d words of %0d", index, received, words_count);
+    end
+    in_segment = 1'b0;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("directory=%s", directory)) $fatal(1, "no +directory");
+    if (!$value$plusargs("segments=%d", segments)) $fatal(1, "no +segments");
+
+    reset_for(4, 1'b1);
+    for (int index = 0; index < segments; index++) begin
+      if (index > 0) reset_for(ResetCycles, 1'b0);
+      run_segment(index);
+    end
+    reset_for(2, 1'b0);
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
