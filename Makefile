@@ -4,13 +4,18 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sdm unit layout plots signoff test clean crossings power-up overload mismatch
+.PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up overload mismatch
 
 all: test
 
 # Whole-circuit run at one corner, printing the weighted bitstream mean
-sdm:
+sdm: rtl
 	signoff sim signoff/rto_sdm.toml sdm_dc --corner $(CORNER)
+
+# The decimator for ngspice's d_cosim, which sdm_dc loads from $ROOT/build/rtl
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/decimator.vvp rtl/decimator.sv
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
@@ -33,13 +38,13 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # Every configuration, whole
-signoff: layout
+signoff: layout rtl
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: rtl unit signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
@@ -79,7 +84,7 @@ overload: layout
 # sdm_dc at tt over 16 fixed-seed mismatch samples, at +0.25 FS and at zero input, two runs at a time.
 # The zero-input run misses the +0.25 FS rows by design, so its status is ignored. The summary
 # still fails on any sample that printed no mean.
-mismatch: layout
+mismatch: layout rtl
 	signoff sim -j 2 --out build/mismatch/quarter signoff/rto_sdm.toml sdm_dc --corner tt --samples 16
 	-signoff sim -j 2 --out build/mismatch/zero signoff/rto_sdm.toml sdm_dc --corner tt --samples 16 --at vin=0
 	$(PYTHON) bench/mismatch.py build/mismatch/quarter/spec/sdm_dc build/mismatch/zero/spec/sdm_dc
