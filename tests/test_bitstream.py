@@ -8,7 +8,7 @@ import bitstream
 from bitstream import MeasureError
 
 import runfiles
-from runfiles import write_columns
+from runfiles import write_columns, write_decimator_run
 
 PERIOD = 781.25e-9
 
@@ -92,6 +92,7 @@ def write_run(folder, bits, swap=False, railed=False):
             q, qb = (1.0, 0.0) if high else (0.0, 1.0)
             v1 = 0.95 if railed else 0.5
             rows.append([t, clock, q, qb, v1, 0.4, 0.47, 0.43, 0.45, 0.6])
+    write_decimator_run(folder, [163840] * 5)
     return write_columns(os.path.join(folder, "sdm_dc.txt"), names, rows)
 
 
@@ -112,6 +113,7 @@ class SdmDcPost(unittest.TestCase):
             figures = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertLess(float(figures["error_pct_fs"]), 0.5)
             self.assertGreater(float(figures["mean"]), 0.24)
+            self.assertEqual(float(figures["word_error_pct_fs"]), 0.0)
 
     def test_swapped_outputs_show(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -142,6 +144,14 @@ class SdmDcPost(unittest.TestCase):
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.assertNotEqual(run_post(folder).returncode, 0)
+
+    def test_missing_word_file_gives_no_word(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, self.pattern)
+            os.remove(os.path.join(folder, "sdm_dc_word.txt"))
+            result = run_post(folder)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("word_error_pct_fs", result.stdout)
 
     def test_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
