@@ -1,8 +1,8 @@
-// Sinc3 CIC decimator of ratio 64 for the modulator's bitstream.
+// Sinc3 CIC decimator of ratio 64 that turns the modulator's bitstream into 19-bit words.
 // The bit is registered on the falling edge of clk_dig, half a period after the comparator
-// decides, and three integrators accumulate it at 1.28 MHz. Every 64th cycle three combs
-// difference the last integrator and word takes the result for one cycle with valid asserted.
-// Each stage wraps at 19 bits, which is exact because a word never exceeds 64^3 = 2^18.
+// decides, and three integrators add it up on every rising edge. On every 64th edge three combs
+// difference the last integrator into word, and valid is asserted for that one cycle.
+// Every register wraps at 19 bits, which is exact because no word exceeds 64^3 = 2^18.
 
 `timescale 1ns / 1ps
 
