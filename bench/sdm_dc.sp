@@ -47,16 +47,11 @@ abit [q] [bit_in] from_vdd
 adigital [clk_dig reset] [clk_dig_in reset_in] from_vdig
 adecimator [clk_dig_in reset_in bit_in] [word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 valid_out] decimator
 
-* Word and valid back to analog levels of 0 and 1 V, the word summed as one number
-.model to_level dac_bridge(out_low=0 out_high=1)
-aword [word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 valid_out] [level18 level17 level16 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0 valid] to_level
-bword word 0 v=v(level0)+2*v(level1)+4*v(level2)+8*v(level3)+16*v(level4)+32*v(level5)+64*v(level6)+128*v(level7)+256*v(level8)+512*v(level9)+1024*v(level10)+2048*v(level11)+4096*v(level12)+8192*v(level13)+16384*v(level14)+32768*v(level15)+65536*v(level16)+131072*v(level17)+262144*v(level18)
-
 * Pin loads: the bit goes to a level shifter on the digital side
 cloadq q 0 5f
 cloadqb qb 0 5f
 
-.save v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn) v(clk_dig) v(reset) v(valid) v(word)
+.save v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
 
 .tran 1n {tramp+cycles*ts} 0 2n
 
@@ -65,6 +60,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sdm_dc.txt v(clk) v(q) v(qb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
-wrdata sdm_dc_word.txt v(clk_dig) v(reset) v(valid) v(word)
+eprvcd clk_dig_in reset_in valid_out word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 > sdm_dc_word.vcd
 .endc
 .end

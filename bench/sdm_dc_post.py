@@ -1,6 +1,7 @@
 """Weighted bitstream mean and last decimated word of the whole-circuit run at +0.25 FS."""
 
 import os
+import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -16,7 +17,6 @@ WINDOW = 256
 INPUT_FS = 0.25
 COLUMNS = ["time", "v(clk)", "v(q)", "v(qb)", "v(xdut.v1p)", "v(xdut.v1n)",
            "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vcm)", "v(xdut.vbn)"]
-WORD_COLUMNS = ["time", "v(clk_dig)", "v(reset)", "v(valid)", "v(word)"]
 
 
 def settled(columns, at, supply, target_cm):
@@ -55,39 +55,94 @@ def window_mean(columns, edges, supply, target_cm):
     return weighted_mean(bits, WINDOW), toggles(window)
 
 
-def logic_level(value, what):
-    """0 or 1 from a bridged output of 0 or 1 V."""
-    if abs(value) < 0.05:
-        return 0
-    if abs(value - 1) < 0.05:
-        return 1
-    raise MeasureError(f"{what} at {value:.3f} V, neither 0 nor 1")
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+WORD_BITS = [f"word{i}" for i in range(18, -1, -1)]
+EVENT_NODES = ["clk_dig_in", "reset_in", "valid_out"] + WORD_BITS
 
 
-def decimated_words(columns, digital_supply):
-    """Words of the decimator after the last reset, each with its index and the edge that made it.
+def read_vcd(path, names):
+    """Changes of one-bit event nodes in a VCD file that ngspice's eprvcd wrote: name to [(time, value)]."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if "$enddefinitions" not in text:
+        raise MeasureError(f"{path} has no VCD header")
+    header, body = text.split("$enddefinitions", 1)
+
+    scale = re.search(r"\$timescale\s+(1|10|100)\s*([munpf]?s)\s+\$end", header)
+    if not scale:
+        raise MeasureError(f"{path} has no timescale")
+    unit = int(scale.group(1)) * VCD_UNITS[scale.group(2)]
+    codes = {}
+    for match in re.finditer(r"\$var\s+\w+\s+(\d+)\s+(\S+)\s+(\S+)\s+\$end", header):
+        width, code, name = match.groups()
+        if name in names:
+            if width != "1":
+                raise MeasureError(f"{name} is {width} bits wide in {path}")
+            codes[code] = name
+    missing = sorted(set(names) - set(codes.values()))
+    if missing:
+        raise MeasureError(f"{path} lacks {missing}")
+
+    changes = {name: [] for name in names}
+    now = None
+    for line in body.split("\n")[1:]:
+        line = line.strip()
+        if not line or line in ("$dumpvars", "$end"):
+            continue
+        if line.startswith("#"):
+            try:
+                now = int(line[1:]) * unit
+            except ValueError as error:
+                raise MeasureError(f"{path}: bad time {line}") from error
+        elif line[0] in "01xzXZ" and len(line) > 1:
+            if line[1:] in codes:
+                changes[codes[line[1:]]].append((now if now is not None else 0.0, line[0].lower()))
+        else:
+            raise MeasureError(f"{path}: cannot read '{line}'")
+    return changes
+
+
+def level_at(changes, at, what):
+    """0 or 1 that a node holds at time `at`; an unknown or undriven level fails."""
+    value = None
+    for time, level in changes:
+        if time > at:
+            break
+        value = level
+    if value not in ("0", "1"):
+        raise MeasureError(f"{what} is {value or 'not yet set'} at {at:.4e} s")
+    return int(value)
+
+
+def decimated_words(nodes, end):
+    """Words of the decimator after the last reset: (index, edge count, word) for each.
 
     Edge 0 is the last rising edge of clk_dig with reset asserted. Outputs are read a quarter
-    period after each later edge, and a word must come after every 64th edge and at no other.
+    period after each later edge that lies that far inside the run, and a word must come after
+    every 64th edge and at no other.
     """
-    time, clock, reset, valid, word = columns
-    threshold = digital_supply / 2
-    edges = [edge for edge in rising_edges(time, clock, threshold) if edge + PERIOD / 4 <= time[-1]]
-    held = [interpolate(time, reset, edge) > threshold for edge in edges]
-    if not any(held):
+    clock = nodes["clk_dig_in"]
+    edges = [time for (_, before), (time, level) in zip(clock, clock[1:])
+             if before == "0" and level == "1" and time + PERIOD / 4 <= end]
+    held = [level_at(nodes["reset_in"], edge, "reset") for edge in edges]
+    if 1 not in held:
         raise MeasureError("reset is never asserted at a clock edge")
-    start = len(held) - 1 - held[::-1].index(True)
+    start = len(held) - 1 - held[::-1].index(1)
 
     words = []
     for count, edge in enumerate(edges[start + 1:], start=1):
         at = edge + PERIOD / 4
-        if logic_level(interpolate(time, valid, at), f"valid at {at:.4e} s"):
+        if level_at(nodes["valid_out"], at, "valid"):
             if count % RATIO:
                 raise MeasureError(f"valid after edge {count} of the run, not after a 64th edge")
-            value = interpolate(time, word, at)
-            number = round(value)
-            if abs(value - number) > 0.05 or not 0 <= number <= FULL_SCALE:
-                raise MeasureError(f"word at {at:.4e} s reads {value}")
+            number = 0
+            for name in WORD_BITS:
+                number = 2 * number + level_at(nodes[name], at, name)
+            if number > FULL_SCALE:
+                raise MeasureError(f"word {number} at {at:.4e} s is above full scale")
             words.append((count // RATIO - 1, count, number))
     expected = (len(edges) - 1 - start) // RATIO
     if len(words) != expected:
@@ -103,16 +158,15 @@ def last_full_word(words):
     return full[-1]
 
 
-def word_error(columns, digital_supply):
+def word_error(nodes, end):
     """The last full word and its error in % FS at +0.25 FS."""
-    index, number = last_full_word(decimated_words(columns, digital_supply))
+    index, number = last_full_word(decimated_words(nodes, end))
     return index, number, 100 * abs(to_unit(number) - INPUT_FS)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VDD", "1.0"))
-    digital_supply = float(os.environ.get("SIGNOFF_VDIG", "1.8"))
     target_cm = (float(os.environ.get("SIGNOFF_VREFP", "0.8")) + float(os.environ.get("SIGNOFF_VREFN", "0.1"))) / 2
     try:
         columns = read_wrdata(os.path.join(folder, "sdm_dc.txt"), COLUMNS)
@@ -122,8 +176,8 @@ def main():
             raise MeasureError(f"{len(edges)} clock edges, expected {CYCLES}")
         edges = edges[:CYCLES]
         mean, window_toggles = window_mean(columns, edges, supply, target_cm)
-        digital = read_wrdata(os.path.join(folder, "sdm_dc_word.txt"), WORD_COLUMNS)
-        index, word, word_error_pct = word_error(digital, digital_supply)
+        nodes = read_vcd(os.path.join(folder, "sdm_dc_word.vcd"), EVENT_NODES)
+        index, word, word_error_pct = word_error(nodes, time[-1])
     except MeasureError as error:
         print(f"sdm_dc_post: {error}", file=sys.stderr)
         return 1

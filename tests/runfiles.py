@@ -24,31 +24,45 @@ def run_post(script, folder, **settings):
                           env=environment, capture_output=True, text=True)
 
 
+
 def write_decimator_run(folder, words, reset_edge=60, edges=384, valid_after=None,
-                        period=781.25e-9, supply=1.8):
-    """sdm_dc_word.txt of the decimator: clk_dig from 1 us, reset released just after edge
-    reset_edge, and one word with valid after each edge counted in valid_after (every 64th
-    edge after the reset unless given)."""
+                        period=781.25e-9, unknown_word=False):
+    """sdm_dc_word.vcd as ngspice's eprvcd writes it: clk_dig from 1 us, reset released just
+    after edge reset_edge, and one word with valid after each edge counted in valid_after
+    (every 64th edge after the reset unless given). Returns the path."""
     start = 1e-6
     if valid_after is None:
         valid_after = list(range(64, edges - reset_edge, 64))
     shown = dict(zip(valid_after, words))
-    rows = [[0.0, 0.0, supply, 0.0, 0.0]]
-    valid, word = 0.0, 0.0
+    names = ["clk_dig_in", "reset_in", "valid_out"] + [f"word{i}" for i in range(18, -1, -1)]
+    codes = {name: chr(33 + number) for number, name in enumerate(names)}
+    events = []
     for n in range(edges):
-        edge = start + n * period
-        reset = supply if n <= reset_edge else 0.0
-        rows.append([edge, 0.0, reset, valid, word])
-        rows.append([edge + 1e-9, supply, reset, valid, word])
-        count = n - reset_edge
-        valid, word = (1.0, float(shown[count])) if count in shown else (0.0, word)
-        rows.append([edge + 2e-9, supply, reset, valid, word])
+        edge = start + n * period + 1e-9
+        events.append((edge, "clk_dig_in", "1"))
+        events.append((edge + period / 2, "clk_dig_in", "0"))
         if n == reset_edge:
-            rows.append([edge + 20e-9, supply, supply, valid, word])
-            rows.append([edge + 22e-9, supply, 0.0, valid, word])
-            reset = 0.0
-        rows.append([edge + period / 2, supply, reset, valid, word])
-        rows.append([edge + period / 2 + 1e-9, 0.0, reset, valid, word])
-    rows.append([start + edges * period, 0.0, 0.0, valid, word])
-    names = ["time", "v(clk_dig)", "v(reset)", "v(valid)", "v(word)"]
-    return write_columns(os.path.join(folder, "sdm_dc_word.txt"), names, rows)
+            events.append((edge + 20e-9, "reset_in", "0"))
+        count = n - reset_edge
+        if count in shown:
+            events.append((edge + 1e-9, "valid_out", "1"))
+            events.append((edge + period + 1e-9, "valid_out", "0"))
+            for i in range(19):
+                level = "x" if unknown_word else str((shown[count] >> i) & 1)
+                events.append((edge + 1e-9, f"word{i}", level))
+    lines = ["$date today $end", "$version ngspice 45 $end", "$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in names]
+    lines += ["$enddefinitions $end", "$dumpvars"]
+    lines += [f"{'1' if name == 'reset_in' else '0'}{codes[name]}" for name in names]
+    lines.append("$end")
+    last = None
+    for time, name, level in sorted(events, key=lambda event: event[0]):
+        stamp = round(time * 1e12)
+        if stamp != last:
+            lines.append(f"#{stamp}")
+            last = stamp
+        lines.append(f"{level}{codes[name]}")
+    path = os.path.join(folder, "sdm_dc_word.vcd")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path

@@ -148,7 +148,7 @@ class SdmDcPost(unittest.TestCase):
     def test_missing_word_file_gives_no_word(self):
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, self.pattern)
-            os.remove(os.path.join(folder, "sdm_dc_word.txt"))
+            os.remove(os.path.join(folder, "sdm_dc_word.vcd"))
             result = run_post(folder)
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("word_error_pct_fs", result.stdout)

@@ -5,16 +5,19 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import sdm_dc_post
-from bitstream import MeasureError, read_wrdata
+from bitstream import MeasureError
 
 from runfiles import write_decimator_run
 
 QUARTER = 163840
 
 
-def measure(folder):
-    columns = read_wrdata(os.path.join(folder, "sdm_dc_word.txt"), sdm_dc_post.WORD_COLUMNS)
-    return sdm_dc_post.word_error(columns, 1.8)
+END = 1e-6 + 384 * 781.25e-9
+
+
+def measure(folder, end=END):
+    nodes = sdm_dc_post.read_vcd(os.path.join(folder, "sdm_dc_word.vcd"), sdm_dc_post.EVENT_NODES)
+    return sdm_dc_post.word_error(nodes, end)
 
 
 class LastWord(unittest.TestCase):
@@ -79,7 +82,7 @@ class LastWord(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = write_decimator_run(folder, [QUARTER] * 5)
             with open(path, "a") as handle:
-                handle.write("3.0e-4 1.8 nonsense\n")
+                handle.write("#300000000\nnonsense\n")
             with self.assertRaises(MeasureError):
                 measure(folder)
 
@@ -89,14 +92,34 @@ class LastWord(unittest.TestCase):
                 measure(folder)
 
 
-class LogicLevel(unittest.TestCase):
-    def test_levels(self):
-        self.assertEqual(sdm_dc_post.logic_level(0.001, "valid"), 0)
-        self.assertEqual(sdm_dc_post.logic_level(0.999, "valid"), 1)
+class EventFile(unittest.TestCase):
+    def test_unknown_word_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_decimator_run(folder, [QUARTER] * 5, unknown_word=True)
+            with self.assertRaises(MeasureError):
+                measure(folder)
 
-    def test_half_level_fails(self):
-        with self.assertRaises(MeasureError):
-            sdm_dc_post.logic_level(0.5, "valid")
+    def test_run_end_limits_the_words(self):
+        # Cut just before the last word is read, the run holds four words
+        with tempfile.TemporaryDirectory() as folder:
+            write_decimator_run(folder, [1, 2, 3, QUARTER, 5])
+            self.assertEqual(measure(folder, end=1e-6 + 380 * 781.25e-9)[:2], (3, QUARTER))
+
+    def test_missing_node_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_decimator_run(folder, [QUARTER] * 5)
+            with open(path) as handle:
+                text = handle.read().replace(" word7 $end", " spare $end")
+            with open(path, "w") as handle:
+                handle.write(text)
+            with self.assertRaises(MeasureError):
+                measure(folder)
+
+    def test_picoseconds_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_decimator_run(folder, [QUARTER] * 5)
+            nodes = sdm_dc_post.read_vcd(path, ["clk_dig_in"])
+            self.assertAlmostEqual(nodes["clk_dig_in"][1][0], 1.001e-6, places=15)
 
 
 if __name__ == "__main__":
