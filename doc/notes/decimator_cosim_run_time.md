@@ -24,5 +24,6 @@ The fix was to leave word and valid as events and write them with ngspice's `epr
 signoff/rto_sdm.toml sdm_dc --corner tt` then took 12 min 12 s (238,934 rows) on 2026-12-22,
 against 10 to 11 minutes before the decimator was added, and gave `word_error_pct_fs` = 0.2151
 (word 163558 after the 320th edge from reset). The weighted mean's error came out at 0.2075 % FS
-in the same run, against 0.232 % FS without the decimator, because the extra time steps change the
-bit pattern slightly.
+in the same run, against 0.232 % FS in the README's table. The bridges draw no current from q, so
+the analog circuit is unchanged, and we put the difference down to the changed time steps, which
+move the bit pattern slightly.
