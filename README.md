@@ -77,7 +77,8 @@ periodic noise analysis.
 
 | Command | What it does |
 |---|---|
-| `make sdm` | the whole circuit from a supply ramp at tt, 384 cycles at +0.25 FS, printing the weighted bitstream mean and its error (`make sdm CORNER=ss_cold` for another corner) |
+| `make sdm` | the whole circuit with the decimator's RTL from a supply ramp at tt, 384 cycles at +0.25 FS, printing the weighted bitstream mean, the last full decimated word and their errors (`make sdm CORNER=ss_cold` for another corner) |
+| `make rtl` | compiles the decimator with Icarus into `build/rtl/decimator.vvp`, which `sdm_dc` loads through d_cosim (`make sdm` and `make test` build it first) |
 | `make layout` | draws ota1_core in Magic into `build/layout/ota1_core.gds` |
 | `make test` | the unit tests of the measurement code, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make plots` | the picture of the drawn ota1_core in `doc/plots/` |
@@ -87,12 +88,14 @@ periodic noise analysis.
 | `make mismatch` | `sdm_dc` at tt over 16 mismatch samples, at +0.25 FS and at zero input, outside CI |
 
 The runs outside CI are recorded in the design notes, misses too. The project needs these tools on
-the path: ngspice (45), Magic, netgen and KLayout, Python 3 with its standard library, GNU make,
-and `signoff`, the project's sign-off command. `signoff` is not part of this repository. It runs
-the benches at the corners of the locked limits, checks the drawn cell's DRC and LVS, and judges
-every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, so the IP is not signed off. The kit is sky130A under
-`$PDK_ROOT`. `make plots` needs a Python with the klayout module (`$PYTHON_EXE`).
+the path: ngspice (45) with its Icarus co-simulation library, Magic, netgen and KLayout, Icarus
+Verilog, Yosys and OpenROAD, Python 3 with its standard library and numpy, GNU make, and `signoff`,
+the project's sign-off command. The decimator's flow uses the stock OpenROAD-flow-scripts in
+`$FLOW_HOME` (`/opt/orfs/flow` unless set) and writes nothing there. `signoff` is not part of this
+repository. It runs the benches at the corners of the locked limits, checks the drawn cell's DRC and
+LVS, and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, so the IP is not signed off. The kit is sky130A
+under `$PDK_ROOT`. `make plots` needs a Python with the klayout module (`$PYTHON_EXE`).
 
 ## Blocks
 
@@ -106,32 +109,86 @@ that failed is on the pending list, so the IP is not signed off. The kit is sky1
 | integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1, C1 = 7.8 pF and the resonator T network (level above) |
 | integrator2 | `netlist/integrator2.spice` | ota2, R2 = 400k, Rd2 = 730k, C2 = 5 pF (level above) |
 | sdm | `netlist/sdm.spice` | the whole modulator (level above) |
+| decimator | `rtl/decimator.sv` | sinc3 CIC decimator of ratio 64 on vdig, 19-bit words with a valid strobe (SystemVerilog, placed and routed by `flow/run.py`) |
 
 The clock phases and the references come from outside. The comparator decides on the rising edge
 of clk, the DAC drives its resistors while phi is high (0.1 Ts to 0.6 Ts), and the bit changes only
 while phi is low. The references must never rise before vdd, because a DAC pfet switch would then
 forward-bias its n-well and power vdd through it.
 
+The decimator sits on the digital supply vdig and runs from clk_dig, a 1.28 MHz clock in phase
+with clk. It registers the bit on the falling edge of clk_dig, half a period after the comparator
+decides, because a capture on the rising edge would race the next decision by about 2 ns at
+ff_hot. Three integrators add the bits (0 or 1) on every rising edge, and on every 64th edge
+three combs turn the last integrator into a word from 0 to 2^18. A word w stands for 2w/2^18 - 1
+on the modulator's scale, so all ones give 262144, a zero input 131072 and +0.25 FS 163840. Every
+register is 19 bits wide and wraps, which is exact because no word goes above 2^18.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_dig | in | 1 | 1.28 MHz clock on vdig |
+| reset | in | 1 | synchronous reset, active high |
+| bit_in | in | 1 | the modulator's bit after the level shifter, 1 for q high |
+| word | out | 19 | unsigned word, 0 to 2^18 |
+| valid | out | 1 | high for the one cycle after each new word |
+
+We count clock edges from the last rising edge with reset asserted (edge 0), and the bit decided
+on edge 0 is the first one the integrators take. The first word comes out on edge 64 and word n
+(from 0) on edge 64n + 64. Each word depends on 190 bits, those decided from edge 64n - 129 to
+edge 64n + 60, so the first three words still contain the reset state and word 3 is the first
+full one. The model's own CIC (`model/cic.py`) follows the registers exactly, start-up words
+included.
+
 ## Benches
 
-Each bench is a plain ngspice deck in `bench/`. Signals and clocks come through a real source
+Each analog bench is a plain ngspice deck in `bench/`. Signals and clocks come through a real source
 impedance (1 kohm a side on the input, 500 ohm and 2 ns edges on the clocks), every block is loaded
 by its next stage, and a bench gives no value when the circuit has not done what it measures.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp, triangular window on the last 256 | `error_pct_fs`, `mean` |
+| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp, triangular window on the last 256, and the decimator's RTL in Icarus through d_cosim with reset released after cycle 60 | `error_pct_fs`, `mean`, `word_error_pct_fs` |
 | `supply` | whole circuit at zero input, mean current over 32 cycles after start-up | `total_ua` |
 | `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
 | `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms and a dip to 0.3 V; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current | `settle_us` |
 | `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |
 | `offset` | ota1 in unity-gain feedback with its 400 k load, over 16 mismatch samples | `input_offset_mv` |
 
-The post-processing (`bench/*.py`) is product code with unit tests in `tests/`.
+In `sdm_dc` the comparator's q, read at vdd/2, stands in for the shifted bit until the level
+shifter is in the circuit. Word and valid stay event nodes, which ngspice writes with `eprvcd`
+into `sdm_dc_word.vcd`, because bridging them back to analog nodes made the run too slow (design
+note on the run time with the decimator). `word_error_pct_fs` is 100·|(2w/2^18 - 1) - 0.25| for
+the last full word w, and there is no value unless the words came on every 64th edge after reset
+and at least one of them is full. `signoff sim --out build/dec signoff/rto_sdm.toml sdm_dc
+--corner tt` gave 0.2151 % FS (word 163558) on 2026-12-22 in 12 minutes. The other corners have
+not been run with the decimator yet.
+
+The decimator has two command benches, each run once rather than at every corner.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` on bitstreams of the model's loop (+0.3 FS, then a -6 dBFS sine at 2.9 kHz cut in two by a reset in mid-frame) and on 160 words of all ones, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
+| `decimator_flow` | `flow/run.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/decimator.sdc`, then OpenROAD's timing of the routed design with its extracted parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time with a 5 % derate | `setup_slack_ns`, `hold_slack_ns` (worst of both), `violations` (routing DRC, antenna, and max slew, capacitance and fanout) |
+
+The bit's input delay in the SDC runs from 1.8 ns (the comparator alone at ff_hot) to 71.1 ns
+(21.1 ns at ss_cold plus the shifter's 50 ns bound), against a capture half a period after the
+launching edge. The flow's work area is `build/flow/` when `flow/run.py` is run by hand, or the
+bench's own folder under signoff. `signoff sim --out build/dec signoff/rto_sdm.toml decimator_flow
+--corner tt` took 3.2 minutes on two cores on 2026-12-22 and gave these figures.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Worst setup slack, ns (`setup_slack_ns`) | ≥ 0 | 319.6 (the bit's half-period path) |
+| Worst hold slack, ns (`hold_slack_ns`) | ≥ 0 | 0.259 (fast corner) |
+| Violations (`violations`) | 0 | 0 |
+
+The post-processing (`bench/*.py`) and the decimator's scripts are product code with unit tests in
+`tests/`.
 
 ## Layout of the repository
 
-`netlist/` holds the circuits, `layout/` the Magic script of ota1_core and its picture's generator,
-`bench/` the decks and their post-processing, `signoff/` the configurations, the locked limits and
-the pending list, `tests/` the unit tests and the planted faults, and `doc/` the design review, the
-design notes and the plots.
+`netlist/` holds the circuits, `rtl/` the decimator with its testbench and bench script, `flow/`
+the decimator's OpenROAD flow, `model/` the model's CIC, `layout/` the Magic script of ota1_core
+and its picture's generator, `bench/` the decks and their post-processing, `signoff/` the
+configurations, the locked limits and the pending list, `tests/` the unit tests and the planted
+faults, and `doc/` the design review, the design notes and the plots.
