@@ -1,4 +1,4 @@
-Whole modulator and decimator at +0.25 FS from a supply ramp
+Whole modulator at +0.25 FS from a supply ramp
 .include ../netlist/sdm.spice
 
 .param ts=781.25n
