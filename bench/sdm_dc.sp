@@ -33,6 +33,22 @@ rinn inn_source inn 1k
 
 xdut vdd vdig 0 inp inn vrefp vrefn clk phi bit sdm
 
+* Decimator clock on vdig in phase with clk, 2 ns edges through 500 ohm, and its reset,
+* released just after the edge of cycle 60 so that the last word falls inside the run
+vclkdig clk_dig_source 0 pulse(0 {vdig} {tramp} 2n 2n {ts/2-2n} {ts})
+rclkdig clk_dig_source clk_dig 500
+cclkdig clk_dig 0 5f
+vreset reset_source 0 pwl(0 {vdig} {tramp+60*ts+20n} {vdig} {tramp+60*ts+22n} 0)
+rreset reset_source reset 500
+creset reset 0 5f
+
+* Decimator RTL in Icarus on the shifted bit
+.model from_vdig adc_bridge(in_low={vdig/2} in_high={vdig/2})
+.model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decimator.vvp"]
+abit [bit] [bit_in] from_vdig
+adigital [clk_dig reset] [clk_dig_in reset_in] from_vdig
+adecimator [clk_dig_in reset_in bit_in] [word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 valid_out] decimator
+
 * The decimator's input flip-flop and the wire to it
 cflop bit 0 5f
 cwbit bit 0 10f
@@ -46,5 +62,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sdm_dc.txt v(clk) v(bit) v(vdig) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
+eprvcd clk_dig_in reset_in valid_out word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 > sdm_dc_word.vcd
 .endc
 .end
