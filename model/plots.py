@@ -101,14 +101,19 @@ def pulse_plot(folder, out):
     names = ["time", "v(clk)", "i(vmeasp)", "i(vmeasn)"]
     time, clock, plus, minus = (np.array(c) for c in read_wrdata(os.path.join(folder, "dac_isi.txt"), names))
     edges = rising_edges(list(time), list(clock), 0.5)
-    # pattern 1 0 0 1 1 0 from the first edge: period 3 is a 1 after a 0, period 4 a 1 after a 1
+    # The current through the summing node alternates from one time step to the next
+    # (trapezoidal integration), so we plot the mean of adjacent steps, which keeps the area
+    current = np.abs(plus - minus)
+    current = np.concatenate([(current[:-1] + current[1:]) / 2, current[-1:]])
+
+    # pattern 1 0 0 1 1 0 from the first edge: period 9 is a 1 after a 0, period 10 a 1 after a 1
     figure, axes = plt.subplots(figsize=SIZE)
     for period, label in ((9, "1 after 0"), (10, "1 after 1")):
         start, end = edges[period], edges[period + 1]
         keep = (time >= start) & (time <= end)
-        axes.plot((time[keep] - start) * 1e9, np.abs(plus[keep] - minus[keep]) * 1e6, label=label)
+        axes.plot((time[keep] - start) * 1e9, current[keep] * 1e6, label=label)
     axes.set_xlabel("time after clk (ns)")
-    axes.set_ylabel("DAC current (uA, differential)")
+    axes.set_ylabel("DAC current (uA, p - n)")
     axes.set_title("first DAC into its integrator, tt", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
