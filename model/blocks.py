@@ -39,8 +39,8 @@ CAPACITORS = {
 
 # Input steps of ota_integrator.sp, which must match its tstep, trise and tfall
 STEP_START = 0.5e-6
-STEP_HIGH = 6e-6
-STEP_LOW = 12e-6
+STEP_HIGH = 12e-6
+STEP_LOW = 24e-6
 
 # dac_pulse.sp runs the bits 1 0 0 1 1 0 1 0 0 from its first clock edge
 PATTERN = [1, 0, 0, 1, 1, 0]

@@ -6,8 +6,8 @@ ota1 and ota2 in their own integrators: gain, bandwidth, output limits and noise
 .param vicm={(vrefp+vrefn)/2}
 .param swing=0.4
 .param tstep=0.5u
-.param trise=6u
-.param tfall=12u
+.param trise=12u
+.param tfall=24u
 
 * Supply, references and bias
 vsupply vdd 0 {vdd}
@@ -118,7 +118,7 @@ setplot previous
 write noise2.raw
 
 * Both outputs to their limits and back, tstep + trise + tfall
-tran 20n 18.5u
+tran 20n 36.5u
 wrdata limits.txt v(out1p) v(out1n) v(out2p) v(out2n)
 .endc
 .end

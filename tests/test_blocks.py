@@ -247,16 +247,16 @@ class Noise(unittest.TestCase):
 
 class Limits(unittest.TestCase):
     def outputs(self, high_plus, low_plus, high_minus, low_minus):
-        time_points = np.linspace(0, 18.5e-6, 1851)
+        time_points = np.linspace(0, 36.5e-6, 3651)
         edge = blocks.STEP_START + blocks.STEP_HIGH
         plus = np.where(time_points < blocks.STEP_START, 0.45,
                         np.where(time_points < edge,
-                                 np.maximum(low_plus, 0.45 - 0.2e6 * (time_points - blocks.STEP_START)),
-                                 np.minimum(high_plus, low_plus + 0.2e6 * (time_points - edge))))
+                                 np.maximum(low_plus, 0.45 - 0.1e6 * (time_points - blocks.STEP_START)),
+                                 np.minimum(high_plus, low_plus + 0.1e6 * (time_points - edge))))
         minus = np.where(time_points < blocks.STEP_START, 0.45,
                          np.where(time_points < edge,
-                                  np.minimum(high_minus, 0.45 + 0.2e6 * (time_points - blocks.STEP_START)),
-                                  np.maximum(low_minus, high_minus - 0.2e6 * (time_points - edge))))
+                                  np.minimum(high_minus, 0.45 + 0.1e6 * (time_points - blocks.STEP_START)),
+                                  np.maximum(low_minus, high_minus - 0.1e6 * (time_points - edge))))
         return time_points, plus, minus
 
     def test_worst_side_in_both_orders(self):
