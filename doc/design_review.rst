@@ -44,21 +44,23 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
      - The agreement figure would read another bench's results, which benches never share.
      - serious
      - The agreement bench runs the whole-circuit deck itself, then the model.
-     - Not built yet (model and agreement are pending).
+     - ``agreement`` at every corner (0.006, 0.006 and 0.018 % FS at tt, ss_cold and ff_hot).
    * - R5
      - The noise budget used nominal-RC quantization noise and a low noise gain, and left out the
        T network and one-sided ISI, so the worst corner fell to 68.1 to 70.1 dB.
      - serious
      - Budget at the worst corner with every term; Rd2 centred on the RC spread; ISI measured in
        both directions and designed to 0.05 %.
-     - ``dac_isi`` prints ``isi_pct`` and ``isi0_pct``; the SNDR rows wait for the model.
+     - ``dac_isi`` prints ``isi_pct`` and ``isi0_pct``; ``model`` at every corner (worst 70.9 dB
+       at ff_hot with Rd2 at 775k, set by ``make rd2-trim``).
    * - R6
      - With C2 = 3 pF the second integrator swings 0.29 to 0.40 V a side at the fast-RC corner and
        clips.
      - serious
      - C2 = 5 pF with the T network at 49 Mohm (same resonance), and the model clips at the OTAs'
        measured output limits.
-     - ``netlist/integrator2.spice`` holds 5 pF; the clipping model is pending.
+     - ``netlist/integrator2.spice`` holds 5 pF; ``model`` clips at the limits that its block run
+       measures, and v2 peaks at 0.33 V differential at ff_hot.
    * - R7
      - The full-scale equation left out the floating node's tail charge, worth 0.63 % FS at
        +0.25 FS.
@@ -99,8 +101,8 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
        whole-circuit run, with the digital supply at its highest; a low-threshold shifter if the
        kit's fails.
      - ``level_shifter`` prints ``rise_ns`` and ``fall_ns`` at every corner, and ``sdm_dc`` reads
-       the bit at the shifter's output on vdig (1.95 V at ss_cold). The decimator's part waits
-       for the decimator (pending).
+       the bit at the shifter's output on vdig (1.95 V at ss_cold), where the decimator's RTL
+       takes it through d_cosim.
 
 Review of the first transistor cut
 ----------------------------------
@@ -144,14 +146,15 @@ figures of that cut, and C1 to C6 from a review of the changes to the plan after
      - minor
      - No circuit change, because the error stays inside the 1 % FS row. The model carries the
        three terms from its equations.
-     - The agreement bench, which waits for the model (pending).
+     - ``agreement`` at every corner; ``python3 -m model.terms`` splits the gap at tt into 0.174,
+       0.068 and 0.031 % FS (design note on the model's agreement).
    * - C1
      - A decimator that samples the bit on the rising clock edge races the comparator's next
        decision by about 2 ns at ff_hot, and no bench would see it.
      - serious
      - The decimator registers the bit on the falling edge of its clock, its input delay comes
        from the measured comparator and shifter delays, and its RTL runs inside ``sdm_dc``.
-     - Not built yet (decimator pending).
+     - ``sdm_dc`` prints ``word_error_pct_fs`` at every corner (row decimated_word).
    * - C2
      - A model that feeds a fixed measured pulse loses the excursion on Rin and the T network,
        the source resistance and the T network's DC path, and uses 60 % of the agreement budget
@@ -159,19 +162,21 @@ figures of that cut, and C1 to C6 from a review of the changes to the plan after
      - serious
      - The model drives Rd from an effective reference to its own summing node and carries the
        source resistance and the T network.
-     - Not built yet (model and agreement pending).
+     - ``agreement`` at every corner; ``tests/test_model.py`` halves the bandwidth and sees the
+       excursion term double.
    * - C3
      - Once ``ota1_core`` is drawn, signoff simulates its extraction, so a planted fault in its
        schematic reaches no row.
      - minor
      - The diode-load fault is a patch to the layout script, rebuilt by ``make layout``.
-     - Not built yet (the fault waits for the model's SNDR row).
+     - The fault entry on the ``sndr`` row. It moves the model's SNDR by 3.5 to 4 dB but not below
+       68 dB, so it is a listed miss (design note on the diode-load fault).
    * - C4
      - With 0/1 bits a sinc3 word reaches exactly 2^18, so a register one bit short shows only
        when every bit of a span is 1.
      - minor
      - 0/1 input, 19-bit unsigned output, and a bench with an all-ones stretch.
-     - Not built yet (decimator pending).
+     - ``decimator_sim`` with the fault entry cic_register, which fails it.
    * - C5
      - Reading the stage-2 current by device name disappears once ``ota1_core`` is extracted.
      - minor

@@ -21,70 +21,66 @@ starts from the same state whatever the previous bit was.
 
 ## Results
 
-ota1_core, the first OTA's core with both common-mode loops, is drawn in Magic and extracted
-(capacitance only), and every bench that uses ota1 simulates that extraction: `ota1_loop`, `offset`,
-`dac_isi`, `sdm_dc` and `supply`. The other cells (bias, ota2_core, comparator, rto_dac) are still
-schematics with estimated wire loads, and so is the level shifter. signoff prints "met on the
-schematic" for a bench while any of its cells is undrawn, and its report names those cells;
-ota1_core is not among them. Except where the paragraph under the table says otherwise, the figures
-below come from the clean run that `signoff run signoff/rto_sdm.toml --only faults` makes before it
-plants the fault, on the netlists and layout of this commit (the offset over 16 mismatch samples).
-`make test` runs them all again and leaves the table in `build/signoff/rto_sdm/spec/table.md`. The
-corners are tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high) and ff_hot
-(ff, 1.1 V, 70 C, resistors and capacitors low). The supply row is taken at 1.0 V and 27 C in each
-process corner, as the specification asks.
+The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions and the plots. Its
+results table is repeated here. Every figure comes from `signoff run signoff/rto_sdm.toml` on
+commit 869a87e, with ota1_core simulated from its Magic extraction in every bench that uses it,
+and bias, ota2_core, comparator, rto_dac and the level shifter as schematics with estimated wire
+loads. signoff prints "met on the schematic" for a bench while any of its cells is undrawn. The
+corners are tt (1.0 V, 27 C, vdig 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high,
+vdig 1.95 V) and ff_hot (ff, 1.1 V, 70 C, resistors and capacitors low, vdig 1.6 V), and the
+supply row is taken at 1.0 V and 27 C in each process corner. The model's noise is an estimate
+from `.noise`, because ngspice has no periodic noise analysis.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Weighted mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.232 | 0.037 | 0.232 | ota1_core extracted |
-| Total current, µA (`supply`) | ≤ 60 | 34.1 | 30.6 | 38.9 | ota1_core extracted |
-| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.45 | 3.08 | 0.19 | schematic |
-| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 2.86 | 6.73 | 2.84 | schematic |
-| Level shifter vdig current, toggling every cycle, µA (`level_shifter`, reported) | | 0.056 | 0.097 | 0.057 | schematic |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 73.0 | 72.4 | 70.9 | model |
+| SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
+| SQNR without noise, dB (`model`) | | 73.8 | 72.2 | 72.8 | model |
+| Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
+| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.006 | 0.006 | 0.018 | model and ota1_core extracted |
+| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.226 | 0.024 | 0.220 | ota1_core extracted |
+| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.221 | 0.029 | 0.213 | ota1_core extracted, decimator RTL |
+| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.1 | 30.5 | 38.9 | ota1_core extracted |
+| of which from vdig, µA (`supply`) | | 0.044 | 0.059 | 0.030 | ota1_core extracted |
 | ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.1 | 72.0 | 62.8 | extracted |
 | ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.61 | 4.97 | 7.54 | extracted |
 | ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.4 | 101.1 | extracted |
-| ota1 DC gain, dB (`ota1_loop`, reported) | | 57.3 | 55.5 | 57.3 | extracted |
-| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 71.0 | 77.2 | 66.4 | schematic |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 90.0 | 102.8 | schematic |
-| Bias start-up, µs (`bias_start`) | ≤ 50 | 9.99 | 14.86 | 8.14 | schematic |
-| Bias start-up at ss_cold, stretch, µs (`bias_start`) | ≤ 20 | | 14.86 | | schematic |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.009 | 0.0004 | 0.010 | ota1_core extracted |
-| DAC ISI of the 0 pair, % (`dac_isi`, reported) | | 0.023 | 0.011 | 0.031 | ota1_core extracted |
-| Full scale from the measured pulse area, V (`dac_isi`) | 0.5 | 0.4990 | 0.4953 | 0.4986 | ota1_core extracted |
-| Input offset, sigma of 16 samples, mV (`offset`, reported) | | 0.72 | | | extracted |
-| Modulator offset / DC error at +0.25 FS, sigma of 16 samples (`make mismatch`, reported) | | 1.52 mV / 0.30 % FS | | | ota1_core extracted |
-| SNDR at -6 dBFS, dB (model) | ≥ 68 | open | open | open | model not built |
-| Model against transistors, % FS (agreement) | ≤ 0.5 | open | open | open | model not built |
-
-The modulator now ends in the level shifter, so its bit leaves on vdig. The `sdm_dc` and `supply`
-rows were taken again with the shifter in place, and the shifter rows were added, each with `signoff
-sim -j 1 --out build/DIR signoff/rto_sdm.toml BENCH --corner CORNER`. `sdm_dc` at all three corners
-and `supply` at tt ran on commit 3f20455, the shifter rows on commit 101deb3, and `supply` at
-ss_cold and ff_hot on commit f20e80b, all with the same circuits. Before the shifter, `sdm_dc` gave
-0.232, 0.031 and 0.220 % FS and `supply` 34.1, 30.5 and 38.9 µA. The shifter draws 0.042, 0.059 and
-0.035 µA from vdig in the supply runs (`vdig_ua`). Its own hard case, slow nfets against fast pfets
-at vdig 1.95 V, is in the design note on crossing corners (2.55 ns rising, 7.46 ns falling).
+| ota1 DC gain, dB (`ota1_loop`) | | 57.3 | 55.5 | 57.3 | extracted |
+| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 70.8 | 77.0 | 66.2 | schematic |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 89.9 | 102.8 | schematic |
+| Bias start-up, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 9.99 | 14.86 | 8.14 | schematic |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.007 | 0.010 | 0.006 | ota1_core extracted |
+| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.021 | 0.022 | 0.026 | ota1_core extracted |
+| Full scale from the pulse area, V (`dac_isi`) | | 0.4990 | 0.4953 | 0.4986 | ota1_core extracted |
+| Comparator decision, 1 mV input, ns (`model` block run) | | 4.78 | 21.79 | 1.95 | schematic |
+| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.45 | 3.08 | 0.19 | schematic |
+| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 2.86 | 6.73 | 2.84 | schematic |
+| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 0.72 | | | extracted |
+| Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
+| Decimator unknown outputs after reset (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 361.6 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.262 | | | routed, sky130hd |
+| Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
 
 `signoff run signoff/ota1.toml` judges the drawn cell alone: DRC in KLayout's deck and in Magic's
 full rules, LVS with netgen, and ota1's phase margin in its integrator at the three corners and at
 the passive crossing (ss devices, 0.9 V, 0 C, resistors and capacitors low), where the project adds
-its own common-mode row. It ends in SIGNOFF PASS. The cell measures 34,787 µm² and its extraction
-carries 1,325 fF of wiring capacitance (`ota1_core.area_um2`, `ota1_core.wiring_fF` in that run's
-report).
+its own common-mode row. The cell measures 34,787 µm² and its extraction carries 1,325 fF of
+wiring capacitance.
 
 ![ota1_core](doc/plots/ota1_core_layout.png)
 
-With ota1_core extracted, the whole-circuit run takes 10 to 11 minutes a corner on one ngspice
-thread, while seven simulations share eight cores, against 3 minutes on the schematic. That is
-over the 7 minutes the plan allows and stands on the pending list (design note on CPU time). Rd1
-stays at 280 k, because the pulse area at tt gives a full scale of 0.4990 V, within 0.2 % of 0.5 V.
-Further block figures (OTA supply current, stage-1 common mode, pulse areas, bias current) are
-printed by the same benches and kept in the design notes.
+The model (`model/`) simulates the loop's own equations with parameters from transistor block runs
+at the same corner (design note on the model's agreement). It puts the loop's mean 1.07 % below
+the pulse-area full scale at tt, as the transistors do: 0.174 % FS from the summing-node excursion
+acting on Rin and the T network, 0.068 % FS from the 1 kohm source and 0.031 % FS from the T
+network's DC path. It also set Rd2 to 775k for the best worst-corner SNDR (design note on Rd2).
 
-Figures marked open are not met yet, and every open item stands in `signoff/pending` with its
-reason. Noise figures, once the model exists, are estimates from `.noise`, because ngspice has no
-periodic noise analysis.
+Three planted faults are caught: the NRZ DAC fails `dac_isi`, the missing contact fails ota1's LVS,
+and the CIC register one bit short fails `decimator_bench`. The fourth, ota1_core's stage-1 loads
+wired as diodes, is a listed miss: it costs the model 3.5 to 4 dB of SNDR but leaves it above
+68 dB at every corner (design note on the diode-load fault). Open items stand in `signoff/pending`
+with their reasons, and `make test` prints them.
 
 ## Use
 
@@ -94,7 +90,9 @@ periodic noise analysis.
 | `make rtl` | compiles the decimator with Icarus into `build/rtl/decimator.vvp`, which `sdm_dc` loads through d_cosim (`make sdm` and `make test` build it first) |
 | `make layout` | draws ota1_core in Magic into `build/layout/ota1_core.gds` |
 | `make test` | the unit tests of the measurement code, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
-| `make plots` | the picture of the drawn ota1_core in `doc/plots/` |
+| `make plots` | the datasheet's pictures in `doc/plots/`: the drawn ota1_core, then the model at every corner, ota1's loop gain and the DAC pulses at tt |
+| `make model` | the model bench at one corner (`CORNER=ss_cold`) |
+| `make rd2-trim` | the model bench at every corner, then Rd2 swept on their block figures, outside CI |
 | `make crossings` | each block's shortest bench at the passive crossings, and the level shifter with slow nfets against fast pfets, outside CI |
 | `make power-up` | the whole circuit with the references up 10 µs before vdd, at tt and ss_cold, outside CI |
 | `make overload` | the whole circuit at ss_cold with +1.2 FS for 40 cycles, then +0.25 FS, outside CI |
@@ -102,7 +100,7 @@ periodic noise analysis.
 
 The runs outside CI are recorded in the design notes, misses too. The project needs these tools on
 the path: ngspice (45) with its Icarus co-simulation library, Magic, netgen and KLayout, Icarus
-Verilog, Yosys and OpenROAD, Python 3 with its standard library and numpy, GNU make, and `signoff`,
+Verilog, Yosys and OpenROAD, Python 3 with numpy and matplotlib (`requirements.txt`), GNU make, and `signoff`,
 the project's sign-off command. The decimator's flow uses the stock OpenROAD-flow-scripts in
 `$FLOW_HOME` (`/opt/orfs/flow` unless set) and writes nothing there. `signoff` is not part of this
 repository. It runs the benches at the corners of the locked limits, checks the drawn cell's DRC and
@@ -169,14 +167,11 @@ by its next stage, and a bench gives no value when the circuit has not done what
 | `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |
 | `offset` | ota1 in unity-gain feedback with its 400 k load, over 16 mismatch samples | `input_offset_mv` |
 
-In `sdm_dc` the comparator's q, read at vdd/2, stands in for the shifted bit until the level
-shifter is in the circuit. Word and valid stay event nodes, which ngspice writes with `eprvcd`
-into `sdm_dc_word.vcd`, because bridging them back to analog nodes made the run too slow (design
-note on the run time with the decimator). `word_error_pct_fs` is 100·|(2w/2^18 - 1) - 0.25| for
-the last full word w, and there is no value unless the words came on every 64th edge after reset
-and at least one of them is full. `signoff sim --out build/dec signoff/rto_sdm.toml sdm_dc
---corner tt` gave 0.2151 % FS (word 163558) on 2026-12-22 in 12 minutes. The other corners have
-not been run with the decimator yet.
+In `sdm_dc` word and valid stay event nodes, which ngspice writes with `eprvcd` into
+`sdm_dc_word.vcd`, because bridging them back to analog nodes made the run too slow (design note
+on the run time with the decimator). `word_error_pct_fs` is 100·|(2w/2^18 - 1) - 0.25| for the
+last full word w, and there is no value unless the words came on every 64th edge after reset and
+at least one of them is full.
 
 The decimator has two command benches, each run once rather than at every corner.
 
@@ -185,17 +180,19 @@ The decimator has two command benches, each run once rather than at every corner
 | `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` on bitstreams of the model's loop (+0.3 FS, then a -6 dBFS sine at 2.9 kHz cut in two by a reset in mid-frame) and on 160 words of all ones, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
 | `decimator_flow` | `flow/run.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/decimator.sdc`, then OpenROAD's timing of the routed design with its extracted parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time with a 5 % derate | `setup_slack_ns`, `hold_slack_ns` (worst of both), `violations` (routing DRC, antenna, and max slew, capacitance and fanout) |
 
-The bit's input delay in the SDC runs from 1.8 ns (the comparator alone at ff_hot) to 71.1 ns
-(21.1 ns at ss_cold plus the shifter's 50 ns bound), against a capture half a period after the
-launching edge. The flow's work area is `build/flow/` when `flow/run.py` is run by hand, or the
-bench's own folder under signoff. `signoff sim --out build/dec signoff/rto_sdm.toml decimator_flow
---corner tt` took 3.2 minutes on two cores on 2026-12-22 and gave these figures.
+The bit's input delay in the SDC runs from 2.15 ns (comparator and shifter at ff_hot) to
+29.2 ns (the comparator's 21.7 ns at ss_cold plus the shifter's 7.5 ns at its slow-nfet crossing),
+against a capture half a period after the launching edge. The flow's work area is `build/flow/`
+when `flow/run.py` is run by hand, or the bench's own folder under signoff. It takes about 3
+minutes on two cores.
 
-| Figure | Limit | Value |
+The model has two command benches, which list their cells and simulate them through signoff's
+header and cell netlist.
+
+| Bench | What it runs | Figures |
 |---|---|---|
-| Worst setup slack, ns (`setup_slack_ns`) | ≥ 0 | 319.6 (the bit's half-period path) |
-| Worst hold slack, ns (`hold_slack_ns`) | ≥ 0 | 0.259 (fast corner) |
-| Violations (`violations`) | 0 | 0 |
+| `model` | `model/bench.py`: the block runs of `model/blocks.py` at the corner (passives, resistor noise, both OTAs in their integrators, the comparator's delay, both DACs' pulse areas), then the loop model at -6 dBFS for 65,536 cycles with seed 1, with and without noise | `sndr_db`, `sqnr_db`, `noise_uv`, the block figures |
+| `agreement` | `model/agreement.py`: the `sdm_dc` deck itself at the corner, the block runs, then the model on the same input, run length and window | `delta_pct_fs`, `transistor_mean`, `model_mean` |
 
 The post-processing (`bench/*.py`) and the decimator's scripts are product code with unit tests in
 `tests/`.
@@ -203,7 +200,8 @@ The post-processing (`bench/*.py`) and the decimator's scripts are product code 
 ## Layout of the repository
 
 `netlist/` holds the circuits, `rtl/` the decimator with its testbench and bench script, `flow/`
-the decimator's OpenROAD flow, `model/` the model's CIC, `layout/` the Magic script of ota1_core
+the decimator's OpenROAD flow, `model/` the loop model, its block-run decks, its CIC, the Rd2 trim
+and the datasheet plots, `layout/` the Magic script of ota1_core
 and its picture's generator, `bench/` the decks and their post-processing, `signoff/` the
 configurations, the locked limits and the pending list, `tests/` the unit tests and the planted
-faults, and `doc/` the design review, the design notes and the plots.
+faults, and `doc/` the datasheet, the design review, the design notes and the plots.
