@@ -73,8 +73,8 @@ def main():
     print(f"sqnr_db = {quiet['sndr_db']:.2f}")
     print(f"noise_uv = {noise_rms * 1e6:.2f}")
     print(f"noise_db = {20 * np.log10(signal_rms / noise_rms):.2f}")
-    print(f"peak_v1 = {noisy['peak_v1']:.4f}")
-    print(f"peak_v2 = {noisy['peak_v2']:.4f}")
+    print(f"peak_v1_v = {noisy['peak_v1']:.4f}")
+    print(f"peak_v2_v = {noisy['peak_v2']:.4f}")
     print(f"sndr_db = {noisy['sndr_db']:.2f}")
     return 0
 

@@ -25,7 +25,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions and 
 results table is repeated here. Every figure comes from `signoff run signoff/rto_sdm.toml` on
 commit 869a87e, with ota1_core simulated from its Magic extraction in every bench that uses it,
 and bias, ota2_core, comparator, rto_dac and the level shifter as schematics with estimated wire
-loads. signoff prints "met on the schematic" for a bench while any of its cells is undrawn. The
+loads. CI (`bash .ci/run` on a clean clone of commit 3d325d8) gave the same figures. signoff prints "met on the schematic" for a bench while any of its cells is undrawn. The
 corners are tt (1.0 V, 27 C, vdig 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high,
 vdig 1.95 V) and ff_hot (ff, 1.1 V, 70 C, resistors and capacitors low, vdig 1.6 V), and the
 supply row is taken at 1.0 V and 27 C in each process corner. The model's noise is an estimate

@@ -66,7 +66,7 @@ on power-up order). Ramp vdd first, or all three together.
 ## Results
 
 Every figure below comes from `signoff run signoff/rto_sdm.toml` on commit 869a87e, except
-where the source column says otherwise. ota1_core is simulated from its Magic extraction
+where the source column says otherwise. CI (`bash .ci/run` on a clean clone of commit 3d325d8) gave the same figures. ota1_core is simulated from its Magic extraction
 (capacitance only) in every bench that uses it. bias, ota2_core, comparator, rto_dac and the
 level shifter are schematics with estimated wire loads. The corners are tt (1.0 V, 27 C, vdig
 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high, vdig 1.95 V) and ff_hot (ff,

@@ -12,8 +12,9 @@ the T network's DC path.
 
 At tt the pulse area gives a full scale of 0.4990 V, so a +0.25 FS input should give a
 mean of 0.2505. The transistors give 0.2477, 1.1 % lower. `python3 -m model.terms` on the
-block figures of a tt model run (Rd2 775k, with the level shifter loading the comparator)
-takes the terms out one at a time:
+block figures of the tt model run `signoff sim -j 1 --out build/main_model2
+signoff/rto_sdm.toml model --corner tt` on commit 64dfe1b (Rd2 775k, the level shifter loading
+the comparator) takes the terms out one at a time:
 
 | Term | Share of the mean, % FS |
 |---|---|
@@ -29,19 +30,21 @@ bandwidth doubles the excursion term in the unit tests.
 
 ## Agreement
 
-`signoff sim -j 1 --out build/DIR signoff/rto_sdm.toml agreement --corner CORNER` runs the
-sdm_dc deck itself, the block runs, and the model on the same input (+0.25 FS through 1
-kOhm), run length (384 cycles) and window (triangle on the last 256). These runs had the
-level shifter in sdm but not yet the decimator's RTL in the deck.
+The `agreement` bench runs the sdm_dc deck itself, the block runs, and the model on the same
+input (+0.25 FS through 1 kOhm), run length (384 cycles) and window (triangle on the last 256).
+The figures below are from CI (`bash .ci/run` on a clean clone of commit 3d325d8), with Rd2 at
+775k, the level shifter in sdm and the decimator's RTL in the deck. Single runs before those
+changes (`signoff sim -j 1 --out build/DIR signoff/rto_sdm.toml agreement --corner CORNER`)
+gave the same three means.
 
 | Corner | Transistors | Model | delta_pct_fs |
 |---|---|---|---|
-| tt (Rd2 730k) | 0.24774 | 0.24780 | 0.006 |
-| ss_cold (Rd2 775k) | 0.24976 | 0.24969 | 0.006 |
-| ff_hot (Rd2 775k) | 0.24774 | 0.24792 | 0.018 |
+| tt | 0.24774 | 0.24780 | 0.006 |
+| ss_cold | 0.24976 | 0.24969 | 0.006 |
+| ff_hot | 0.24774 | 0.24792 | 0.018 |
 
-The row allows 0.5 % FS. The window's own scatter in an ideal loop is about 0.01 % FS, so
-these figures are at the floor of what one 256-cycle window can show.
+The row allows 0.5 % FS. The plan's review puts the 256-cycle window's own scatter in an
+ideal loop at about 0.01 % FS, so these figures are at the floor of what one window can show.
 
 ## What the model leaves out
 

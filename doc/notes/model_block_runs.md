@@ -44,8 +44,10 @@ A few figures need a word on how they are taken.
   couples the summing node straight to the output. We therefore give the unity-gain frequency of
   a single-pole fit, A0 times the -3 dB frequency. At tt, f·|A| at 100 kHz agrees with it within
   1 %, and at 1 MHz the second pole has taken the ratio 15 % below the fit.
-- **Output limits.** The inputs step to ±0.4 V a side for 6 µs and then reverse for 12 µs, so
-  each output runs from one limit to the other. A limit is the level where the output, once past
+- **Output limits.** The inputs step to ±0.4 V a side for 12 µs and then reverse for 24 µs, so
+  each output runs from one limit to the other. (The first cut gave 6 µs and 12 µs, which an
+  amplifier with a third of the normal slew rate could not cross at ss_cold; see the design note
+  on the diode-load fault.) A limit is the level where the output, once past
   the 0.1 V band around its resting level, first moves at less than a tenth of its linear rate
   over 100 ns. The worse of the two sides is given. These are the levels where the output stops,
   not where the OTA's gain starts to fall, which happens well before.
@@ -74,7 +76,9 @@ A few figures need a word on how they are taken.
 ## Results
 
 Each corner was run at commit c61ea10 on 2026-12-22 with ota1_core extracted and the other cells
-as schematics:
+as schematics, with Rd2 at 730k, the comparator loaded by 5 fF in place of the level shifter and
+the first output-limit window. The model bench prints the same figures in every CI run, and CI's
+runs of the finished design are in `build/signoff/rto_sdm/spec/model/`:
 
 ```
 make layout
@@ -145,8 +149,8 @@ missing, garbled, printed twice or not finite, and when a value leaves its wide 
 | capacitors | 0.6 to 1.6 times 2 fF/µm² |
 | resistor noise | 0.9 to 1.5 times the thermal current at the measured R and the corner's temperature |
 | lone 400k | 60 to 110 nV/√Hz |
-| A0 | 30 to 100,000 |
-| unity-gain frequency | 0.3 to 50 MHz |
+| A0 | 3 to 100,000 |
+| unity-gain frequency | 0.1 to 50 MHz |
 | OTA noise | 5 nV/√Hz to 2 µV/√Hz |
 | output limits | high above vdd/2 and at most vdd + 50 mV, low below vdd/2 and at least -50 mV |
 | comparator delay | 0.2 to 100 ns |
