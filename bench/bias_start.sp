@@ -5,7 +5,11 @@ Bias start-up under supply ramps of 1 us, 10 us and 1 ms and a dip to 0.3 V
 * 20 unit nfets on vbn, 4 unit lvt pfets on vbp and four lvt CMFB gates on vcm.
 * The loads run from their own supply so that the cell current stays apart.
 .subckt loaded_bias vdd vrefp vrefn vload vbn vbp vcm
-xdut vdd 0 vrefp vrefn vbn vbp vcm bias
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xdut vdd 0 vrefp vrefn pd vbn vbp vcm bias
 
 xn1 vload vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 vload vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -38,15 +38,19 @@ vcn cn_source 0 pwl(0 {vlow} {tchange} {vlow} {tchange+2n} {vhigh} {tchange+2*ts
 + {tchange+4*ts} {vlow} {tchange+4*ts+2n} {vhigh} {tchange+5*ts} {vhigh} {tchange+5*ts+2n} {vlow} {tchange+6*ts} {vlow}) r={tchange}
 rcn cn_source cn 1k
 
-xbias vdd 0 vrefp vrefn vbn vbp vcm bias
-xcmp vdd 0 cp cn clk q qb comparator
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xbias vdd 0 vrefp vrefn pd vbn vbp vcm bias
+xcmp vdd 0 cp cn clk pd q qb comparator
 cwq q 0 10f
 cwqb qb 0 10f
 cpinq q 0 5f
 cpinqb qb 0 5f
 
 * DAC under test, measured into the integrator and crossed as in the modulator
-xdac1 vdd 0 vrefp vrefn phi q qb d1p d1n rto_dac
+xdac1 vdd 0 vrefp vrefn phi pd q qb d1p d1n rto_dac
 cwd1p d1p 0 5f
 cwd1n d1n 0 5f
 vmeasp d1p d1p_int 0
@@ -56,7 +60,7 @@ rinp mid inp 1k
 rinn mid inn 1k
 
 * Second DAC and the second integrator's input resistors as loads
-xdac2 vdd 0 vrefp vrefn phi q qb d2p d2n rto_dac
+xdac2 vdd 0 vrefp vrefn phi pd q qb d2p d2n rto_dac
 xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 xr2p v1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=400.43

@@ -32,12 +32,16 @@ rcp cp_source cp 1k
 vcn cn_source 0 pulse({vicm-vbit/2} {vicm+vbit/2} {tchange} 2n 2n {ts-2n} {2*ts})
 rcn cn_source cn 1k
 
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
 * Comparator with its bit lines and both DACs, as in the modulator
-xcmp vdd 0 cp cn clk q qb comparator
+xcmp vdd 0 cp cn clk pd q qb comparator
 cwq q 0 10f
 cwqb qb 0 10f
-xdac1 vdd 0 vrefp vrefn phi q qb d1p d1n rto_dac
-xdac2 vdd 0 vrefp vrefn phi q qb d2p d2n rto_dac
+xdac1 vdd 0 vrefp vrefn phi pd q qb d1p d1n rto_dac
+xdac2 vdd 0 vrefp vrefn phi pd q qb d2p d2n rto_dac
 xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
 xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
 xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02

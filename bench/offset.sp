@@ -8,7 +8,11 @@ OTA1 input offset in unity-gain feedback with its integrator's load
 vsupply vdd 0 {vdd}
 vrefp_source vrefp 0 {vrefp}
 vrefn_source vrefn 0 {vrefn}
-xbias vdd 0 vrefp vrefn vbn vbp vcm bias
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xbias vdd 0 vrefp vrefn pd vbn vbp vcm bias
 
 * Each output drives the opposite input, so the differential output settles
 * at the input-referred offset (times A/(1+A))

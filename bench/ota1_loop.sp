@@ -8,7 +8,11 @@ OTA1 loop gains in its integrator by Tian injection, differential, output CM and
 vsupply vdd 0 {vdd}
 vrefp_source vrefp 0 {vrefp}
 vrefn_source vrefn 0 {vrefn}
-xbias vdd 0 vrefp vrefn vbn vbp vcm bias
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xbias vdd 0 vrefp vrefn pd vbn vbp vcm bias
 
 * Bias probe: a unit nfet on vbn from its own supply
 vprobe probe 0 {vdd}

@@ -31,7 +31,11 @@ rinp inp_source inp 1k
 vinn inn_source 0 {vicm-vin/2}
 rinn inn_source inn 1k
 
-xdut vdd vdig 0 inp inn vrefp vrefn clk phi bit sdm
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xdut vdd vdig 0 inp inn vrefp vrefn clk phi pd bit sdm
 
 * Decimator clock on vdig in phase with clk, 2 ns edges through 500 ohm, and its reset,
 * released just after the edge of cycle 60 so that the last word falls inside the run

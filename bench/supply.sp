@@ -30,7 +30,11 @@ rinp inp_source inp 1k
 vinn inn_source 0 {vicm}
 rinn inn_source inn 1k
 
-xdut vdd vdig 0 inp inn vrefp vrefn clk phi bit sdm
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xdut vdd vdig 0 inp inn vrefp vrefn clk phi pd bit sdm
 
 * The decimator's input flip-flop and the wire to it
 cflop bit 0 5f

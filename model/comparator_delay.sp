@@ -30,7 +30,11 @@ rcp cp_source cp 1k
 vcn cn_source 0 pulse({vicm+vbit/2} {vicm-vbit/2} {tchange} 2n 2n {ts-2n} {2*ts})
 rcn cn_source cn 1k
 
-xcmp vdd 0 cp cn clk q qb comparator
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xcmp vdd 0 cp cn clk pd q qb comparator
 
 * Bit lines to both DACs and the level shifter's input
 cwq q 0 10f
@@ -39,12 +43,12 @@ vdig_source vdig 0 {vdig}
 xshift vdd vdig 0 q qb bit level_shifter
 cflop bit 0 5f
 cwbit bit 0 10f
-xdac1 vdd 0 vrefp vrefn phi q qb d1p d1n rto_dac
+xdac1 vdd 0 vrefp vrefn phi pd q qb d1p d1n rto_dac
 xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
 xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
 cwd1p d1p 0 5f
 cwd1n d1n 0 5f
-xdac2 vdd 0 vrefp vrefn phi q qb d2p d2n rto_dac
+xdac2 vdd 0 vrefp vrefn phi pd q qb d2p d2n rto_dac
 xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 cwd2p d2p 0 5f

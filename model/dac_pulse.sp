@@ -38,8 +38,12 @@ vcn cn_source 0 pwl(0 {vlow} {tchange} {vlow} {tchange+2n} {vhigh} {tchange+2*ts
 + {tchange+4*ts} {vlow} {tchange+4*ts+2n} {vhigh} {tchange+5*ts} {vhigh} {tchange+5*ts+2n} {vlow} {tchange+6*ts} {vlow}) r={tchange}
 rcn cn_source cn 1k
 
-xbias vdd 0 vrefp vrefn vbn vbp vcm bias
-xcmp vdd 0 cp cn clk q qb comparator
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xbias vdd 0 vrefp vrefn pd vbn vbp vcm bias
+xcmp vdd 0 cp cn clk pd q qb comparator
 cwq q 0 10f
 cwqb qb 0 10f
 vdig_source vdig 0 {vdig}
@@ -49,7 +53,7 @@ cwbit bit 0 10f
 
 * First DAC into the first integrator, crossed as in the modulator, with integrator2's
 * input resistors as its load and v2 at vicm
-xdac1 vdd 0 vrefp vrefn phi q qb d1p d1n rto_dac
+xdac1 vdd 0 vrefp vrefn phi pd q qb d1p d1n rto_dac
 cwd1p d1p 0 5f
 cwd1n d1n 0 5f
 vmeas1p d1p d1p_int 0
@@ -64,7 +68,7 @@ cwire1n v1n 0 20f
 
 * Second DAC into the second integrator, fed from vicm through 1k in place of ota1, with
 * the T-network arms and the comparator's input pair as its load
-xdac2 vdd 0 vrefp vrefn phi q qb d2p d2n rto_dac
+xdac2 vdd 0 vrefp vrefn phi pd q qb d2p d2n rto_dac
 cwd2p d2p 0 5f
 cwd2n d2n 0 5f
 vmeas2p d2p d2p_int 0

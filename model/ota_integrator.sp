@@ -13,7 +13,11 @@ ota1 and ota2 in their own integrators: gain, bandwidth, output limits and noise
 vsupply vdd 0 {vdd}
 vrefp_source vrefp 0 {vrefp}
 vrefn_source vrefn 0 {vrefn}
-xbias vdd 0 vrefp vrefn vbn vbp vcm bias
+* Power-down held low, driven from the digital domain
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+xbias vdd 0 vrefp vrefn pd vbn vbp vcm bias
 vmid mid 0 {vicm}
 
 * Differential input through 1k a side. The same sources carry the AC drive and the

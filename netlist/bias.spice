@@ -1,6 +1,6 @@
-* Bias: self-starting PTAT beta multiplier, unit outputs on vbn and vbp, vcm divider
+* Bias: self-starting PTAT beta multiplier, unit outputs on vbn and vbp, vcm divider, power-down
 
-.subckt bias vdd vss vrefp vrefn vbn vbp vcm
+.subckt bias vdd vss vrefp vrefn pd vbn vbp vcm
 
 * Core at IB/2: M2 has K = 8 times the width of M1, so I(R) = n*VT*ln(K)/R
 xm1 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion at 0.5 uA; l=8 keeps n flat over corners
@@ -31,14 +31,26 @@ xmp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * final level. xmk then sinks several times the pull-up current and xms lets go of g.
 * xcs lifts s with a fast supply ramp, because the pull-up alone takes several us to
 * raise s past the threshold of xms at ss_cold.
-xmleak s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak enough for xmk to hold s low at ff_hot
+xmleak sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak enough for xmk to hold s low at ff_hot
+xmcut s pd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the pull-up in power-down, small beside the 10 um pull-up
 xmk s a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L of half M1, short so that s carries little capacitance
 xms g s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls g down hard while s is high
 xcs s vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, several times the rest of s
 
+* Power-down: pd swings to vdig and reaches gates only. The core stops with g at vdd and
+* a at vss, the outputs go to their off rails, and s is held low so that xms stays off.
+xpip pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xpin pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xpg g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, nothing else drives g while pd is high
+xpa a pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xps s pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xpbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xpbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
 * vcm divider
 xrcmp vrefp vcm vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ 1.5M, 0.23 uA from the references
-xrcmn vcm vrefn vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ matches xrcmp
+xrcmn vcm cm vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ matches xrcmp
+xcmcut cm pdb vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the divider in power-down; its few kohm are nothing beside 1.5M
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against gate kickback, 0.75 us with the divider
 
 * Wire estimates
@@ -46,6 +58,9 @@ cwa a vss 10f
 cwg g vss 10f
 cwr r vss 5f
 cws s vss 2f
+cwsp sp vss 0.5f
+cwpdb pdb vss 1f
+cwcm cm vss 0.5f
 cwvbn vbn vss 5f
 cwvbp vbp vss 5f
 cwvcm vcm vss 5f
