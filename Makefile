@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up overload mismatch model rd2-trim
+.PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up overload mismatch model rd2-trim input-cm
 
 all: test
 
@@ -104,6 +104,10 @@ overload: layout
 		'[[bench]]' 'name = "overload"' 'deck = "bench/overload.sp"' \
 		'post = "python3 bench/overload_post.py"' 'minutes = 15' > build/overload.toml
 	signoff sim -j 1 build/overload.toml overload --corner ss_cold
+
+# The whole circuit at the low end of the input common-mode range, where the OTA tails have least room
+input-cm: layout rtl
+	signoff sim -j 1 --out build/input-cm signoff/rto_sdm.toml sdm_dc --corner ss_cold --at vicm=0.40
 
 # sdm_dc at tt over 16 fixed-seed mismatch samples, at +0.25 FS and at zero input, two runs at a time.
 # The zero-input run misses the +0.25 FS rows by design, so its status is ignored. The summary

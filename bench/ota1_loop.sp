@@ -3,6 +3,7 @@ OTA1 loop gains in its integrator by Tian injection, differential, output CM and
 .include ../netlist/ota1.spice
 
 .param vicm={(vrefp+vrefn)/2}
+.param vmid={(vrefp+vrefn)/2}
 
 * Supply, references and bias
 vsupply vdd 0 {vdd}
@@ -61,8 +62,10 @@ cwr2p outp 0 20f
 cwr2n outn 0 20f
 .ends network
 
-* Common mode of the source, the DAC, v2 and integrator2's virtual ground
-vground ground 0 {vicm}
+* The DAC, v2 and integrator2's virtual ground sit at the references' midpoint, and
+* only the input source follows the input common mode
+vground ground 0 {vmid}
+vsource source 0 {vicm}
 
 * Differential loop: the break sits between ota1's outputs (oap, oan) and the
 * network, with the current injection on the OTA side
@@ -72,8 +75,8 @@ vtp oap outp dc 0 ac 0
 vtn oan outn dc 0 ac 0 180
 itp 0 oap dc 0 ac 0
 itn 0 oan dc 0 ac 0 180
-vdrivep drivep ground dc 0 ac 0
-vdriven driven ground dc 0 ac 0 180
+vdrivep drivep source dc 0 ac 0
+vdriven driven source dc 0 ac 0 180
 xnet outp outn sp sn ground drivep driven network
 
 * Common-mode loops: a second copy with the breaks between each sense node and
@@ -83,7 +86,7 @@ vts s1sense s1gate dc 0 ac 0
 its 0 s1sense dc 0 ac 0
 vto cmsense cmgate dc 0 ac 0
 ito 0 cmsense dc 0 ac 0
-xnetcopy coutp coutn csp csn ground ground ground network
+xnetcopy coutp coutn csp csn ground source source network
 
 .control
 save i(vota) v(vcm) v(oap) v(oan) v(xdut.cm1) i(vprobe)

@@ -3,6 +3,7 @@ OTA2 loop gains in its integrator by Tian injection, differential, output CM and
 .include ../netlist/ota2.spice
 
 .param vicm={(vrefp+vrefn)/2}
+.param vmid={(vrefp+vrefn)/2}
 
 * Supply, references and bias
 vsupply vdd 0 {vdd}
@@ -22,7 +23,7 @@ xprobe probe vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * the T network. The summing nodes sn, sp and the outputs outp, outn are ports
 * so that the OTA can be placed outside with the break between its outputs and
 * this network.
-.subckt network outp outn sp sn ground drivep driven
+.subckt network outp outn sp sn ground tee drivep driven
 * ota1's outputs, 1k a side, and R2
 rsp drivep inp 1k
 rsn driven inn 1k
@@ -42,9 +43,10 @@ xc2n1 sp outn sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc2n2 sp outn sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc2n3 sp outn sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xc2n4 sp outn sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-* T-network arms in integrator1, whose inner ends sit near ota1's virtual ground
-xrtp outp ground 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
-xrtn outn ground 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
+* T-network arms in integrator1, whose inner ends sit near ota1's virtual ground,
+* taken at the input common mode
+xrtp outp tee 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
+xrtn outn tee 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
 * comparator inputs, an lvt pair's gates, about 10 fF
 ccmpp outp 0 10f
 ccmpn outn 0 10f
@@ -57,8 +59,10 @@ cwrp outp 0 15f
 cwrn outn 0 15f
 .ends network
 
-* Common mode of ota1's outputs, the DAC and ota1's virtual ground
-vground ground 0 {vicm}
+* ota1's outputs and the DAC sit at the references' midpoint, and ota1's virtual ground
+* follows the input common mode
+vground ground 0 {vmid}
+vtee tee 0 {vicm}
 
 * Differential loop: the break sits between ota2's outputs (oap, oan) and the
 * network, with the current injection on the OTA side
@@ -70,7 +74,7 @@ itp 0 oap dc 0 ac 0
 itn 0 oan dc 0 ac 0 180
 vdrivep drivep ground dc 0 ac 0
 vdriven driven ground dc 0 ac 0 180
-xnet outp outn sp sn ground drivep driven network
+xnet outp outn sp sn ground tee drivep driven network
 
 * Common-mode loops: a second copy with the breaks between each sense node and
 * the gates it drives, the stage-1 loop at s1sense and the output loop at cmsense
@@ -79,7 +83,7 @@ vts s1sense s1gate dc 0 ac 0
 its 0 s1sense dc 0 ac 0
 vto cmsense cmgate dc 0 ac 0
 ito 0 cmsense dc 0 ac 0
-xnetcopy coutp coutn csp csn ground ground ground network
+xnetcopy coutp coutn csp csn ground tee ground ground network
 
 .control
 save i(vota) v(vcm) v(oap) v(oan) v(xdut.cm1) i(vprobe)
