@@ -50,8 +50,8 @@ creset reset 0 5f
 .model from_vdig adc_bridge(in_low={vdig/2} in_high={vdig/2})
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decimator.vvp"]
 abit [bit] [bit_in] from_vdig
-adigital [clk_dig reset] [clk_dig_in reset_in] from_vdig
-adecimator [clk_dig_in reset_in bit_in] [word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 valid_out] decimator
+adigital [clk_dig reset pd] [clk_dig_in reset_in pd_in] from_vdig
+adecimator [clk_dig_in reset_in pd_in bit_in] [word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 valid_out] decimator
 
 * The decimator's input flip-flop and the wire to it
 cflop bit 0 5f

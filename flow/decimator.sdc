@@ -14,13 +14,13 @@ set shifter_min 0.19
 set_input_delay -clock clk_dig -max [expr {$comparator_max + $shifter_max}] [get_ports bit_in]
 set_input_delay -clock clk_dig -min [expr {$comparator_min + $shifter_min}] [get_ports bit_in]
 
-# Reset and outputs to logic on clk_dig
-set_input_delay -clock clk_dig -max [expr {0.2 * $period}] [get_ports reset]
-set_input_delay -clock clk_dig -min 0 [get_ports reset]
+# Reset, power-down and outputs to logic on clk_dig
+set_input_delay -clock clk_dig -max [expr {0.2 * $period}] [get_ports {reset pd}]
+set_input_delay -clock clk_dig -min 0 [get_ports {reset pd}]
 set_output_delay -clock clk_dig -max [expr {0.2 * $period}] [get_ports {word[*] valid}]
 set_output_delay -clock clk_dig -min 0 [get_ports {word[*] valid}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {bit_in reset}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {bit_in reset pd}]
 set_load 0.01 [get_ports {word[*] valid}]
 
 set_timing_derate -early 0.95

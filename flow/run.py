@@ -15,10 +15,14 @@ FLOW_DIR = os.path.join(ROOT, "flow")
 CONFIG = os.path.join(FLOW_DIR, "config.mk")
 SDC = os.path.join(FLOW_DIR, "decimator.sdc")
 TIMING_SCRIPT = os.path.join(FLOW_DIR, "timing.tcl")
+POWER_SCRIPT = os.path.join(FLOW_DIR, "power.tcl")
 LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
+# Clock power in power-down at the typical corner of vdig
+TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+TYPICAL_VDIG = 1.8
 TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "slew_violations",
                   "capacitance_violations", "fanout_violations", "antenna_violations")
 COUNTS = TIMING_FIGURES[2:]
@@ -54,6 +58,21 @@ def read_timing(text):
     if missing:
         raise FlowError(f"timing printed no {', '.join(missing)}")
     return figures
+
+
+def read_power(text):
+    """The current from vdig that power.tcl prints, exactly once."""
+    found = [line.strip() for line in text.splitlines() if line.strip().startswith("pd_clock_ua")]
+    if len(found) != 1:
+        raise FlowError(f"power printed pd_clock_ua {len(found)} times")
+    match = re.fullmatch(r"pd_clock_ua = (\S+)", found[0])
+    try:
+        value = float(match.group(1)) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise FlowError(f"power line is '{found[0]}'")
+    return value
 
 
 def count_drc(report):
@@ -118,7 +137,7 @@ def main():
             raise FlowError(f"no OpenROAD flow in {flow_home}")
         liberty_dir = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                    "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
-        for name in LIBERTY.values():
+        for name in list(LIBERTY.values()) + [TYPICAL_LIBERTY]:
             if not os.path.isfile(os.path.join(liberty_dir, name)):
                 raise FlowError(f"{name} is missing from {liberty_dir}")
 
@@ -147,6 +166,13 @@ def main():
                          os.path.join(base, f"timing_{corner}.log"), TIMING_TIMEOUT_S, work, settings)
             corners[corner] = read_timing(output)
         setup, hold, violations = summarize(corners, drc)
+
+        settings = dict(environment, ODB=os.path.join(results, "6_final.odb"),
+                        SPEF=os.path.join(results, "6_final.spef"), SDC=SDC,
+                        LIBERTY=os.path.join(liberty_dir, TYPICAL_LIBERTY), VDIG=str(TYPICAL_VDIG))
+        output = run(["openroad", "-exit", "-no_init", POWER_SCRIPT],
+                     os.path.join(base, "power.log"), TIMING_TIMEOUT_S, work, settings)
+        pd_clock = read_power(output)
     except (FlowError, OSError) as error:
         print(f"flow/run.py: {error}", file=sys.stderr)
         return 1
@@ -156,6 +182,7 @@ def main():
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"violations = {violations}")
+    print(f"pd_clock_ua = {pd_clock:.3f}")
     return 0
 
 

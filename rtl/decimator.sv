@@ -3,12 +3,14 @@
 // decides, and three integrators add it up on every rising edge. On every 64th edge three combs
 // difference the last integrator into word, and valid is asserted for that one cycle.
 // Every register wraps at 19 bits, which is exact because no word exceeds 64^3 = 2^18.
+// Power-down (pd) clears it as reset does, so no word comes while the modulator is off.
 
 `timescale 1ns / 1ps
 
 module decimator (
     input  logic        clk_dig,
     input  logic        reset,
+    input  logic        pd,
     input  logic        bit_in,
     output logic [18:0] word,
     output logic        valid
@@ -22,8 +24,8 @@ module decimator (
   logic [Width-1:0] comb1, comb2, comb3;
   logic [5:0]       phase;
 
-  // The sample needs no reset: the integrators ignore it while reset is asserted, and the
-  // first cycle after release then always takes the bit decided at the last reset edge.
+  // The sample needs no reset: the integrators ignore it while reset or pd is asserted, and
+  // the first cycle after release then always takes the bit decided at the last such edge.
   always_ff @(negedge clk_dig)
     sample <= bit_in;
 
@@ -33,7 +35,7 @@ module decimator (
   assign comb3 = comb2 - delay3;
 
   always_ff @(posedge clk_dig) begin
-    if (reset) begin
+    if (reset || pd) begin
       integrator1 <= '0;
       integrator2 <= '0;
       integrator3 <= '0;

@@ -8,9 +8,12 @@ module decimator_tb;
   localparam realtime BitDelay = 5.0;
   localparam int Depth = 32768;
   localparam int ResetCycles = 3;
+  localparam int PowerDownCycles = 40;
+  localparam int PowerDownSegment = 2;
 
   logic        clk_dig = 1'b0;
   logic        reset = 1'b1;
+  logic        pd = 1'b0;
   logic        bit_in = 1'bx;
   logic [18:0] word;
   logic        valid;
@@ -27,10 +30,12 @@ module decimator_tb;
   bit    released = 1'b0;
   bit    in_segment = 1'b0;
   int    seed = 1;
+  int    pd_edges = 0;
 
   decimator dut (
       .clk_dig(clk_dig),
       .reset  (reset),
+      .pd     (pd),
       .bit_in (bit_in),
       .word   (word),
       .valid  (valid)
@@ -38,8 +43,16 @@ module decimator_tb;
 
   always #(Period / 2) clk_dig = ~clk_dig;
 
-  // Output checks, mid-cycle
+  always @(posedge clk_dig)
+    if (pd === 1'b1) pd_edges++;
+
+  // Output checks, mid-cycle. Once pd has been seen on an edge, word and valid must read 0.
   always @(negedge clk_dig) begin
+    if (pd === 1'b1 && pd_edges > 0 && (word !== '0 || valid !== 1'b0)) begin
+      failures++;
+      $display("word %0d, valid %b in power-down at %0t", word, valid, $time);
+    end
+
     if (released) begin
       for (int i = 0; i < 19; i++)
         if ($isunknown(word[i])) unknown_outputs++;
@@ -74,6 +87,17 @@ module decimator_tb;
     end
   endtask
 
+  // Power-down in place of reset: the modulator's bit is 0 while pd is high
+  task automatic power_down_for(int cycles);
+    for (int n = 0; n < cycles; n++) begin
+      @(posedge clk_dig);
+      #(BitDelay);
+      in_segment = 1'b0;
+      pd = 1'b1;
+      bit_in = 1'b0;
+    end
+  endtask
+
   // Bits change shortly after each rising edge, as the comparator's do. The first bit of a
   // segment is the one decided on the last edge with reset asserted.
   task automatic run_segment(int index);
@@ -93,6 +117,8 @@ module decimator_tb;
 
     received = 0;
     reset = 1'b0;
+    pd = 1'b0;
+    pd_edges = 0;
     bit_in = bits[0];
     released = 1'b1;
     in_segment = 1'b1;
@@ -119,7 +145,8 @@ module decimator_tb;
 
     reset_for(4, 1'b1);
     for (int index = 0; index < segments; index++) begin
-      if (index > 0) reset_for(ResetCycles, 1'b0);
+      if (index == PowerDownSegment) power_down_for(PowerDownCycles);
+      else if (index > 0) reset_for(ResetCycles, 1'b0);
       run_segment(index);
     end
     reset_for(2, 1'b0);

@@ -100,6 +100,18 @@ class RoutingDrc(unittest.TestCase):
                 flow.read_drc_metric(text)
 
 
+class ClockPower(unittest.TestCase):
+    def test_current_read(self):
+        text = "Total 1.185e-05 2.99e-06 3.8e-09 1.485e-05 100.0%\npd_clock_ua = 8.2508\n"
+        self.assertAlmostEqual(flow.read_power(text), 8.2508)
+
+    def test_missing_repeated_or_garbled_fails(self):
+        for text in ("", "pd_clock_ua = 8.2\npd_clock_ua = 8.2\n", "pd_clock_ua = nan\n",
+                     "pd_clock_ua = -1\n", "pd_clock_ua = 0\n", "pd_clock_ua = eight\n"):
+            with self.assertRaises(FlowError):
+                flow.read_power(text)
+
+
 class MissingTool(unittest.TestCase):
     def test_no_openroad_gives_no_value(self):
         with tempfile.TemporaryDirectory() as folder:
