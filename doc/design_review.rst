@@ -189,3 +189,84 @@ figures of that cut, and C1 to C6 from a review of the changes to the plan after
      - One crossing run at sf, 0 C, 0.9 V and vdig 1.95 V, recorded.
      - ``level_shifter`` at corner sf_cold, run by ``make crossings`` and recorded in the design
        note on crossing corners.
+
+Review of the landed design, and of power-down and the drawing plan
+--------------------------------------------------------------------
+
+The landed design was read again with its run outputs, and the comparator was run alone at
+ss_cold down to 1 uV of input (D rows). The plan's new power-down, well, input-range and drawing
+sections were read against the specification and the landed circuits, with no simulation (P rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A reference that is up while vdd is down, ramping or dipping powers vdd through the DAC's
+       pfet switches, whose wells sat on vdd (65.5 uA at tt and 314 uA at ff_hot from vrefp with
+       the references 10 us ahead). A vdd dip with the references held was never run.
+     - serious
+     - The two pfet switches of each DAC sit in their own n-well on vrefp. The only path left from
+       vrefp is a DAC resistor into an unpowered summing node.
+     - ``make power-up`` at tt, ss_cold and ff_hot, with the references 10 us ahead and with vdd
+       dipping to 0.3 V while they stay up, recorded with each reference's current in the design
+       note on the power-up order.
+   * - D2
+     - At ss_cold the OTA tails sit at 74 mV (input pair) and 58 mV (CMFB pair), below
+       saturation, and no input common-mode range was stated. The loop benches also drove the
+       DAC, v2 and the second integrator's ground at the input common mode, so at 0.40 V they
+       starved ota1 (2.9 MHz) and ota2 (no value), although neither node follows the input.
+     - serious
+     - The datasheet gives 0.40 to 0.50 V. The loop benches drive only the input source at the
+       input common mode and keep the rest at the references' midpoint, as in the modulator.
+       Both OTAs then hold every row at both ends of the range (ota1 4.19 MHz at 0.40 V).
+     - Rows ``ota1_*_input_cm`` and ``ota2_*_input_cm`` at ss_cold with 0.40 and 0.50 V;
+       ``make input-cm`` runs ``sdm_dc`` at ss_cold with 0.40 V once, recorded in the design
+       note on the input common-mode range.
+   * - P1
+     - In power-down the plan pulled only vbn and vbp to the rails, so the bias core kept running
+       and its output devices fought the clamps (2.4 to 3.8 uA).
+     - serious
+     - pd also takes g to vdd and a to vss, holds the start-up node low and cuts the start-up
+       pull-up with a series device. The vcm divider is cut at its vrefn end.
+     - Row ``power_down_current`` at every corner (``power_down`` gives no value unless the bias
+       core and outputs sit at their rails and the bit is 0); ``bias_start``'s restart case after
+       20 us of power-down, inside the start-up rows.
+   * - P2
+     - In power-down the bit is 0 while clk_dig runs, so the decimator keeps sending words that
+       settle at -FS, and its flip-flops draw current from vdig that no bench sees.
+     - serious
+     - pd clears the decimator synchronously (no words, valid low), and it restarts as after
+       reset. The flow reports its clock power in power-down, and the datasheet tells the system
+       to stop clk_dig.
+     - ``decimator_sim`` runs pd in mid-frame and fails on any word, valid or unknown output
+       under it; ``decimator_flow`` prints ``pd_clock_ua``.
+   * - P3
+     - Extracting ota1_core alone took the whole-circuit run from 3 to 10 minutes, and the
+       remaining cells bring about twice as many resistor segments again.
+     - serious
+     - Every drawn cell is timed on the 40-cycle run before and after its extraction, and the
+       384-cycle run must stay within 15 minutes a corner. A cell that breaks that stays
+       schematic in the modulator's configuration.
+     - The design note on CPU time; CI's time in each closing note.
+   * - P4
+     - A decimal slip in Rd2 puts Rd2 and the second DAC's area outside the model's plausibility
+       bounds, so the model stops with an error and the fault catches nothing.
+     - serious
+     - The model fault leaves one C1 plate out on each side (5.85 pF), inside the bounds. A weaker
+       ota1 tail was tried first and the model refused it (design note on the model fault).
+     - Fault entry ``c1_plate`` on the ``sndr`` row.
+   * - P5
+     - Drawing the integrator networks as cells of their own would break the model's passives
+       run, which reads each R and C by instance and length, or leave the model on the schematic
+       while ``sdm_dc`` simulates the drawing.
+     - serious
+     - The networks get lock files before they are drawn, and the passives run then measures each
+       network at its ports through signoff's netlist.
+     - Not built yet: the networks are undrawn, and the row ``integrator_networks`` in
+       ``signoff/pending`` stands until they are.
