@@ -65,6 +65,31 @@ proc device {name type x y params} {
     select clear
 }
 
+# A single-finger transistor centred on x with its diffusion's lower edge at
+# ybottom and its gate contact on the "top" or "bottom" side. Returns the x
+# of its left and right contact columns and the y of the gate contact.
+proc transistor {name type w l x ybottom side} {
+    if {[string match *pfet* $type]} {
+        set shift 0.18
+        set pad 0.32
+    } else {
+        set shift 0.155
+        set pad 0.275
+    }
+    if {$side eq "top"} {
+        set yc [expr {$ybottom + $w / 2.0 + $shift}]
+        set ygate [expr {$ybottom + $w + $pad}]
+        set contacts {topc 1 botc 0}
+    } else {
+        set yc [expr {$ybottom + $w / 2.0 - $shift}]
+        set ygate [expr {$ybottom - $pad}]
+        set contacts {topc 0 botc 1}
+    }
+    device $name $type $x $yc [concat [list w $w l $l nf 1 guard 0] $contacts]
+    set half [expr {($l + 0.29) / 2.0}]
+    return [list [expr {$x - $half}] [expr {$x + $half}] $ygate]
+}
+
 # Channels and the spine. Every device sits in a row whose gates rise to a
 # channel above it and whose sources and drains drop to a channel below it.
 # A channel is a set of metal2 tracks fed by metal1 stubs, and a spine of
@@ -127,6 +152,15 @@ proc ntap {x1 x2 y} {
     rect nsd [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
     rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
     rect nsc $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# A tap strip under a metal1 rail, with a contact every micron
+proc rail {kind x1 x2 y} {
+    $kind $x1 $x2 $y
+    hline m1 $y $x1 $x2 0.29
+    for {set x [expr {$x1 + 0.2}]} {$x < $x2 - 0.1} {set x [expr {$x + 1.0}]} {
+        mcon $x $y
+    }
 }
 
 # Transistor rows

@@ -14,9 +14,4 @@ xpub y x vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.4
 * Output inverter on x, so out is in
 xbp out x vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 15 fF of flip-flop and wire
 xbn out x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
-
-* Wire estimates
-cwx x vss 1f
-cwy y vss 1f
-cwout out vss 1f
 .ends level_shifter
