@@ -33,11 +33,13 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	done
 
-# Pictures for the documents: the drawn cell, then the model at every corner, ota1's
-# loop gain and the DAC pulses at tt, plotted by model/plots.py
+# Pictures for the documents: the drawn cells side by side at one scale, ota1_core alone
+# (still shown in the README and datasheet), then the model at every corner, ota1's loop
+# gain and the DAC pulses at tt, plotted by model/plots.py
 plots: layout
 	mkdir -p doc/plots
-	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/ota1_core.gds doc/plots/ota1_core_layout.png
+	$(PYTHON_KLAYOUT) layout/plot_layout.py doc/plots/drawn_cells.png $(DRAWN_CELLS:%=build/layout/%.gds)
+	$(PYTHON_KLAYOUT) layout/plot_layout.py doc/plots/ota1_core_layout.png build/layout/ota1_core.gds
 	rm -rf build/plots
 	signoff sim -j 3 --out build/plots signoff/rto_sdm.toml model --corner tt,ss_cold,ff_hot
 	signoff sim -j 1 --out build/plots-loop signoff/rto_sdm.toml ota1_loop --corner tt

@@ -100,6 +100,7 @@ set label(vdd) {m2 -0.15 0 0.15 0.4}
 rail ntap -5.8 5.3 $yvdig
 rect nwell -6.2 [expr {$yup - 0.6}] 5.7 [expr {$yvdig + 0.45}]
 
+# Tracks and port labels
 join_tracks {}
 set label(vss) [list m1 -3.0 [expr {$yvss - 0.145}] -2.0 [expr {$yvss + 0.145}]]
 set label(vdig) [list m1 -3.0 [expr {$yvdig - 0.145}] -2.0 [expr {$yvdig + 0.145}]]

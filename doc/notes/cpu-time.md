@@ -33,3 +33,23 @@ The two 40-cycle runs ran side by side. The long runs are over the 7 minutes tha
 a whole-circuit run, which stands on the pending list. CI still fits its 30 minutes, because the
 three corners run in parallel. Fewer and longer resistor segments in ota1_core would cut the node
 count, and have not been tried.
+
+## With the level shifter extracted
+
+The level shifter's extraction keeps its six transistors and adds 19 wiring capacitors and no
+resistors, in place of the schematic without its former wire estimates. The run takes slightly
+fewer time steps (28,068 against 28,379 rows in a 40-cycle run). We timed the 40-cycle run at tt
+twice each way, alternately, with `time signoff sim -j 1 --out build/shifter-time-before
+signoff/rto_sdm.toml sdm_dc --corner tt --at cycles=40` (and the same into
+build/shifter-time-after). Before is commit 1b8d1a0, with no layout key for the level shifter in
+`signoff/rto_sdm.toml`, and after is commit 33ef543, with it.
+
+| Run | First | Second |
+|---|---|---|
+| 40 cycles, tt, level shifter on its schematic | 81.7 s | 70.6 s |
+| 40 cycles, tt, level shifter extracted | 70.4 s | 66.4 s |
+
+Between four and seven other single-thread simulations shared the 8 cores throughout (load average
+6 to 9.6), so the 4 to 11 s between runs is the machine's load, not the extraction. The extracted
+shifter costs no measurable run time.
+
