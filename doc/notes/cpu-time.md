@@ -39,17 +39,16 @@ count, and have not been tried.
 The level shifter's extraction keeps its six transistors and adds 19 wiring capacitors and no
 resistors, in place of the schematic without its former wire estimates. The run takes slightly
 fewer time steps (28,068 against 28,379 rows in a 40-cycle run). We timed the 40-cycle run at tt
-twice each way, alternately, with `time signoff sim -j 1 --out build/shifter-time-before
-signoff/rto_sdm.toml sdm_dc --corner tt --at cycles=40` (and the same into
-build/shifter-time-after). Before is commit 1b8d1a0, with no layout key for the level shifter in
-`signoff/rto_sdm.toml`, and after is commit 33ef543, with it.
+before and after the level shifter's layout key in `signoff/rto_sdm.toml`, each pair back to back,
+with `time signoff sim -j 1 --out build/shifter-time-before signoff/rto_sdm.toml sdm_dc --corner tt
+--at cycles=40` (and the same into build/shifter-time-after). Commit 1b8d1a0 has no key, and the
+other schematic runs had it taken out of the named commit's file.
 
-| Run | First | Second |
-|---|---|---|
-| 40 cycles, tt, level shifter on its schematic | 81.7 s | 70.6 s |
-| 40 cycles, tt, level shifter extracted | 70.4 s | 66.4 s |
+| Commit | Level shifter on its schematic | Level shifter extracted | Other simulations running |
+|---|---|---|---|
+| 1b8d1a0 and 33ef543, first pair | 81.7 s | 70.4 s | four at the start, seven at the end (load average 6 to 9.3) |
+| 33ef543, second pair | 70.6 s | 66.4 s | not counted (load average 6.2 to 9.6) |
+| 68b36e3 | 67.4 s | 67.0 s | two at the start, none at the later checks (load average 2.3 to 5) |
 
-Between four and seven other single-thread simulations shared the 8 cores throughout (load average
-6 to 9.6), so the 4 to 11 s between runs is the machine's load, not the extraction. The extracted
-shifter costs no measurable run time.
-
+The spread between the pairs is the machine's load, and the last pair, on a nearly idle machine,
+differs by 0.4 s. The extracted shifter costs no measurable run time.
