@@ -33,3 +33,22 @@ The two 40-cycle runs ran side by side. The long runs are over the 7 minutes tha
 a whole-circuit run, which stands on the pending list. CI still fits its 30 minutes, because the
 three corners run in parallel. Fewer and longer resistor segments in ota1_core would cut the node
 count, and have not been tried.
+
+## With the level shifter extracted
+
+The level shifter's extraction keeps its six transistors and adds 19 wiring capacitors and no
+resistors, in place of the schematic without its former wire estimates. The run takes slightly
+fewer time steps (28,068 against 28,379 rows in a 40-cycle run). We timed the 40-cycle run at tt
+before and after the level shifter's layout key in `signoff/rto_sdm.toml`, each pair back to back,
+with `time signoff sim -j 1 --out build/shifter-time-before signoff/rto_sdm.toml sdm_dc --corner tt
+--at cycles=40` (and the same into build/shifter-time-after). Commit 1b8d1a0 has no key, and the
+other schematic runs had it taken out of the named commit's file.
+
+| Commit | Level shifter on its schematic | Level shifter extracted | Other simulations running |
+|---|---|---|---|
+| 1b8d1a0 and 33ef543, first pair | 81.7 s | 70.4 s | four at the start, seven at the end (load average 6 to 9.3) |
+| 33ef543, second pair | 70.6 s | 66.4 s | not counted (load average 6.2 to 9.6) |
+| 68b36e3 | 67.4 s | 67.0 s | two at the start, none at the later checks (load average 2.3 to 5) |
+
+The spread between the pairs is the machine's load, and the last pair, on a nearly idle machine,
+differs by 0.4 s. The extracted shifter costs no measurable run time.
