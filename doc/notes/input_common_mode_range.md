@@ -23,17 +23,15 @@ vicm=V`, ota1_core extracted):
 
 | Figure | 0.40 V | 0.45 V | 0.50 V | Row |
 |---|---|---|---|---|
-| ota1 phase margin, deg | 73.4 | 71.9 | 70.2 | ≥ 50 |
-| ota1 unity-gain bandwidth, MHz | 4.21 | 4.95 | 5.56 | ≥ 3 |
-| ota1 common-mode phase margin, deg | 72.9 | 83.6 | 88.6 | ≥ 45 |
-| ota1 supply against design | 0.90 | 0.98 | 1.02 | |
-| ota1 DC gain, dB | 55.1 | 55.4 | 55.5 | |
-| ota2 phase margin, deg | 77.0 | | 77.0 | ≥ 45 |
-| ota2 common-mode phase margin, deg | 89.6 | | 90.3 | ≥ 45 |
+| ota1 phase margin, deg | 73.4 | 72.0 | 70.2 | ≥ 50 |
+| ota1 unity-gain bandwidth, MHz | 4.21 | 4.97 | 5.56 | ≥ 3 |
+| ota1 common-mode phase margin, deg | 72.9 | 81.4 | 88.6 | ≥ 45 |
+| ota1 supply against design | 0.90 | 0.97 | 1.02 | |
+| ota1 DC gain, dB | 55.1 | 55.5 | 55.5 | |
+| ota2 phase margin, deg | 77.0 | 77.0 | 77.0 | ≥ 45 |
+| ota2 common-mode phase margin, deg | 89.6 | 90.0 | 90.3 | ≥ 45 |
 
-The 0.45 V column of ota1 comes from commit 185d294, before the vcm fix (design note on the
-divider's power-down switch), which moved the loop figures at ss_cold by less than 1 %. Every
-row holds, so no circuit change was needed. The tails are still below their saturation voltage
+The 0.45 V column is the corner's own run on the same commit. Every row holds, so no circuit change was needed. The tails are still below their saturation voltage
 at the low end, which shows as ota1's current at 0.90 of its design value.
 
 ## The whole circuit at 0.40 V
