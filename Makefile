@@ -21,12 +21,17 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 # Drawn cells, always redrawn (a few seconds). Magic exits 0 even when a
-# script fails, so the GDS is removed first and must be there afterwards.
+# script fails, so each GDS is removed first and must be there afterwards.
+DRAWN_CELLS := ota1_core rto_dac
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/ota1_core.gds
-	cd build/layout && $(MAGIC) ../../layout/ota1_core.tcl </dev/null >ota1_core.log 2>&1
-	@test -s build/layout/ota1_core.gds || { tail -20 build/layout/ota1_core.log; exit 1; }
+	@for cell in $(DRAWN_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		echo "magic layout/$$cell.tcl"; \
+		(cd build/layout && $(MAGIC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1); \
+		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 # Pictures for the documents: the drawn cell, then the model at every corner, ota1's
 # loop gain and the DAC pulses at tt, plotted by model/plots.py

@@ -45,15 +45,4 @@ xswpb dacn gpb vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.
 xswna dacp gna vrefn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ron 1.1k at ss_cold, small drain to keep Ca low
 xswnb dacn gnb vrefn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xswna
 
-* Wire estimates
-cwphib phib vss 1f
-cwng ng vss 0.5f
-cwphig phig vss 1f
-cwphigb phigb vss 1f
-cwgpa gpa vss 1f
-cwgpb gpb vss 1f
-cwgna gna vss 1f
-cwgnb gnb vss 1f
-cwdacp dacp vss 2f
-cwdacn dacn vss 2f
 .ends rto_dac
