@@ -37,8 +37,7 @@ set ybase_n [expr {$ybase_p + 5.175}]
 set yvss [expr {$ybase_n + 3.0}]
 
 # Tracks, several nets to a track where their spans leave room. The quiet
-# q and qb keep phig and phigb apart, because a falling phigb would otherwise
-# drag on a rising phig.
+# q and qb lie between phig and phigb, which always move in opposite ways.
 foreach {name y nets} [list \
         psd [expr {$yvdd + 1.6}] {phib ng phigb gpa gna gpb gnb} \
         psd [expr {$yvdd + 0.8}] {phig nora norb} \
@@ -151,7 +150,7 @@ rect nwell [expr {$xa - 1.6}] [expr {$yp - 3.45}] [expr {$xb + 1.6}] [expr {$ynt
 # Metal3 lines between the channels, placed midway between two columns. The
 # switch gates' lines run on up: gna and gnb to the nfet loops, gpa and gpb
 # to the track over the pfets, each 2.53 um left of its switch column.
-foreach {net k top} [list phib 0 {} phig 2 {} phigb 3 {} gpa 5 swp gna 6 $yn gpb 9 swp gnb 10 $yn] {
+foreach {net k} {phib 0 phig 2 phigb 3 gpa 5 gna 6 gpb 9 gnb 10} {
     set x [expr {$x0 + $k * $step + 0.765}]
     set ys {}
     foreach name {psd gates nsd swp} {
@@ -161,7 +160,7 @@ foreach {net k top} [list phib 0 {} phig 2 {} phigb 3 {} gpa 5 swp gna 6 $yn gpb
             lappend ys $track($name,$net)
         }
     }
-    if {$top eq $yn} {
+    if {$net in {gna gnb}} {
         lappend ys [expr {$yn - 1.525}]
     }
     vline m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3

@@ -68,6 +68,13 @@ the passive crossing (ss devices, 0.9 V, 0 C, resistors and capacitors low), whe
 its own common-mode row. The cell measures 34,787 µm² and its extraction carries 1,325 fF of
 wiring capacitance.
 
+`signoff run signoff/rto_dac.toml` does the same for the drawn DAC, with `dac_isi` at the three
+corners (bias, comparator and ota1 as schematics). On commit 0c2f00e the cell measures 483 µm² and its
+extraction carries 65 fF of wiring capacitance, 3.0 fF of it on each floating node. The drawn DAC
+moves the full scale that `dac_isi` measures by -0.22 % at tt, -1.04 % at ss_cold and -0.12 % at
+ff_hot against the schematic, mostly through its drivers' wiring (design note on the DAC
+layout's driver wiring).
+
 ![ota1_core](doc/plots/ota1_core_layout.png)
 
 The model (`model/`) simulates the loop's own equations with parameters from transistor block runs
@@ -76,11 +83,13 @@ the pulse-area full scale at tt, as the transistors do: 0.174 % FS from the summ
 acting on Rin and the T network, 0.068 % FS from the 1 kohm source and 0.031 % FS from the T
 network's DC path. It also set Rd2 to 775k for the best worst-corner SNDR (design note on Rd2).
 
-Three planted faults are caught: the NRZ DAC fails `dac_isi`, the missing contact fails ota1's LVS,
-and the CIC register one bit short fails `decimator_bench`. The fourth, ota1_core's stage-1 loads
-wired as diodes, is a listed miss: it costs the model 3.5 to 4 dB of SNDR but leaves it above
-68 dB at every corner (design note on the diode-load fault). Open items stand in `signoff/pending`
-with their reasons, and `make test` prints them.
+Two planted faults are caught: the missing contact fails ota1's LVS, and the CIC register one
+bit short fails `decimator_bench`. The other two are listed misses. ota1_core's stage-1 loads
+wired as diodes cost the model 3.5 to 4 dB of SNDR but leave it above 68 dB at every corner
+(design note on the diode-load fault). The NRZ DAC, now planted in the DAC's layout script,
+drives the first integrator into its rail at the operating point, where the comparator rests
+with q high, so `dac_isi` gives no value (design note on the NRZ fault). Open items stand in
+`signoff/pending` with their reasons, and `make test` prints them.
 
 ## Use
 
@@ -88,7 +97,7 @@ with their reasons, and `make test` prints them.
 |---|---|
 | `make sdm` | the whole circuit with the decimator's RTL from a supply ramp at tt, 384 cycles at +0.25 FS, printing the weighted bitstream mean, the last full decimated word and their errors (`make sdm CORNER=ss_cold` for another corner) |
 | `make rtl` | compiles the decimator with Icarus into `build/rtl/decimator.vvp`, which `sdm_dc` loads through d_cosim (`make sdm` and `make test` build it first) |
-| `make layout` | draws ota1_core in Magic into `build/layout/ota1_core.gds` |
+| `make layout` | draws every drawn cell (ota1_core, rto_dac) in Magic into `build/layout/CELL.gds` |
 | `make test` | the unit tests of the measurement code, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make plots` | the datasheet's pictures in `doc/plots/`: the drawn ota1_core, then the model at every corner, ota1's loop gain and the DAC pulses at tt |
 | `make model` | the model bench at one corner (`CORNER=ss_cold`) |
@@ -116,7 +125,7 @@ under `$PDK_ROOT`. `make plots` needs a Python with the klayout module (`$PYTHON
 | ota1_core, ota2_core | `netlist/ota1_core.spice`, `netlist/ota2_core.spice` | two-stage Miller OTAs, lvt nfet input pair with forward body bias in deep n-well, lvt pfet loads under local common-mode control, mirrored lvt pfet second stage, output CMFB to vcm; both common-mode loops open at the ports. ota1_core is drawn (`layout/ota1_core.tcl`) |
 | ota1, ota2 | `netlist/ota1.spice`, `netlist/ota2.spice` | each core with its common-mode loops closed (level above) |
 | comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period |
-| rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp, two nfet switches to vrefn, and their gating drivers |
+| rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp, two nfet switches to vrefn, and their gating drivers. rto_dac is drawn (`layout/rto_dac.tcl`) |
 | level_shifter | `netlist/level_shifter.spice` | lvt nfet pull-downs driven by q and qb against a cross-coupled pfet pair on vdig, and an inverter on vdig that drives the bit (out high for a 1) |
 | integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1, C1 = 7.8 pF and the resonator T network (level above) |
 | integrator2 | `netlist/integrator2.spice` | ota2, R2 = 400k, Rd2 = 775k, C2 = 5 pF (level above) |
@@ -201,7 +210,7 @@ The post-processing (`bench/*.py`) and the decimator's scripts are product code 
 
 `netlist/` holds the circuits, `rtl/` the decimator with its testbench and bench script, `flow/`
 the decimator's OpenROAD flow, `model/` the loop model, its block-run decks, its CIC, the Rd2 trim
-and the datasheet plots, `layout/` the Magic script of ota1_core
-and its picture's generator, `bench/` the decks and their post-processing, `signoff/` the
+and the datasheet plots, `layout/` the Magic scripts of ota1_core and rto_dac, their shared
+primitives and the picture's generator, `bench/` the decks and their post-processing, `signoff/` the
 configurations, the locked limits and the pending list, `tests/` the unit tests and the planted
 faults, and `doc/` the datasheet, the design review, the design notes and the plots.

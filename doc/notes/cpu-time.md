@@ -33,3 +33,21 @@ The two 40-cycle runs ran side by side. The long runs are over the 7 minutes tha
 a whole-circuit run, which stands on the pending list. CI still fits its 30 minutes, because the
 three corners run in parallel. Fewer and longer resistor segments in ota1_core would cut the node
 count, and have not been tried.
+
+## With rto_dac extracted
+
+The drawn DAC brings 32 transistor fingers and 114 wiring capacitors in place of the schematic's
+28 transistors and 10 wire estimates, and the whole circuit holds two of them.
+
+| Run | Command | Wall time |
+|---|---|---|
+| 40 cycles, tt, rto_dac schematic (commit f33166b) | `signoff sim -j 1 --out build/dac-time-before signoff/rto_sdm.toml sdm_dc --corner tt --at cycles=40` | 63.1 s |
+| 40 cycles, tt, rto_dac extracted (commit 0c2f00e) | the same with `--out build/dac-time-after` | 69.6 s |
+| 384 cycles, tt, rto_dac extracted (commit 0c2f00e) | `signoff sim -j 1 --out build/dac-time-full signoff/rto_sdm.toml sdm_dc --corner tt` | 11 min 40 s |
+
+The first 40-cycle run started alone and had three other single-thread simulations beside it for
+its last 20 s or so. The second one and the long run had three others beside them almost
+throughout, with one short gap of about three minutes. So the 6.5 s between the two short runs
+is an upper bound on the DAC's cost. The long run stays inside the 15 minutes allowed a corner
+and gave a weighted mean of 0.24841 (error 0.159 % FS, 173 toggles) and the same error for the
+last full decimated word.
