@@ -72,6 +72,10 @@ xrin rin_top rin_end 0 sky130_fd_pr__res_high_po w=0.35 l=400.43
 vrinend rin_end rin_low 0
 vrinlow rin_low 0 {vicm-50m}
 
+* The latch's resting state at the operating point is arbitrary, so the integrator starts at
+* its balance, outputs and summing nodes alike, whatever the DAC does there
+.ic v(v1p)={vicm} v(v1n)={vicm} v(xint1.sp)={vicm} v(xint1.sn)={vicm}
+
 .save v(clk) v(q) v(qb) i(vmeasp) i(vmeasn) v(v1p) v(v1n) i(vrinend)
 
 .tran 1n {tstart+cycles*ts+20n} 0 2n

@@ -42,8 +42,8 @@ cwq q 0 10f
 cwqb qb 0 10f
 xdac1 vdd 0 vrefp vrefn phi pd q qb d1p d1n rto_dac
 xdac2 vdd 0 vrefp vrefn phi pd q qb d2p d2n rto_dac
-xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
-xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
+xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=278.77
+xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=278.77
 xrd2p d2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 xrd2n d2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=778.02
 

@@ -31,8 +31,8 @@ xrinn inn sp 0 sky130_fd_pr__res_high_po w=0.35 l=400.43
 * DAC resistors, driven (phi high) through the switch
 rdacp ground dacp 2k
 rdacn ground dacn 2k
-xrdp dacp sn 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
-xrdn dacn sp 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
+xrdp dacp sn 0 sky130_fd_pr__res_high_po w=0.35 l=278.77
+xrdn dacn sp 0 sky130_fd_pr__res_high_po w=0.35 l=278.77
 * C1
 xc1p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08
 xc1p2 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08

@@ -44,8 +44,8 @@ xshift vdd vdig 0 q qb bit level_shifter
 cflop bit 0 5f
 cwbit bit 0 10f
 xdac1 vdd 0 vrefp vrefn phi pd q qb d1p d1n rto_dac
-xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
-xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=280.02
+xrd1p d1p mid 0 sky130_fd_pr__res_high_po w=0.35 l=278.77
+xrd1n d1n mid 0 sky130_fd_pr__res_high_po w=0.35 l=278.77
 cwd1p d1p 0 5f
 cwd1n d1n 0 5f
 xdac2 vdd 0 vrefp vrefn phi pd q qb d2p d2n rto_dac

@@ -10,9 +10,9 @@ xota vdd vss sp sn outp outn vbn vbp vcm ota1
 xrinp inp sn vss sky130_fd_pr__res_high_po w=0.35 l=400.43 $ 400k, thermal noise 115 nV/rtHz for both sides
 xrinn inn sp vss sky130_fd_pr__res_high_po w=0.35 l=400.43 $ matches xrinp
 
-* DAC resistors, 280k a side, from the first measured pulse area at tt
-xrdp dacp sn vss sky130_fd_pr__res_high_po w=0.35 l=280.02 $ 280k, full scale 0.4992 V from the pulse area at tt
-xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=280.02 $ matches xrdp
+* DAC resistors, 278.5k a side, from the pulse area of the drawn DAC at tt
+xrdp dacp sn vss sky130_fd_pr__res_high_po w=0.35 l=278.77 $ full scale 0.4978 V at 280k, so 0.45 % less for 0.5 V
+xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=278.77 $ matches xrdp
 
 * Integrating capacitors, 7.8 pF a side as four 1.95 pF MIM plates; top plate on the summing node
 xc1p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=31.08 l=31.08 $ 1.95 pF, a quarter of C1 = 4 Ts/Rin

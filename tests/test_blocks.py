@@ -147,7 +147,7 @@ class Geometry(unittest.TestCase):
                 blocks.loop_geometry()
 
     def test_multiplier_fails(self):
-        with edited_integrators("integrator1.spice", lambda text: text.replace("l=280.02 $", "l=280.02 m=2 $")):
+        with edited_integrators("integrator1.spice", lambda text: text.replace("l=278.77 $", "l=278.77 m=2 $")):
             with self.assertRaisesRegex(BlockError, "other than w and l"):
                 blocks.loop_geometry()
 
