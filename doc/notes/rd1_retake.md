@@ -11,5 +11,6 @@ that the ota1_loop and level_shifter benches and the comparator-delay block run 
 it, `signoff sim -j 1 signoff/rto_sdm.toml dac_isi --corner tt` gives a full scale of 0.49992 V.
 
 The drawn DAC costs more at ss_cold (1.04 % against 0.22 % at tt), where its slower drivers cut
-the pulse short, so the full scale spreads over the corners a little more than before. The model
-takes each corner's pulse area, and the dc_mean rows hold the modulator to its input, not to 0.5 V.
+the pulse short, so the full scale spreads over the corners a little more than before. A full
+scale 1 % off moves the mean at +0.25 FS by 0.25 % FS, well inside the 1 % FS of the dc_mean rows,
+and the model takes each corner's own pulse area.
