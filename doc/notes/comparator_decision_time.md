@@ -29,3 +29,13 @@ In the same scratch deck we integrated the current through each 1 kohm input res
 first 60 ns after the clock edge. The kickback is about 2.3 fC a side at tt (1.3 fC at ss_cold,
 3.0 fC at ff_hot), almost all of it common mode; the difference between the two sides stays under
 0.04 fC, which is 7 uV on the 5 pF of the second integrator.
+
+## With power-down
+
+The comparator's clock now passes a NAND with pdb and an inverter (clki) before it reaches the
+first stage, so that pd can hold it in reset, and the set-reset latch gained a series device on
+each side to clear q in power-down. The model bench's comparator block run (1 mV, the level
+shifter and both drawn DACs as its load) gives 26.49 ns at ss_cold and 2.36 ns at ff_hot
+(`signoff sim -j 1 signoff/rto_sdm.toml model --corner CORNER`, commit 0e4ea68), against 21.72
+and 1.96 ns before. The two gates cost about 5 ns at ss_cold, which leaves 51 ns before phi
+rises. The decimator's SDC takes the new figures.
