@@ -36,6 +36,6 @@ The comparator's clock now passes a NAND with pdb and an inverter (clki) before 
 first stage, so that pd can hold it in reset, and the set-reset latch gained a series device on
 each side to clear q in power-down. The model bench's comparator block run (1 mV, the level
 shifter and both drawn DACs as its load) gives 26.49 ns at ss_cold and 2.36 ns at ff_hot
-(`signoff sim -j 1 signoff/rto_sdm.toml model --corner CORNER`, commit 0e4ea68), against 21.72
+(`signoff sim -j 1 signoff/rto_sdm.toml model --corner CORNER`, commit 50df050), against 21.72
 and 1.96 ns before. The two gates cost about 5 ns at ss_cold, which leaves 51 ns before phi
 rises. The decimator's SDC takes the new figures.
