@@ -1,19 +1,46 @@
-"""Bias start-up: worst settling time over the supply cases, each against its own final current."""
+"""Bias start-up: worst settling time over the supply cases and the restart after power-down,
+each against its own final current."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, read_wrdata
+from bitstream import MeasureError, read_wrdata, rising_edges
 from settle import SettleError, design_current, final_value, settle_time, supply_settled, worst
 
 # Core constants of netlist/bias.spice; n is fitted to IB at tt
 SLOPE = 1.1686
 RATIO = 8
 CASES = ["ramp1", "ramp10", "ramp1000", "dip"]
-COLUMNS = ["time", "v(sup1)", "v(sup2)", "v(sup3)", "v(sup4)", "i(vib1)", "i(vib2)", "i(vib3)",
-           "i(vib4)", "i(vibp)", "i(vsup2)", "i(vrp2)", "v(vcm2)", "v(rep)", "i(vrep)"]
+RESTART = 5
+COLUMNS = ["time", "v(sup1)", "v(sup2)", "v(sup3)", "v(sup4)", "v(sup5)", "v(pdin5)", "i(vib1)",
+           "i(vib2)", "i(vib3)", "i(vib4)", "i(vib5)", "i(vibp)", "i(vsup2)", "i(vrp2)", "v(vcm2)",
+           "v(rep)", "i(vrep)"]
 AVERAGE = 20e-6
+PD_HELD = 20e-6
+PD_HELD_TOLERANCE = 0.1e-6
+PD_QUIET = 5e-6
+PD_OFF = 0.01
+
+
+def pd_release(time, pd, current, target):
+    """Time at which the one pd pulse falls through half its height. The pulse must last PD_HELD,
+    and IB must have stopped (below PD_OFF of target over its last PD_QUIET), else the restart
+    was not tested. Returns the fall and the mean IB over that stretch."""
+    half = max(pd) / 2
+    if half <= 0:
+        raise MeasureError("pd never rises")
+    rises = rising_edges(time, [value - half for value in pd], 0.0)
+    falls = rising_edges(time, [half - value for value in pd], 0.0)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasureError(f"pd rises {len(rises)} and falls {len(falls)} times, expected one pulse")
+    if abs(falls[0] - rises[0] - PD_HELD) > PD_HELD_TOLERANCE:
+        raise MeasureError(f"pd high for {1e6 * (falls[0] - rises[0]):.3f} us")
+    before = sum(1 for t in time if t <= falls[0])
+    stopped = final_value(time[:before], current[:before], PD_QUIET)
+    if abs(stopped) > PD_OFF * target:
+        raise MeasureError(f"IB at {1e9 * stopped:.2f} nA in power-down")
+    return falls[0], stopped
 
 
 def main():
@@ -36,6 +63,17 @@ def main():
             except SettleError as error:
                 raise SettleError(f"{name}: {error}") from error
             print(f"settle_{name}_us = {1e6 * settles[-1]:.3f}")
+
+        current = columns[f"i(vib{RESTART})"]
+        release, stopped = pd_release(time, columns[f"v(pdin{RESTART})"], current, target)
+        final = final_value(time, current, AVERAGE)
+        print(f"ib_pd_na = {1e9 * stopped:.4g}")
+        print(f"final_restart_pct = {100 * (final / target - 1):.3f}")
+        try:
+            settles.append(settle_time(time, current, release, target, span=AVERAGE))
+        except SettleError as error:
+            raise SettleError(f"restart: {error}") from error
+        print(f"settle_restart_us = {1e6 * settles[-1]:.3f}")
 
         ib = final_value(time, columns["i(vib2)"], AVERAGE)
         ibp = final_value(time, columns["i(vibp)"], AVERAGE)
