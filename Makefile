@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up overload mismatch model rd2-trim
+.PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up wake-up overload mismatch model rd2-trim
 
 all: test
 
@@ -88,14 +88,25 @@ crossings: layout
 	done
 	signoff sim -j 1 build/cross.toml level_shifter --corner sf_cold
 
-# References up 10 us before vdd (design review R11)
+# References up 10 us before vdd, and vdd dipping to 0.3 V under the references
 power-up: layout
 	@mkdir -p build
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[bench]]' 'name = "power_up"' 'deck = "bench/power_up.sp"' \
-		'post = "python3 bench/power_up_post.py"' 'minutes = 15' > build/power_up.toml
-	signoff sim -j 1 build/power_up.toml power_up --corner tt
-	signoff sim -j 1 build/power_up.toml power_up --corner ss_cold
+		'post = "python3 bench/power_up_post.py"' 'minutes = 15' \
+		'[[bench]]' 'name = "power_dip"' 'deck = "bench/power_dip.sp"' \
+		'post = "python3 bench/power_dip_post.py"' 'minutes = 20' > build/power_up.toml
+	signoff sim -j 1 --out build/power-up build/power_up.toml power_up --corner tt,ss_cold,ff_hot
+	signoff sim -j 1 --out build/power-dip build/power_up.toml power_dip --corner tt,ss_cold,ff_hot
+
+# pd high for 20 us in mid-run, falling just after clk rises and just after phi falls
+wake-up: layout
+	@mkdir -p build
+	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
+		'[[bench]]' 'name = "wake_up"' 'deck = "bench/wake_up.sp"' \
+		'post = "python3 bench/wake_up_post.py"' 'minutes = 20' > build/wake_up.toml
+	signoff sim -j 1 --out build/wake-up-clk build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0
+	signoff sim -j 1 --out build/wake-up-phi build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0.6
 
 # +1.2 FS for 40 cycles, then +0.25 FS, at the slow and cold corner
 overload: layout

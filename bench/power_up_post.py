@@ -36,15 +36,15 @@ def lead_currents(columns):
         "vrefp": -average(time, refp, start, LEAD),
         "vrefn": -average(time, refn, start, LEAD),
         "into_vdd": average(time, supply, start, LEAD),
-        "vrefp_peak": max(-refp[k] for k in lead),
+        "vrefp_peak": max(abs(refp[k]) for k in lead),
+        "vrefn_peak": max(abs(refn[k]) for k in lead),
     }
 
 
-def start_times(columns, supply):
+def start_times(columns, supply, up=LEAD + RAMP):
     """Seconds after vdd is up until vbn stays within BIAS_BAND of its final level, and until
     every integrator output has left the rails for good."""
     time = columns[0]
-    up = LEAD + RAMP
     final = columns[9][-1]
     bias = outside(time, columns[9], final * (1 - BIAS_BAND), final * (1 + BIAS_BAND), up, time[-1])
     railed = [t for values in columns[4:8] for t in outside(time, values, RAIL, supply - RAIL, up, time[-1])]
@@ -78,6 +78,7 @@ def main():
     print(f"vrefp_lead_ua = {currents['vrefp'] * 1e6:.4f}")
     print(f"vrefp_peak_ua = {currents['vrefp_peak'] * 1e6:.4f}")
     print(f"vrefn_lead_ua = {currents['vrefn'] * 1e6:.4f}")
+    print(f"vrefn_peak_ua = {currents['vrefn_peak'] * 1e6:.4f}")
     print(f"into_vdd_ua = {currents['into_vdd'] * 1e6:.4f}")
     print(f"bias_us = {bias_time * 1e6:.2f}")
     print(f"integrators_us = {start_time * 1e6:.2f}")

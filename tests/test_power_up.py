@@ -58,6 +58,7 @@ class LeadCurrents(unittest.TestCase):
             self.assertAlmostEqual(currents["vrefn"] * 1e6, -0.23, places=9)
             self.assertAlmostEqual(currents["into_vdd"] * 1e6, 63.0, places=9)
             self.assertAlmostEqual(currents["vrefp_peak"] * 1e6, 80.0, places=9)
+            self.assertAlmostEqual(currents["vrefn_peak"] * 1e6, 0.23, places=9)
 
     def test_vdd_up_early_fails(self):
         with tempfile.TemporaryDirectory() as folder:
