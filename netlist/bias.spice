@@ -31,19 +31,21 @@ xmp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * final level. xmk then sinks several times the pull-up current and xms lets go of g.
 * xcs lifts s with a fast supply ramp, because the pull-up alone takes several us to
 * raise s past the threshold of xms at ss_cold.
-xmleak sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak enough for xmk to hold s low at ff_hot
-xmcut s pd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the pull-up in power-down, small beside the 10 um pull-up
+xmleak s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak enough for xmk to hold s low at ff_hot
 xmk s a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L of half M1, short so that s carries little capacitance
-xms g s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls g down hard while s is high
+xms g s ms vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls g down hard while s is high
+xmscut ms pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts xms in power-down, W/L 13 against the 2 of xms so the kick keeps its strength
 xcs s vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, several times the rest of s
 
 * Power-down: pd swings to vdig and reaches gates only. The core stops with g at vdd and
-* a at vss, the outputs go to their off rails, and s is held low so that xms stays off.
+* a at vss, and the outputs go to their off rails. s is held at vdd while xmscut keeps xms
+* off, so the kick is already set when pd falls. Holding s low instead left the restart to
+* the slow pull-up, 48 us at ss_cold.
 xpip pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
 xpin pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
 xpg g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, nothing else drives g while pd is high
 xpa a pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xps s pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xps s pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, s carries no current in power-down
 xpbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xpbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
@@ -58,7 +60,7 @@ cwa a vss 10f
 cwg g vss 10f
 cwr r vss 5f
 cws s vss 2f
-cwsp sp vss 0.5f
+cwms ms vss 0.5f
 cwpdb pdb vss 1f
 cwcm cm vss 0.5f
 cwvbn vbn vss 5f
