@@ -105,8 +105,8 @@ wake-up: layout
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[bench]]' 'name = "wake_up"' 'deck = "bench/wake_up.sp"' \
 		'post = "python3 bench/wake_up_post.py"' 'minutes = 20' > build/wake_up.toml
-	signoff sim -j 1 --out build/wake-up-clk build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0
-	signoff sim -j 1 --out build/wake-up-phi build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0.6
+	signoff sim -j 1 --out build/wake-up-clk-$(CORNER) build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0
+	signoff sim -j 1 --out build/wake-up-phi-$(CORNER) build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0.6
 
 # +1.2 FS for 40 cycles, then +0.25 FS, at the slow and cold corner
 overload: layout
