@@ -19,9 +19,11 @@ COLUMNS = SDM_COLUMNS + ["v(pd)"]
 
 
 def pd_pulse(columns):
-    """Rise and fall of the one pd pulse, each where pd crosses half of vdig."""
+    """Rise and fall of the one pd pulse, each where pd crosses half of the highest vdig. A
+    threshold that followed vdig up its ramp would catch pd, held at 0 V, on the first sample."""
     time, digital, pd = columns[0], columns[3], columns[10]
-    level = [value - rail / 2 for value, rail in zip(pd, digital)]
+    half = max(digital) / 2
+    level = [value - half for value in pd]
     rises = rising_edges(time, level, 0.0)
     falls = rising_edges(time, [-value for value in level], 0.0)
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:

@@ -29,13 +29,15 @@ def bit_of(n, fall):
 
 
 def write_run(folder, held=20e-6, vbn_off=0.0, bit_in_pd=False, cycles=400, pulses=1, fall=FALL):
-    """A wake_up.txt: clk from START, one pd pulse of length held ending at fall, one bit a period."""
+    """A wake_up.txt: vdig ramping up to START with pd a hair above 0 V, then clk, one pd pulse of
+    length held ending at fall, and one bit a period."""
     rise = fall - held
     edges = [rise, fall] + ([rise - 10e-6, rise - 5e-6] if pulses == 2 else [])
     times = sorted({START + n * PERIOD + offset for n in range(cycles)
                     for offset in (0.0, 1e-9, 20e-9, 21e-9, PERIOD / 2, PERIOD / 2 + 1e-9)}
                    | {edge + shift for edge in edges for shift in (-1e-9, 1e-9)})
-    rows = []
+    rows = [[t, 0.0, 0.0, DIGITAL * t / START, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1e-12 if t == 0 else 0.0]
+            for t in (0.0, START / 4, START / 2)]
     for t in times:
         n, offset = divmod(t - START, PERIOD)
         n = int(n)
