@@ -52,7 +52,7 @@ xpbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * vcm divider
 xrcmp vrefp vcm vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ 1.5M, 0.23 uA from the references
 xrcmn vcm cm vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ matches xrcmp
-xcmcut cm pdb vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the divider in power-down; its few kohm are nothing beside 1.5M
+xcmcut cm pdb vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so 0.8 V of gate drive at ss_cold leaves a few kohm beside 1.5M
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against gate kickback, 0.75 us with the divider
 
 * Wire estimates
