@@ -27,22 +27,22 @@ therefore reads a little high, never low.
 
 ## Results
 
-`signoff sim -j 1 --out build/pd-power_down-CORNER signoff/rto_sdm.toml power_down --corner CORNER`
-on commit eb4b64c, in uA:
+`signoff sim -j 1 --out build/pd-power_down-CORNER-a2 signoff/rto_sdm.toml power_down --corner
+CORNER` on commit 5ad6557, in uA:
 
 | Corner | vdd | vrefp | vrefn | vdig | pd_ua (limit 1) |
 |---|---|---|---|---|---|
 | tt | 0.08703 | 0.00030 | 0.00000 | 0.00036 | 0.08769 |
 | ss_cold | 0.07362 | 0.00005 | 0.00000 | 0.00001 | 0.07369 |
-| ff_hot | 0.48034 | 0.00215 | -0.00003 | 0.01689 | 0.49941 |
+| ff_hot | 0.48037 | 0.00215 | -0.00004 | 0.01689 | 0.49945 |
 
 Every bias node sat within 0.02 mV of its rail. The first power-down cut gave the same figures
-(within 0.1 nA), so the change of the bias restart (design note on the bias restart) cost nothing
-here.
+within 0.1 nA, so the changes to the bias restart and to the vcm divider's cut (their design
+notes) cost nothing here.
 
 ## Where the current goes at ff_hot
 
-Two scratch copies of the deck (not committed) split the ff_hot figure. One fed each block of the
+Two scratch copies of the deck (not committed, run on commit eb4b64c) split the ff_hot figure. One fed each block of the
 modulator from vdd through its own 0 V source. The comparator draws 0.372 uA of the 0.480 uA from
 vdd, the integrators 0.042 and 0.038 uA, each DAC 0.012 uA and the bias 0.004 uA. A saved
 device current showed that nearly all of the comparator's share, 0.345 uA, is the off-state
