@@ -92,7 +92,7 @@ ff_hot) and then settles at the dip figure above, while vrefn carries almost not
 carries its highest current in the first periods after vdd is back (2.3 uA at tt, 3.8 uA at
 ff_hot), while the loop pulls its integrators back. At 0.3 V the modulator draws nothing from
 vdd, and some of the vrefp current leaves into it as in the lead. Once vdd is back the bias
-restarts within 10 us and the mean is again within 0.25 % FS of +0.25 FS (0.250 % FS at ff_hot).
+restarts within 10 us and the mean is again within 0.26 % FS of +0.25 FS.
 
 ## Sequencing rule
 
@@ -103,7 +103,7 @@ at ff_hot) and nothing from vrefn. Up to 1.3 uA of that returns through vdd, so 
 its load must take that current while vdd is off. The rest leaves through the input resistors,
 about 1.2 uA a side into a source held at 0 V, so the signal source must accept it. Once vdd is
 in range the modulator restarts by itself within 10 us, and a 256-cycle window that opens 128
-cycles after vdd is up reads the input within 0.25 % FS.
+cycles after vdd is up reads the input within 0.26 % FS.
 
 A vdd left floating while the references are up was not run. The current into vdd would then
 charge it, and we do not know to what level.
