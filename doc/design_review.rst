@@ -92,7 +92,7 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
      - The DAC's pfet switches sit in their own n-well on vrefp (finding D1 of the later review),
        so no junction conducts and the datasheet's rule allows any order.
      - ``make power-up`` at tt, ss_cold and ff_hot, references first and a vdd dip to 0.3 V,
-       outside CI, recorded in the design note on references and vdd out of order.
+       outside CI, recorded in the design note on power-up order.
    * - L1
      - At ss_cold the modulator's 0.9 V bit drives a level shifter on the 1.8 V digital supply.
        With standard-threshold input devices the shifter may flip late or never, and no bench

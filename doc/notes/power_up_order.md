@@ -1,4 +1,4 @@
-# References and vdd out of order
+# Power-up order
 
 The DAC's pfet switches take their sources from vrefp and sit in their own n-well on vrefp. In
 operation their gates swing between vss and vdd, and vdd is never below vrefp, so they turn fully
