@@ -39,7 +39,6 @@ layout:
 plots: layout
 	mkdir -p doc/plots
 	$(PYTHON_KLAYOUT) layout/plot_layout.py doc/plots/drawn_cells.png $(DRAWN_CELLS:%=build/layout/%.gds)
-	$(PYTHON_KLAYOUT) layout/plot_layout.py doc/plots/ota1_core_layout.png build/layout/ota1_core.gds
 	rm -rf build/plots
 	signoff sim -j 3 --out build/plots signoff/rto_sdm.toml model --corner tt,ss_cold,ff_hot
 	signoff sim -j 1 --out build/plots-loop signoff/rto_sdm.toml ota1_loop --corner tt
