@@ -4,7 +4,8 @@ A microwatt audio-band analog-to-digital modulator for a body-worn monitor chip,
 second-order, 1-bit, fully differential continuous-time delta-sigma modulator with two active-RC
 integrators and a return-to-open (RTO) feedback DAC. It runs at 1.28 MHz (OSR 64, 10 kHz band) from
 0.9 to 1.1 V over 0 to 70 C, with a full scale of ±0.5 V differential. The target is 68 dB SNDR at
--6 dBFS.
+-6 dBFS. A power-down pin, pd, stops every current of the IP while its supplies, references and
+clocks keep running.
 
 The RTO DAC is what sets the design apart. It drives its resistors from the 0.8 V and 0.1 V
 references only while phi is high, and leaves their far ends floating for the rest of the period.
@@ -17,65 +18,82 @@ starts from the same state whatever the previous bit was.
  vrefp/vrefn ─[rto_dac]─ Rd1 ─┘       [rto_dac]─ Rd2 ─┘ ◄─────────┘ phi
                  └──────── Rg (T network) from v2 ◄─────────────┘
  [bias] ─ vbn, vbp, vcm to every block
+ pd (on vdig) ─► bias, comparator, both rto_dac, and the decimator's clear
 ```
+
+The modulator's pins are vdd, vdig, vss, inp and inn (common mode 0.40 to 0.50 V), vrefp and
+vrefn, clk and phi on vdd, pd on vdig (high to power down), and bit on vdig. The datasheet
+(`doc/datasheet.md`) gives each of them with the operating conditions.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions and the plots. Its
-results table is repeated here. Every figure comes from `signoff run signoff/rto_sdm.toml` on
-commit 869a87e, with ota1_core simulated from its Magic extraction in every bench that uses it,
-and bias, ota2_core, comparator, rto_dac and the level shifter as schematics with estimated wire
-loads. CI (`bash .ci/run` on a clean clone of commit 3d325d8) gave the same figures. signoff prints "met on the schematic" for a bench while any of its cells is undrawn. The
-corners are tt (1.0 V, 27 C, vdig 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high,
-vdig 1.95 V) and ff_hot (ff, 1.1 V, 70 C, resistors and capacitors low, vdig 1.6 V), and the
-supply row is taken at 1.0 V and 27 C in each process corner. The model's noise is an estimate
-from `.noise`, because ngspice has no periodic noise analysis.
+Every figure below comes from `bash .ci/run` on a clean clone of commit a8260c6, which runs
+`signoff run` on every configuration. ota1_core, rto_dac and the level shifter are simulated from
+their Magic extractions (capacitance only) in every bench that uses them. bias, ota2_core and the
+comparator are schematics with estimated wire loads, and signoff prints "met on the schematic"
+for every bench that holds one of them. The corners are tt (1.0 V, 27 C, vdig 1.8 V), ss_cold
+(ss, 0.9 V, 0 C, resistors and capacitors high, vdig 1.95 V) and ff_hot (ff, 1.1 V, 70 C,
+resistors and capacitors low, vdig 1.6 V), and the supply row is taken at 1.0 V and 27 C in each
+process corner. The model's noise is an estimate from `.noise`, because ngspice has no periodic
+noise analysis.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 73.0 | 72.4 | 70.9 | model |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.9 | 72.0 | 71.8 | model |
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
-| SQNR without noise, dB (`model`) | | 73.8 | 72.2 | 72.8 | model |
+| SQNR without noise, dB (`model`) | | 72.9 | 72.7 | 72.0 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
-| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.006 | 0.006 | 0.018 | model and ota1_core extracted |
-| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.226 | 0.024 | 0.220 | ota1_core extracted |
-| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.221 | 0.029 | 0.213 | ota1_core extracted, decimator RTL |
-| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.1 | 30.5 | 38.9 | ota1_core extracted |
-| of which from vdig, µA (`supply`) | | 0.044 | 0.059 | 0.030 | ota1_core extracted |
-| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.1 | 72.0 | 62.8 | extracted |
-| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.61 | 4.97 | 7.54 | extracted |
-| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.4 | 101.1 | extracted |
+| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.000 | 0.024 | 0.000 | model and extracted cells |
+| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.269 | 0.305 | 0.317 | extracted cells |
+| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.265 | 0.299 | 0.309 | extracted cells, decimator RTL |
+| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.3 | 30.7 | 39.0 | extracted cells |
+| of which from vdig, µA (`supply`) | | 0.056 | 0.070 | 0.037 | extracted cells |
+| Current in power-down, µA (`power_down`) | ≤ 1 | 0.092 | 0.077 | 0.504 | extracted cells |
+| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.2 | 72.0 | 62.8 | extracted |
+| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.60 | 4.96 | 7.53 | extracted |
+| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.5 | 101.1 | extracted |
 | ota1 DC gain, dB (`ota1_loop`) | | 57.3 | 55.5 | 57.3 | extracted |
-| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 70.8 | 77.0 | 66.2 | schematic |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 89.9 | 102.8 | schematic |
-| Bias start-up, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 9.99 | 14.86 | 8.14 | schematic |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.007 | 0.010 | 0.006 | ota1_core extracted |
-| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.021 | 0.022 | 0.026 | ota1_core extracted |
-| Full scale from the pulse area, V (`dac_isi`) | | 0.4990 | 0.4953 | 0.4986 | ota1_core extracted |
-| Comparator decision, 1 mV input, ns (`model` block run) | | 4.78 | 21.79 | 1.95 | schematic |
-| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.45 | 3.08 | 0.19 | schematic |
-| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 2.86 | 6.73 | 2.84 | schematic |
-| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 0.72 | | | extracted |
+| ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.21 / 5.55 | | extracted |
+| ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 73.4 / 70.2 | | extracted |
+| ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 73.0 / 88.7 | | extracted |
+| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 70.8 | 77.0 | 66.3 | schematic |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 90.1 | 102.8 | schematic |
+| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 77.0 / 77.0, common mode 89.7 / 90.4 | | schematic |
+| Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 9.99 | 14.86 | 8.21 | schematic |
+| of which the restart after 20 µs of power-down, µs (`bias_start`) | | 8.86 | 10.44 | 8.21 | schematic |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.010 | 0.016 | 0.008 | extracted cells |
+| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.019 | 0.025 | 0.027 | extracted cells |
+| Full scale from the pulse area, V (`dac_isi`) | | 0.4999 | 0.4890 | 0.5004 | extracted cells |
+| Comparator decision, 1 mV input, ns (`model` block run) | | 5.76 | 26.49 | 2.36 | schematic |
+| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.55 | 3.81 | 0.23 | extracted |
+| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.79 | 8.56 | 3.79 | extracted |
+| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.19 | | | extracted |
 | Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator unknown outputs after reset (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 361.6 | | | routed, sky130hd |
-| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.262 | | | routed, sky130hd |
+| Decimator unknown outputs after reset and power-down (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 355.9 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.207 | | | routed, sky130hd |
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
+| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.61 | | | routed, sky130hd |
 
-`signoff run signoff/ota1.toml` judges the drawn cell alone: DRC in KLayout's deck and in Magic's
-full rules, LVS with netgen, and ota1's phase margin in its integrator at the three corners and at
-the passive crossing (ss devices, 0.9 V, 0 C, resistors and capacitors low), where the project adds
-its own common-mode row. The cell measures 34,787 µm² and its extraction carries 1,325 fF of
-wiring capacitance.
+Each drawn cell also has a configuration of its own, which judges it alone: DRC in KLayout's deck
+and in Magic's full rules, LVS with netgen, and one row on the extracted cell at the three
+corners. `signoff/ota1.toml` holds ota1's phase margin in its integrator and the project's
+common-mode row at the passive crossing, `signoff/rto_dac.toml` holds `dac_isi`, and
+`signoff/level_shifter.toml` holds the shifter's rise and fall delays (the project's rows, at
+most 50 ns). All three end SIGNOFF PASS in the same CI run.
 
-`signoff run signoff/rto_dac.toml` does the same for the drawn DAC, with `dac_isi` at the three
-corners (bias, comparator and ota1 as schematics). On commit 0c2f00e the cell measures 483 µm² and its
-extraction carries 65 fF of wiring capacitance, 3.0 fF of it on each floating node. The drawn DAC
-moves the full scale that `dac_isi` measures by -0.22 % at tt, -1.04 % at ss_cold and -0.12 % at
-ff_hot against the schematic, mostly through its drivers' wiring (design note on the DAC
-layout's driver wiring).
+| Drawn cell | Script | Area, µm² | Wiring capacitance of its extraction, fF |
+|---|---|---|---|
+| ota1_core | `layout/ota1_core.tcl` | 34,787 | 1,325 |
+| rto_dac | `layout/rto_dac.tcl` | 483 | 65.0 |
+| level_shifter | `layout/level_shifter.tcl` | 142 | 15.4 |
 
-![ota1_core](doc/plots/ota1_core_layout.png)
+The DAC's two pfet switches sit side by side in their own n-well on vrefp, apart from the
+drivers' n-well on vdd, its two nfet switches likewise, and dacp and dacn are mirror images with
+3.0 fF of wiring each. The shifter's pull-downs and cross-coupled pfets sit side by side, and x
+and y are routed alike. The picture shows the three cells at one scale (`make plots`).
+
+![drawn cells](doc/plots/drawn_cells.png)
 
 The model (`model/`) simulates the loop's own equations with parameters from transistor block runs
 at the same corner (design note on the model's agreement). It puts the loop's mean 1.07 % below
@@ -83,13 +101,13 @@ the pulse-area full scale at tt, as the transistors do: 0.174 % FS from the summ
 acting on Rin and the T network, 0.068 % FS from the 1 kohm source and 0.031 % FS from the T
 network's DC path. It also set Rd2 to 775k for the best worst-corner SNDR (design note on Rd2).
 
-Two planted faults are caught: the missing contact fails ota1's LVS, and the CIC register one
-bit short fails `decimator_bench`. The other two are listed misses. ota1_core's stage-1 loads
-wired as diodes cost the model 3.5 to 4 dB of SNDR but leave it above 68 dB at every corner
-(design note on the diode-load fault). The NRZ DAC, now planted in the DAC's layout script,
-drives the first integrator into its rail at the operating point, where the comparator rests
-with q high, so `dac_isi` gives no value (design note on the NRZ fault). Open items stand in
-`signoff/pending` with their reasons, and `make test` prints them.
+Four planted faults are caught, each in the same CI run: the NRZ DAC (planted in the DAC's layout
+script) fails `dac_isi`, the missing contact fails ota1's LVS, one plate of C1 left out on each
+side fails the model's SNDR row at ff_hot, and the CIC register one bit short fails
+`decimator_bench`. The fifth, ota1_core's stage-1 loads wired as diodes, is a listed miss: it
+costs the model 3.5 to 4 dB of SNDR but leaves it above 68 dB at every corner (design note on the
+diode-load fault). Open items stand in `signoff/pending` with their reasons, and `make test`
+prints them.
 
 ## Use
 
@@ -97,13 +115,15 @@ with q high, so `dac_isi` gives no value (design note on the NRZ fault). Open it
 |---|---|
 | `make sdm` | the whole circuit with the decimator's RTL from a supply ramp at tt, 384 cycles at +0.25 FS, printing the weighted bitstream mean, the last full decimated word and their errors (`make sdm CORNER=ss_cold` for another corner) |
 | `make rtl` | compiles the decimator with Icarus into `build/rtl/decimator.vvp`, which `sdm_dc` loads through d_cosim (`make sdm` and `make test` build it first) |
-| `make layout` | draws every drawn cell (ota1_core, rto_dac) in Magic into `build/layout/CELL.gds` |
+| `make layout` | draws every drawn cell (ota1_core, level_shifter, rto_dac) in Magic into `build/layout/CELL.gds` |
 | `make test` | the unit tests of the measurement code, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
-| `make plots` | the datasheet's pictures in `doc/plots/`: the drawn ota1_core, then the model at every corner, ota1's loop gain and the DAC pulses at tt |
+| `make plots` | the datasheet's pictures in `doc/plots/`: the drawn cells, then the model at every corner, ota1's loop gain and the DAC pulses at tt |
 | `make model` | the model bench at one corner (`CORNER=ss_cold`) |
 | `make rd2-trim` | the model bench at every corner, then Rd2 swept on their block figures, outside CI |
 | `make crossings` | each block's shortest bench at the passive crossings, and the level shifter with slow nfets against fast pfets, outside CI |
-| `make power-up` | the whole circuit with the references up 10 µs before vdd, at tt and ss_cold, outside CI |
+| `make power-up` | the whole circuit with the references up 10 µs before vdd, and with vdd dipping to 0.3 V under the references, at tt, ss_cold and ff_hot, outside CI |
+| `make wake-up` | the whole circuit with pd high for 20 µs in mid-run, falling just after clk rises and just after phi falls (`CORNER=` selects the corner), outside CI |
+| `make input-cm` | `sdm_dc` at ss_cold with the input common mode at 0.40 V, outside CI |
 | `make overload` | the whole circuit at ss_cold with +1.2 FS for 40 cycles, then +0.25 FS, outside CI |
 | `make mismatch` | `sdm_dc` at tt over 16 mismatch samples, at +0.25 FS and at zero input, outside CI |
 
@@ -112,43 +132,47 @@ the path: ngspice (45) with its Icarus co-simulation library, Magic, netgen and 
 Verilog, Yosys and OpenROAD, Python 3 with numpy and matplotlib (`requirements.txt`), GNU make, and `signoff`,
 the project's sign-off command. The decimator's flow uses the stock OpenROAD-flow-scripts in
 `$FLOW_HOME` (`/opt/orfs/flow` unless set) and writes nothing there. `signoff` is not part of this
-repository. It runs the benches at the corners of the locked limits, checks the drawn cell's DRC and
-LVS, and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, so the IP is not signed off. The kit is sky130A
-under `$PDK_ROOT`. `make plots` needs a Python with the klayout module (`$PYTHON_EXE`).
+repository. It runs the benches at the corners of the locked limits, checks each drawn cell's DRC
+and LVS, and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, so the IP is not signed off. The kit is
+sky130A under `$PDK_ROOT`. `make plots` needs a Python with the klayout module (`$PYTHON_EXE`).
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | `netlist/bias.spice` | self-starting bias with its start-up circuit, vcm divider from the references |
-| ota1_core, ota2_core | `netlist/ota1_core.spice`, `netlist/ota2_core.spice` | two-stage Miller OTAs, lvt nfet input pair with forward body bias in deep n-well, lvt pfet loads under local common-mode control, mirrored lvt pfet second stage, output CMFB to vcm; both common-mode loops open at the ports. ota1_core is drawn (`layout/ota1_core.tcl`) |
+| bias | `netlist/bias.spice` | self-starting bias with its start-up circuit, vcm divider from the references; pd stops the core (g to vdd, a to vss), takes vbn to vss and vbp to vdd, holds the start-up node at vdd with its kick cut by a series device, and cuts the divider at its vrefn end |
+| ota1_core, ota2_core | `netlist/ota1_core.spice`, `netlist/ota2_core.spice` | two-stage Miller OTAs, lvt nfet input pair with forward body bias in deep n-well, lvt pfet loads under local common-mode control, mirrored lvt pfet second stage, output CMFB to vcm; both common-mode loops open at the ports. ota1_core is drawn |
 | ota1, ota2 | `netlist/ota1.spice`, `netlist/ota2.spice` | each core with its common-mode loops closed (level above) |
-| comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period |
-| rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp, two nfet switches to vrefn, and their gating drivers. rto_dac is drawn (`layout/rto_dac.tcl`) |
-| level_shifter | `netlist/level_shifter.spice` | lvt nfet pull-downs driven by q and qb against a cross-coupled pfet pair on vdig, and an inverter on vdig that drives the bit (out high for a 1) |
-| integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1, C1 = 7.8 pF and the resonator T network (level above) |
+| comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period; pd holds its clock low and clears the latch to 0 |
+| rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp in an n-well on vrefp, two nfet switches to vrefn, and their gating drivers on a phase that pd holds low, so pd opens all four switches. Drawn |
+| level_shifter | `netlist/level_shifter.spice` | lvt nfet pull-downs driven by q and qb against a cross-coupled pfet pair on vdig, and an inverter on vdig that drives the bit (out high for a 1). Drawn |
+| integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1 = 278.5k, C1 = 7.8 pF and the resonator T network (level above) |
 | integrator2 | `netlist/integrator2.spice` | ota2, R2 = 400k, Rd2 = 775k, C2 = 5 pF (level above) |
 | sdm | `netlist/sdm.spice` | the whole modulator with its level shifter (level above) |
-| decimator | `rtl/decimator.sv` | sinc3 CIC decimator of ratio 64 on vdig, 19-bit words with a valid strobe (SystemVerilog, placed and routed by `flow/run.py`) |
+| decimator | `rtl/decimator.sv` | sinc3 CIC decimator of ratio 64 on vdig, 19-bit words with a valid strobe, cleared by pd (SystemVerilog, placed and routed by `flow/run.py`) |
 
 The clock phases, the references and the decimator's supply vdig (1.6 to 1.95 V) come from
 outside. The comparator decides on the rising edge of clk, the DAC drives its resistors while phi is
-high (0.1 Ts to 0.6 Ts), and the bit changes only while phi is low. The references must never rise
-before vdd, because a DAC pfet switch would then forward-bias its n-well and power vdd through it.
-
+high (0.1 Ts to 0.6 Ts), and the bit changes only while phi is low. pd comes from the digital
+domain (vss to vdig) and reaches the analog cells on transistor gates only. The references may be
+up before vdd and while it is off or dipping, because the DAC's pfet switches sit in their own
+n-well on vrefp (design note on the power-up order).
 The decimator sits on the digital supply vdig and runs from clk_dig, a 1.28 MHz clock in phase
 with clk. It registers the bit on the falling edge of clk_dig, half a period after the comparator
 decides, because a capture on the rising edge would race the next decision by about 2 ns at
 ff_hot. Three integrators add the bits (0 or 1) on every rising edge, and on every 64th edge
 three combs turn the last integrator into a word from 0 to 2^18. A word w stands for 2w/2^18 - 1
 on the modulator's scale, so all ones give 262144, a zero input 131072 and +0.25 FS 163840. Every
-register is 19 bits wide and wraps, which is exact because no word goes above 2^18.
+register is 19 bits wide and wraps, which is exact because no word goes above 2^18. While pd is
+high the decimator holds every register at zero, as under reset, so no word comes and valid stays
+low, and it starts again as after reset when pd falls.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk_dig | in | 1 | 1.28 MHz clock on vdig |
 | reset | in | 1 | synchronous reset, active high |
+| pd | in | 1 | power-down, a synchronous clear like reset, active high |
 | bit_in | in | 1 | the modulator's bit after the level shifter, 1 for q high |
 | word | out | 19 | unsigned word, 0 to 2^18 |
 | valid | out | 1 | high for the one cycle after each new word |
@@ -171,9 +195,10 @@ by its next stage, and a bench gives no value when the circuit has not done what
 | `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp, triangular window on the last 256, bits read at the shifter's output against vdig/2, and the decimator's RTL in Icarus through d_cosim on that bit, with reset released after cycle 60 | `error_pct_fs`, `mean`, `word_error_pct_fs` |
 | `supply` | whole circuit at zero input, mean current over 32 cycles after start-up, from vdd, the references and vdig | `total_ua`, `vdig_ua` |
 | `level_shifter` | comparator toggling every cycle with both DACs on its bit lines, driving the shifter into the decimator's 5 fF flip-flop and 10 fF of wire; each delay runs from the first of q and qb to cross vdd/2 to out at vdig/2, worst of six edges a direction, and there is no value unless out follows q and comes within 10 % of its rails | `rise_ns`, `fall_ns`, `vdig_ua` |
-| `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
-| `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms and a dip to 0.3 V; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current | `settle_us` |
-| `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |
+| `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection; only the input source (ota1) or the T network's inner end (ota2) follows the input common mode, vicm | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
+| `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms, a dip to 0.3 V, and 20 us of power-down once it has settled, timed from pd falling; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current, worst of the five cases | `settle_us`, `settle_restart_us` |
+| `power_down` | whole circuit with pd high from the start and the supplies, references, clocks and phi running, 32 cycles; mean current over the last 8 from vdd, the references and vdig, with no value unless g and vbp sit within 50 mV of vdd, a and vbn within 50 mV of vss, and the bit stays at 0 | `pd_ua`, `vdd_ua`, `vrefp_ua`, `vrefn_ua`, `vdig_ua` |
+| `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next; the integrator starts at its balance, because the latch's state at the operating point is arbitrary | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |
 | `offset` | ota1 in unity-gain feedback with its 400 k load, over 16 mismatch samples | `input_offset_mv` |
 
 In `sdm_dc` word and valid stay event nodes, which ngspice writes with `eprvcd` into
@@ -186,11 +211,11 @@ The decimator has two command benches, each run once rather than at every corner
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` on bitstreams of the model's loop (+0.3 FS, then a -6 dBFS sine at 2.9 kHz cut in two by a reset in mid-frame) and on 160 words of all ones, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
-| `decimator_flow` | `flow/run.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/decimator.sdc`, then OpenROAD's timing of the routed design with its extracted parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time with a 5 % derate | `setup_slack_ns`, `hold_slack_ns` (worst of both), `violations` (routing DRC, antenna, and max slew, capacitance and fanout) |
+| `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` on bitstreams of the model's loop (+0.3 FS, then a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd in mid-frame) and on 160 words of all ones, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words, and any word or valid under pd), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
+| `decimator_flow` | `flow/run.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/decimator.sdc`, then OpenROAD's timing of the routed design with its extracted parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time with a 5 % derate, then its power at the typical Liberty (1.8 V, 25 C) with pd high and every data input still | `setup_slack_ns`, `hold_slack_ns` (worst of both), `violations` (routing DRC, antenna, and max slew, capacitance and fanout), `pd_clock_ua` |
 
-The bit's input delay in the SDC runs from 2.15 ns (comparator and shifter at ff_hot) to
-29.2 ns (the comparator's 21.7 ns at ss_cold plus the shifter's 7.5 ns at its slow-nfet crossing),
+The bit's input delay in the SDC runs from 2.58 ns (comparator and shifter at ff_hot) to
+34.8 ns (the comparator's 26.5 ns at ss_cold plus the drawn shifter's 8.3 ns at its slow-nfet crossing),
 against a capture half a period after the launching edge. The flow's work area is `build/flow/`
 when `flow/run.py` is run by hand, or the bench's own folder under signoff. It takes about 3
 minutes on two cores.
@@ -210,7 +235,7 @@ The post-processing (`bench/*.py`) and the decimator's scripts are product code 
 
 `netlist/` holds the circuits, `rtl/` the decimator with its testbench and bench script, `flow/`
 the decimator's OpenROAD flow, `model/` the loop model, its block-run decks, its CIC, the Rd2 trim
-and the datasheet plots, `layout/` the Magic scripts of ota1_core and rto_dac, their shared
-primitives and the picture's generator, `bench/` the decks and their post-processing, `signoff/` the
+and the datasheet plots, `layout/` the Magic scripts of ota1_core, rto_dac and the level shifter,
+their shared primitives and the picture's generator, `bench/` the decks and their post-processing, `signoff/` the
 configurations, the locked limits and the pending list, `tests/` the unit tests and the planted
 faults, and `doc/` the datasheet, the design review, the design notes and the plots.

@@ -4,7 +4,7 @@ The IP turns a differential audio-band voltage into a 1-bit stream at 1.28 MHz a
 decimator, into 19-bit words at 20 kHz. It is a second-order, fully differential continuous-time
 delta-sigma modulator with two active-RC integrators and a return-to-open (RTO) resistive DAC,
 for a 10 kHz band (OSR 64). It runs from a 0.9 to 1.1 V supply over 0 to 70 C and draws about
-34 µA at 1.0 V. Full scale is ±0.5 V differential.
+34 µA at 1.0 V, and 0.09 µA with pd high. Full scale is ±0.5 V differential.
 
 The RTO DAC drives its resistors from the references only while phi is high and leaves them
 floating for the rest of the period, so no switch ever has to conduct at mid-rail and every
@@ -21,10 +21,11 @@ Modulator (`netlist/sdm.spice`, subcircuit `sdm`):
 | vdd | supply | analog supply, 0.9 to 1.1 V |
 | vdig | supply | digital supply of the level shifter and the decimator, 1.6 to 1.95 V |
 | vss | supply | ground |
-| inp, inn | in | differential input, common mode 0.45 V, ±0.5 V full scale, 400 kΩ a side to virtual ground |
+| inp, inn | in | differential input, common mode 0.40 to 0.50 V, ±0.5 V full scale, 400 kΩ a side to virtual ground |
 | vrefp, vrefn | in | DAC references, 0.8 V and 0.1 V |
 | clk | in | 1.28 MHz clock on vdd; the comparator decides on its rising edge |
 | phi | in | DAC phase on vdd, high from 0.1 to 0.6 of the period |
+| pd | in | power-down on vdig (vss to vdig), high to power down; it reaches transistor gates only |
 | bit | out | the bitstream on vdig, high for a 1 (a positive input gives more ones) |
 
 Decimator (`rtl/decimator.sv`, module `decimator`, on vdig):
@@ -33,6 +34,7 @@ Decimator (`rtl/decimator.sv`, module `decimator`, on vdig):
 |---|---|---|---|
 | clk_dig | in | 1 | 1.28 MHz clock on vdig, in phase with clk |
 | reset | in | 1 | synchronous reset, active high |
+| pd | in | 1 | power-down, cleared synchronously like reset, active high |
 | bit_in | in | 1 | the modulator's bit, registered on the falling edge of clk_dig |
 | word | out | 19 | unsigned word, 0 to 2¹⁸ |
 | valid | out | 1 | high for one clk_dig cycle after each new word |
@@ -49,7 +51,8 @@ later, and words 0 to 2 still hold the reset state.
 | vdig | 1.6 | 1.8 | 1.95 | V |
 | vrefp | | 0.8 | | V |
 | vrefn | | 0.1 | | V |
-| input common mode | | 0.45 | | V |
+| input common mode | 0.40 | 0.45 | 0.50 | V |
+| pd high level | vdig | | | V |
 | temperature | 0 | | 70 | C |
 | clk and clk_dig frequency | | 1.28 | | MHz |
 | source resistance of the input, a side | | 1 | | kΩ |
@@ -59,65 +62,101 @@ The references and both clock phases come from outside. The benches drive the cl
 tenth of a period (78 ns), so the DAC drives its resistors from 0.1 to 0.6 of each period and
 the bit, which changes within 22 ns of clk's rising edge (ss_cold), never reaches a closed switch.
 
-The references must never rise before vdd. A DAC pfet switch would then forward-bias its n-well
-and power vdd through it (65 µA from vrefp at tt with the references 10 µs ahead, design note
-on power-up order). Ramp vdd first, or all three together.
+The references may rise before vdd, and they may stay up while vdd is off, ramping or dipping,
+because the DAC's pfet switches sit in their own n-well on vrefp. While vdd is below its range
+the modulator draws up to 4 µA from vrefp (5 µA while the references ramp, ff_hot) and nothing
+from vrefn. Up to 1.3 µA of that returns through vdd, so the vdd source or its load must take
+it, and the rest leaves through the input resistors, about 1.2 µA a side into a source held at
+0 V. Once vdd is in range the modulator restarts by itself within 10 µs. A vdd left floating
+while the references are up has not been run. These figures come from `make power-up` at tt,
+ss_cold and ff_hot (design note on the power-up order).
+
+## Power-down
+
+While pd is high the bias stops its core and its outputs, so every amplifier current stops, both
+DACs hold all four switches open and the comparator rests in reset with the bit at 0. The
+supplies, the references, clk and phi may keep running. The modulator then draws
+0.092 µA at tt from vdd, the references and vdig together (0.077 µA at ss_cold and
+0.504 µA at ff_hot, where the comparator's latch tail leaks most of it), against 1 µA allowed.
+
+The decimator takes pd as a synchronous clear. It holds its registers at zero, sends no word and
+keeps valid low, and starts again as after reset when pd falls. Its flip-flops still draw about
+8.6 µA from vdig while clk_dig runs (the flow's power report of the routed decimator at
+the typical Liberty, 1.8 V and 25 C, with every data input still). The system should stop clk_dig
+while pd is high.
+
+When pd falls the bias starts again through its start-up circuit, inside the 50 µs start-up row
+(10.4 µs at ss_cold after 20 µs of power-down). The integrators restart from whatever
+their capacitors held. In the wake-up runs (`make wake-up`, pd high for 20 µs, falling just after
+clk rises or just after phi falls) the bias was back within 6 µs at every corner, and the weighted
+mean over the 256 cycles from 50 µs after pd fell was within 0.25 % FS of the input (design note
+on wake-up).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rto_sdm.toml` on commit 869a87e, except
-where the source column says otherwise. CI (`bash .ci/run` on a clean clone of commit 3d325d8) gave the same figures. ota1_core is simulated from its Magic extraction
-(capacitance only) in every bench that uses it. bias, ota2_core, comparator, rto_dac and the
-level shifter are schematics with estimated wire loads. The corners are tt (1.0 V, 27 C, vdig
+Every figure below comes from `bash .ci/run` on a clean clone of commit a8260c6, which runs
+`signoff run` on every configuration. ota1_core, rto_dac and the level shifter are simulated from
+their Magic extractions (capacitance only) in every bench that uses them. bias, ota2_core and the
+comparator are schematics with estimated wire loads. The corners are tt (1.0 V, 27 C, vdig
 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high, vdig 1.95 V) and ff_hot (ff,
 1.1 V, 70 C, resistors and capacitors low, vdig 1.6 V). The supply current is taken at 1.0 V
 and 27 C in each process corner.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 73.0 | 72.4 | 70.9 | model |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.9 | 72.0 | 71.8 | model |
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
-| SQNR without noise, dB (`model`) | | 73.8 | 72.2 | 72.8 | model |
+| SQNR without noise, dB (`model`) | | 72.9 | 72.7 | 72.0 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
-| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.006 | 0.006 | 0.018 | model and ota1_core extracted |
-| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.226 | 0.024 | 0.220 | ota1_core extracted |
-| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.221 | 0.029 | 0.213 | ota1_core extracted, decimator RTL |
-| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.1 | 30.5 | 38.9 | ota1_core extracted |
-| of which from vdig, µA (`supply`) | | 0.044 | 0.059 | 0.030 | ota1_core extracted |
-| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.1 | 72.0 | 62.8 | extracted |
-| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.61 | 4.97 | 7.54 | extracted |
-| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.4 | 101.1 | extracted |
+| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.000 | 0.024 | 0.000 | model and extracted cells |
+| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.269 | 0.305 | 0.317 | extracted cells |
+| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.265 | 0.299 | 0.309 | extracted cells, decimator RTL |
+| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.3 | 30.7 | 39.0 | extracted cells |
+| of which from vdig, µA (`supply`) | | 0.056 | 0.070 | 0.037 | extracted cells |
+| Current in power-down, µA (`power_down`) | ≤ 1 | 0.092 | 0.077 | 0.504 | extracted cells |
+| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.2 | 72.0 | 62.8 | extracted |
+| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.60 | 4.96 | 7.53 | extracted |
+| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.5 | 101.1 | extracted |
 | ota1 DC gain, dB (`ota1_loop`) | | 57.3 | 55.5 | 57.3 | extracted |
-| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 70.8 | 77.0 | 66.2 | schematic |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 89.9 | 102.8 | schematic |
-| Bias start-up, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 9.99 | 14.86 | 8.14 | schematic |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.007 | 0.010 | 0.006 | ota1_core extracted |
-| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.021 | 0.022 | 0.026 | ota1_core extracted |
-| Full scale from the pulse area, V (`dac_isi`) | | 0.4990 | 0.4953 | 0.4986 | ota1_core extracted |
-| Comparator decision, 1 mV input, ns (`model` block run) | | 4.78 | 21.79 | 1.95 | schematic |
-| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.45 | 3.08 | 0.19 | schematic |
-| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 2.86 | 6.73 | 2.84 | schematic |
-| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 0.72 | | | extracted |
+| ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.21 / 5.55 | | extracted |
+| ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 73.4 / 70.2 | | extracted |
+| ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 73.0 / 88.7 | | extracted |
+| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 70.8 | 77.0 | 66.3 | schematic |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 90.1 | 102.8 | schematic |
+| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 77.0 / 77.0, common mode 89.7 / 90.4 | | schematic |
+| Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 9.99 | 14.86 | 8.21 | schematic |
+| of which the restart after 20 µs of power-down, µs (`bias_start`) | | 8.86 | 10.44 | 8.21 | schematic |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.010 | 0.016 | 0.008 | extracted cells |
+| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.019 | 0.025 | 0.027 | extracted cells |
+| Full scale from the pulse area, V (`dac_isi`) | | 0.4999 | 0.4890 | 0.5004 | extracted cells |
+| Comparator decision, 1 mV input, ns (`model` block run) | | 5.76 | 26.49 | 2.36 | schematic |
+| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.55 | 3.81 | 0.23 | extracted |
+| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.79 | 8.56 | 3.79 | extracted |
+| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.19 | | | extracted |
 | Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator unknown outputs after reset (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 361.6 | | | routed, sky130hd |
-| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.262 | | | routed, sky130hd |
+| Decimator unknown outputs after reset and power-down (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 355.9 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.207 | | | routed, sky130hd |
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
+| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.61 | | | routed, sky130hd |
 
 The stretch row of 74 dB is what this loop reaches at -6 dBFS with ideal parts (74.0 dB at
 nominal RC, from `simulate(ideal_parameters())` without noise, one 2.48 kHz tone), so real
-parts with noise miss it. The first DAC's floating-node tail decays with 6.6 ns
-at ss_cold against the plan's 6 ns; its charge is the same in every pulse and belongs to the
-area, so it sets the full scale and nothing else.
+parts with noise miss it. On the schematic DAC the first DAC's floating-node tail decayed with 6.6 ns
+at ss_cold against the plan's 6 ns. The drawn DAC carries less on its floating nodes (9.7 fF
+against 11.9 fF at ss_cold, small-signal), and its tail has not been measured again. The tail's
+charge is the same in every pulse and belongs to the area, so it sets the full scale and nothing
+else.
 
 Over mismatch, `make mismatch` (16 fixed-seed samples of `sdm_dc` at tt, run on the drawn
 ota1_core before the level shifter and the decimator joined the run and before Rd2 moved to
 775k) gave a modulator offset of 1.52 mV sigma (worst 2.60 mV) and a DC error at +0.25 FS of
 0.30 % FS sigma (worst 0.63 % FS). The offset is not trimmed.
 
-`signoff run signoff/ota1.toml` judges the drawn ota1_core alone: KLayout's DRC and Magic's full
-DRC are clean, netgen's LVS matches, and ota1's phase margin holds at the three corners and at
-the passive crossing. The cell measures 34,787 µm².
+Each drawn cell passes its own configuration in the same run: KLayout's DRC and Magic's full DRC
+are clean, netgen's LVS matches, and its row holds at the three corners (ota1's phase margin,
+also at the passive crossing, `dac_isi` for rto_dac, and the shifter's delays). ota1_core
+measures 34,787 µm², rto_dac 483 µm² and the level shifter 142 µm².
 
 ## Plots
 
@@ -142,9 +181,10 @@ run alternates from one step to the next (trapezoidal integration); the mean kee
 
 ![DAC pulses](plots/dac_pulses.png)
 
-The drawn ota1_core (34,787 µm²).
+The drawn cells at one scale: ota1_core, the level shifter and rto_dac.
 
-![ota1_core](plots/ota1_core_layout.png)
+![drawn cells](plots/drawn_cells.png)
 
-`make plots` makes every picture here: it runs the model bench at every corner and `ota1_loop`
-and `dac_isi` at tt, then `model/plots.py`.
+`make plots` makes every picture here: it draws the cells, runs the model bench at every corner
+and `ota1_loop` and `dac_isi` at tt, then `model/plots.py`. The pictures in this folder were made
+by `make plots` on commit a8260c6.

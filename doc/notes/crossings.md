@@ -105,3 +105,11 @@ The delays are far from the 50 ns row, and out came within 10 % of its rail on e
 edges judged. The fall is the slower edge here, as at every corner, because the long pull-up on x
 only starts to charge it once the other side has been pulled down. The vdig current is highest at
 this corner, still inside the 0.2 µA that the budget gives the shifter.
+
+## The drawn level shifter at its crossing
+
+With the level shifter and rto_dac drawn, and the comparator gated by pd, the shifter's crossing
+run (a scratch configuration with corner sf_cold, process sf, 0.9 V, 0 C, vdig 1.95 V, then
+`signoff sim -j 1 build/cross.toml level_shifter --corner sf_cold` on commit a8260c6) gives
+3.13 ns rising and 9.36 ns falling, against 8.56 ns falling at ss_cold in CI. The decimator's SDC
+takes 9.36 ns as the shifter's longest delay.
