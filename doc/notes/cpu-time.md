@@ -70,3 +70,12 @@ throughout, with one short gap of about three minutes. So the 6.5 s between the 
 is an upper bound on the DAC's cost. The long run stays inside the 15 minutes allowed a corner
 and gave a weighted mean of 0.24841 (error 0.159 % FS, 173 toggles) and the same error for the
 last full decimated word.
+
+## All three drawn cells in CI
+
+`bash .ci/run` on a clean clone of commit a8260c6 (empty HOME, 8 cores) took 16 min 48 s in all,
+the unit tests and every configuration included. signoff ran the benches side by side, so the
+three 384-cycle `sdm_dc` runs shared the machine with up to five other simulations. Each took
+12 min 31 s at tt, 12 min 44 s at ss_cold and 11 min 17 s at ff_hot (from its deck's and its
+post's file times), inside the 15 minutes a corner that the drawn cells may cost. No cell had to
+stay schematic for run time.
