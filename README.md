@@ -43,7 +43,7 @@ noise analysis.
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
 | SQNR without noise, dB (`model`) | | 72.9 | 72.7 | 72.0 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
-| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.000 | 0.024 | 0.000 | model and extracted cells |
+| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0000 | 0.0244 | 0.0000 | model and extracted cells |
 | Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.269 | 0.305 | 0.317 | extracted cells |
 | Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.265 | 0.299 | 0.309 | extracted cells, decimator RTL |
 | Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.3 | 30.7 | 39.0 | extracted cells |
@@ -70,10 +70,20 @@ noise analysis.
 | Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.19 | | | extracted |
 | Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
 | Decimator unknown outputs after reset and power-down (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 355.9 | | | routed, sky130hd |
-| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.207 | | | routed, sky130hd |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 354.9 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.202 | | | routed, sky130hd |
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
-| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.61 | | | routed, sky130hd |
+| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.63 | | | routed, sky130hd |
+
+The decimator's rows come from `signoff sim -j 1 signoff/rto_sdm.toml decimator_flow` on commit
+c1ea93a, whose SDC takes the drawn shifter's final delays; the CI run on a8260c6 gave
+355.9 ns of setup slack, 0.207 ns of hold slack and no violation with the SDC before it. Against the
+landed design, the full scale at ss_cold fell from 0.4953 to 0.4890 V. The power-down gate in
+the DAC's phase path cost 0.65 % and the drawn DAC's slower drivers 1.04 %, and Rd1, taken again
+at tt, gave back 0.45 % (design note on Rd1). That moves the mean at +0.25 FS there by about
+0.3 % FS. ota1's
+offset over 16 mismatch samples reads 1.19 mV sigma against 0.72 mV on commit 869a87e; its cause
+has not been looked into.
 
 Each drawn cell also has a configuration of its own, which judges it alone: DRC in KLayout's deck
 and in Magic's full rules, LVS with netgen, and one row on the extracted cell at the three
@@ -214,8 +224,8 @@ The decimator has two command benches, each run once rather than at every corner
 | `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` on bitstreams of the model's loop (+0.3 FS, then a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd in mid-frame) and on 160 words of all ones, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words, and any word or valid under pd), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
 | `decimator_flow` | `flow/run.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/decimator.sdc`, then OpenROAD's timing of the routed design with its extracted parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time with a 5 % derate, then its power at the typical Liberty (1.8 V, 25 C) with pd high and every data input still | `setup_slack_ns`, `hold_slack_ns` (worst of both), `violations` (routing DRC, antenna, and max slew, capacitance and fanout), `pd_clock_ua` |
 
-The bit's input delay in the SDC runs from 2.58 ns (comparator and shifter at ff_hot) to
-34.8 ns (the comparator's 26.5 ns at ss_cold plus the drawn shifter's 8.3 ns at its slow-nfet crossing),
+The bit's input delay in the SDC runs from 2.59 ns (comparator and shifter at ff_hot) to
+35.9 ns (the comparator's 26.5 ns at ss_cold plus the drawn shifter's 9.4 ns at its slow-nfet crossing),
 against a capture half a period after the launching edge. The flow's work area is `build/flow/`
 when `flow/run.py` is run by hand, or the bench's own folder under signoff. It takes about 3
 minutes on two cores.

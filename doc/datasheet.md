@@ -34,7 +34,7 @@ Decimator (`rtl/decimator.sv`, module `decimator`, on vdig):
 |---|---|---|---|
 | clk_dig | in | 1 | 1.28 MHz clock on vdig, in phase with clk |
 | reset | in | 1 | synchronous reset, active high |
-| pd | in | 1 | power-down, cleared synchronously like reset, active high |
+| pd | in | 1 | power-down, a synchronous clear like reset, active high |
 | bit_in | in | 1 | the modulator's bit, registered on the falling edge of clk_dig |
 | word | out | 19 | unsigned word, 0 to 2¹⁸ |
 | valid | out | 1 | high for one clk_dig cycle after each new word |
@@ -52,7 +52,6 @@ later, and words 0 to 2 still hold the reset state.
 | vrefp | | 0.8 | | V |
 | vrefn | | 0.1 | | V |
 | input common mode | 0.40 | 0.45 | 0.50 | V |
-| pd high level | vdig | | | V |
 | temperature | 0 | | 70 | C |
 | clk and clk_dig frequency | | 1.28 | | MHz |
 | source resistance of the input, a side | | 1 | | kΩ |
@@ -60,7 +59,7 @@ later, and words 0 to 2 still hold the reset state.
 The references and both clock phases come from outside. The benches drive the clocks through
 500 Ω with 2 ns edges. clk has a 50 % duty cycle, and phi is the same waveform delayed by a
 tenth of a period (78 ns), so the DAC drives its resistors from 0.1 to 0.6 of each period and
-the bit, which changes within 22 ns of clk's rising edge (ss_cold), never reaches a closed switch.
+the bit, which changes within 27 ns of clk's rising edge (ss_cold), never reaches a closed switch.
 
 The references may rise before vdd, and they may stay up while vdd is off, ramping or dipping,
 because the DAC's pfet switches sit in their own n-well on vrefp. While vdd is below its range
@@ -100,7 +99,9 @@ their Magic extractions (capacitance only) in every bench that uses them. bias, 
 comparator are schematics with estimated wire loads. The corners are tt (1.0 V, 27 C, vdig
 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high, vdig 1.95 V) and ff_hot (ff,
 1.1 V, 70 C, resistors and capacitors low, vdig 1.6 V). The supply current is taken at 1.0 V
-and 27 C in each process corner.
+and 27 C in each process corner. The decimator's flow rows come from `signoff sim -j 1
+signoff/rto_sdm.toml decimator_flow` on commit c1ea93a, whose SDC takes the drawn shifter's final
+delays.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -108,7 +109,7 @@ and 27 C in each process corner.
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
 | SQNR without noise, dB (`model`) | | 72.9 | 72.7 | 72.0 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
-| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.000 | 0.024 | 0.000 | model and extracted cells |
+| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0000 | 0.0244 | 0.0000 | model and extracted cells |
 | Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.269 | 0.305 | 0.317 | extracted cells |
 | Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.265 | 0.299 | 0.309 | extracted cells, decimator RTL |
 | Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.3 | 30.7 | 39.0 | extracted cells |
@@ -135,10 +136,10 @@ and 27 C in each process corner.
 | Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.19 | | | extracted |
 | Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
 | Decimator unknown outputs after reset and power-down (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 355.9 | | | routed, sky130hd |
-| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.207 | | | routed, sky130hd |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 354.9 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.202 | | | routed, sky130hd |
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
-| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.61 | | | routed, sky130hd |
+| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.63 | | | routed, sky130hd |
 
 The stretch row of 74 dB is what this loop reaches at -6 dBFS with ideal parts (74.0 dB at
 nominal RC, from `simulate(ideal_parameters())` without noise, one 2.48 kHz tone), so real
