@@ -43,6 +43,19 @@ def pd_release(time, pd, current, target):
     return falls[0], stopped
 
 
+def case_settle(name, time, current, event, target):
+    """Prints a case's final current against the design value and its settling time from
+    event, and returns that time."""
+    final = final_value(time, current, AVERAGE)
+    print(f"final_{name}_pct = {100 * (final / target - 1):.3f}")
+    try:
+        settle = settle_time(time, current, event, target, span=AVERAGE)
+    except SettleError as error:
+        raise SettleError(f"{name}: {error}") from error
+    print(f"settle_{name}_us = {1e6 * settle:.3f}")
+    return settle
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -55,25 +68,12 @@ def main():
         settles = []
         for number, name in enumerate(CASES, start=1):
             event = supply_settled(time, columns[f"v(sup{number})"])
-            current = columns[f"i(vib{number})"]
-            final = final_value(time, current, AVERAGE)
-            print(f"final_{name}_pct = {100 * (final / target - 1):.3f}")
-            try:
-                settles.append(settle_time(time, current, event, target, span=AVERAGE))
-            except SettleError as error:
-                raise SettleError(f"{name}: {error}") from error
-            print(f"settle_{name}_us = {1e6 * settles[-1]:.3f}")
+            settles.append(case_settle(name, time, columns[f"i(vib{number})"], event, target))
 
         current = columns[f"i(vib{RESTART})"]
         release, stopped = pd_release(time, columns[f"v(pdin{RESTART})"], current, target)
-        final = final_value(time, current, AVERAGE)
         print(f"ib_pd_na = {1e9 * stopped:.4g}")
-        print(f"final_restart_pct = {100 * (final / target - 1):.3f}")
-        try:
-            settles.append(settle_time(time, current, release, target, span=AVERAGE))
-        except SettleError as error:
-            raise SettleError(f"restart: {error}") from error
-        print(f"settle_restart_us = {1e6 * settles[-1]:.3f}")
+        settles.append(case_settle("restart", time, current, release, target))
 
         ib = final_value(time, columns["i(vib2)"], AVERAGE)
         ibp = final_value(time, columns["i(vibp)"], AVERAGE)

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits
 from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, WINDOW, bit_levels, window_mean
+from sdm_dc_post import CYCLES, PERIOD, WINDOW, bit_levels, print_window, window_mean
 
 FULL_SCALE = 0.5
 OVERLOAD_CYCLES = 40
@@ -76,9 +76,7 @@ def main():
     print(f"v2_railed_cycles = {reached['v2']:.2f}")
     print(f"v1_recovery_cycles = {recovery['v1']:.2f}")
     print(f"v2_recovery_cycles = {recovery['v2']:.2f}")
-    print(f"mean = {mean:.5f}")
-    print(f"toggles = {window_toggles}")
-    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+    print_window(mean, window_toggles)
     return 0
 
 

@@ -5,9 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
-from sdm_dc_post import CYCLES, INPUT_FS, PERIOD, window_mean
+from sdm_dc_post import PERIOD, print_window, window_mean
 from power_up_post import COLUMNS as POWER_UP_COLUMNS
-from power_up_post import start_times
+from power_up_post import edges_once_up, print_restart, start_times
 from supply_post import average
 
 DIP = 1e-6 + 40 * PERIOD
@@ -70,13 +70,7 @@ def main():
         time = columns[0]
         currents = dip_currents(columns)
 
-        edges = [edge for edge in rising_edges(time, columns[1], supply / 2) if edge > BACK]
-        if len(edges) < CYCLES:
-            raise MeasureError(f"{len(edges)} clock edges after vdd came back, expected {CYCLES}")
-        edges = edges[:CYCLES]
-        level = interpolate(time, columns[10], edges[0])
-        if abs(level - supply) > 0.02 * supply:
-            raise MeasureError(f"vdd at {level:.3f} V on the first clock edge after the dip")
+        edges = edges_once_up(columns, rising_edges(time, columns[1], supply / 2), supply, BACK)
 
         mean, window_toggles = window_mean(columns, edges, supply, target_cm)
         bias_time, start_time = start_times(columns, supply, up=BACK)
@@ -88,11 +82,8 @@ def main():
     print(f"vrefn_dip_ua = {currents['vrefn'] * 1e6:.4f}")
     print(f"vrefn_peak_ua = {currents['vrefn_peak'] * 1e6:.4f}")
     print(f"vdd_dip_ua = {currents['vdd'] * 1e6:.4f}")
-    print(f"bias_us = {bias_time * 1e6:.2f}")
-    print(f"integrators_us = {start_time * 1e6:.2f}")
-    print(f"mean = {mean:.5f}")
-    print(f"toggles = {window_toggles}")
-    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+    print_restart(bias_time, start_time)
+    print_window(mean, window_toggles)
     return 0
 
 

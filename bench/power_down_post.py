@@ -18,6 +18,7 @@ PINS = [("vdd", 9), ("vrefp", 10), ("vrefn", 11), ("vdig", 12)]
 # ff_hot, while a core that still runs sits hundreds of mV from both rails.
 RAIL = 0.05
 BIT_LOW = 0.1
+SUPPLY_TOLERANCE = 0.02
 
 
 def off_rail(columns, start, stop):
@@ -32,6 +33,16 @@ def off_rail(columns, start, stop):
         "vbn": max(columns[7][k] for k in inside),
         "vbp": max(supply[k] - columns[8][k] for k in inside),
     }
+
+
+def check_supplies(columns, start, stop, supply, digital):
+    """Fails unless vdd and vdig hold their corner's levels over the window, because a dead
+    supply would put every node at a rail and draw nothing."""
+    time = columns[0]
+    for name, values, target in (("vdd", columns[4], supply), ("vdig", columns[3], digital)):
+        held = [v for t, v in zip(time, values) if start <= t <= stop]
+        if not held or max(abs(v - target) for v in held) > SUPPLY_TOLERANCE * target:
+            raise MeasureError(f"{name} not at {target} V over the window")
 
 
 def check_stopped(columns, start, stop):
@@ -58,11 +69,17 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VDD", "1.0"))
     try:
+        digital = float(os.environ["SIGNOFF_VDIG"])
+    except (KeyError, ValueError) as error:
+        print(f"power_down_post: no digital supply in the environment: {error}", file=sys.stderr)
+        return 1
+    try:
         columns = read_wrdata(os.path.join(folder, "power_down.txt"), COLUMNS)
         edges = rising_edges(columns[0], columns[1], supply / 2)
         if len(edges) < CYCLES:
             raise MeasureError(f"{len(edges)} clock edges, expected {CYCLES}")
         start, stop = edges[CYCLES - WINDOW - 1], edges[CYCLES - 1]
+        check_supplies(columns, start, stop, supply, digital)
         distances = check_stopped(columns, start, stop)
         currents = pin_currents(columns, start, stop)
     except MeasureError as error:

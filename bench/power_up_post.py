@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
 from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import CYCLES, INPUT_FS, window_mean
+from sdm_dc_post import CYCLES, print_window, window_mean
 from overload_post import outside
 from supply_post import average
 
@@ -41,6 +41,19 @@ def lead_currents(columns):
     }
 
 
+def edges_once_up(columns, edges, supply, up):
+    """The CYCLES clock edges that follow up, the moment vdd is back in range; vdd must be
+    there by the first of them."""
+    after = [edge for edge in edges if edge >= up]
+    if len(after) < CYCLES:
+        raise MeasureError(f"{len(after)} clock edges once vdd was up, expected {CYCLES}")
+    after = after[:CYCLES]
+    level = interpolate(columns[0], columns[10], after[0])
+    if abs(level - supply) > 0.02 * supply:
+        raise MeasureError(f"vdd at {level:.3f} V on the first clock edge once it was up")
+    return after
+
+
 def start_times(columns, supply, up=LEAD + RAMP):
     """Seconds after vdd is up until vbn stays within BIAS_BAND of its final level, and until
     every integrator output has left the rails for good."""
@@ -49,6 +62,12 @@ def start_times(columns, supply, up=LEAD + RAMP):
     bias = outside(time, columns[9], final * (1 - BIAS_BAND), final * (1 + BIAS_BAND), up, time[-1])
     railed = [t for values in columns[4:8] for t in outside(time, values, RAIL, supply - RAIL, up, time[-1])]
     return (max(bias, default=up) - up, max(railed, default=up) - up)
+
+
+def print_restart(bias_time, start_time):
+    """How long after vdd or pd came back the bias and the integrators took."""
+    print(f"bias_us = {bias_time * 1e6:.2f}")
+    print(f"integrators_us = {start_time * 1e6:.2f}")
 
 
 def main():
@@ -61,14 +80,9 @@ def main():
         currents = lead_currents(columns)
 
         edges = rising_edges(time, columns[1], supply / 2)
-        if len(edges) < CYCLES:
-            raise MeasureError(f"{len(edges)} clock edges after vdd rose, expected {CYCLES}")
-        edges = edges[:CYCLES]
-        if edges[0] < LEAD + RAMP:
+        if edges and edges[0] < LEAD + RAMP:
             raise MeasureError(f"clock running at {edges[0]:.3e} s, before vdd was up")
-        level = interpolate(time, columns[10], edges[0])
-        if abs(level - supply) > 0.02 * supply:
-            raise MeasureError(f"vdd at {level:.3f} V on the first clock edge")
+        edges = edges_once_up(columns, edges, supply, LEAD + RAMP)
 
         mean, window_toggles = window_mean(columns, edges, supply, target_cm)
         bias_time, start_time = start_times(columns, supply)
@@ -80,11 +94,8 @@ def main():
     print(f"vrefn_lead_ua = {currents['vrefn'] * 1e6:.4f}")
     print(f"vrefn_peak_ua = {currents['vrefn_peak'] * 1e6:.4f}")
     print(f"into_vdd_ua = {currents['into_vdd'] * 1e6:.4f}")
-    print(f"bias_us = {bias_time * 1e6:.2f}")
-    print(f"integrators_us = {start_time * 1e6:.2f}")
-    print(f"mean = {mean:.5f}")
-    print(f"toggles = {window_toggles}")
-    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+    print_restart(bias_time, start_time)
+    print_window(mean, window_toggles)
     return 0
 
 

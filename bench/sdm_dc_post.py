@@ -41,6 +41,13 @@ def settled(columns, at, supply, target_cm):
     return problems
 
 
+def print_window(mean, window_toggles):
+    """The window's weighted mean, its toggles and its error against +0.25 FS."""
+    print(f"mean = {mean:.5f}")
+    print(f"toggles = {window_toggles}")
+    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+
+
 def bit_levels(columns):
     """The shifted bit against half its own supply, positive for a 1."""
     return [bit - digital / 2 for bit, digital in zip(columns[2], columns[3])]
@@ -185,9 +192,7 @@ def main():
     except MeasureError as error:
         print(f"sdm_dc_post: {error}", file=sys.stderr)
         return 1
-    print(f"mean = {mean:.5f}")
-    print(f"toggles = {window_toggles}")
-    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+    print_window(mean, window_toggles)
     print(f"word_index = {index}")
     print(f"word = {word}")
     print(f"word_error_pct_fs = {word_error_pct:.4f}")

@@ -6,8 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
 from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import INPUT_FS, PERIOD, WINDOW, bit_levels
-from power_up_post import start_times
+from sdm_dc_post import PERIOD, WINDOW, bit_levels, print_window
+from power_up_post import print_restart, start_times
 
 DELAY = 50e-6
 HELD = 20e-6
@@ -73,11 +73,8 @@ def main():
     period_edges = rising_edges(columns[0], columns[1], supply / 2)
     last = max(edge for edge in period_edges if edge <= fall)
     print(f"pd_fall_phase = {(fall - last) / PERIOD:.4f}")
-    print(f"bias_us = {bias_time * 1e6:.2f}")
-    print(f"integrators_us = {start_time * 1e6:.2f}")
-    print(f"mean = {mean:.5f}")
-    print(f"toggles = {window_toggles}")
-    print(f"error_pct_fs = {100 * abs(mean - INPUT_FS):.4f}")
+    print_restart(bias_time, start_time)
+    print_window(mean, window_toggles)
     return 0
 
 

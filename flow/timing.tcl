@@ -1,17 +1,7 @@
 # Routed decimator at one Liberty corner, with the 5 % derate
 
-foreach name {ODB SPEF SDC LIBERTY} {
-  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-    puts stderr "timing.tcl: $name is not a readable file"
-    exit 1
-  }
-}
+source [file join [file dirname [info script]] routed.tcl]
 
-read_db $::env(ODB)
-read_liberty $::env(LIBERTY)
-read_sdc $::env(SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(SPEF)
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

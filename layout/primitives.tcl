@@ -68,14 +68,17 @@ proc device {name type x y params} {
 # A single-finger transistor centred on x with its diffusion's lower edge at
 # ybottom and its gate contact on the "top" or "bottom" side. Returns the x
 # of its left and right contact columns and the y of the gate contact.
-proc transistor {name type w l x ybottom side} {
+# Offsets of the generator's cells: the device's centre above its diffusion's centre with
+# contacts on one side, and the gate contact's centre beyond the diffusion edge
+proc gate_offsets {type} {
     if {[string match *pfet* $type]} {
-        set shift 0.18
-        set pad 0.32
-    } else {
-        set shift 0.155
-        set pad 0.275
+        return {0.18 0.32}
     }
+    return {0.155 0.275}
+}
+
+proc transistor {name type w l x ybottom side} {
+    lassign [gate_offsets $type] shift pad
     if {$side eq "top"} {
         set yc [expr {$ybottom + $w / 2.0 + $shift}]
         set ygate [expr {$ybottom + $w + $pad}]
@@ -177,18 +180,12 @@ proc row {units x0 ybase gates below} {
         set column [expr {$l + 0.29}]
         set half [expr {$nf * $column / 2.0 + 0.145}]
         set xc [expr {$x + $half}]
-        if {[string match *pfet* $type]} {
-            set shift 0.18
-            set pad 0.205
-        } else {
-            set shift 0.155
-            set pad 0.16
-        }
+        lassign [gate_offsets $type] shift pad
         set yc [expr {$ybase + $w / 2.0 + $shift}]
         device $name $type $xc $yc [list w $w l $l nf $nf guard 0 topc 1 botc 0]
 
         # gate contacts joined and lifted to the gate channel
-        set ypad [expr {$ybase + $w + $pad + 0.115}]
+        set ypad [expr {$ybase + $w + $pad}]
         set xleft [expr {$xc - $nf * $column / 2.0 + 0.165}]
         set xright [expr {$xc + $nf * $column / 2.0 - 0.165}]
         hline m1 $ypad $xleft $xright 0.23

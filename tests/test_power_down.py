@@ -18,7 +18,8 @@ WINDOW_START = START + 23 * PERIOD
 
 
 def waveform(vdd_ua=0.3, vrefp_ua=0.02, vrefn_ua=-0.01, vdig_ua=0.05, early_ua=2.0,
-             g=None, a=None, vbn=None, vbp=None, bit_high=None, step=PERIOD / 20):
+             g=None, a=None, vbn=None, vbp=None, bit_high=None, vdd=None, vdig=None,
+             step=PERIOD / 20):
     """Rows of a power_down.txt: 32 cycles after a 1 us ramp. Each node argument is
     (time from, time to, level) and overrides its resting level in that stretch."""
     def level(override, rest, t):
@@ -33,7 +34,7 @@ def waveform(vdd_ua=0.3, vrefp_ua=0.02, vrefn_ua=-0.01, vdig_ua=0.05, early_ua=2
         phase = ((t - START) / PERIOD) % 1 if t >= START else 0.9
         clk = SUPPLY if t >= START and phase < 0.5 else 0.0
         drawn = early_ua if t < switch else vdd_ua
-        rows.append((t, clk, level(bit_high, 0.0, t), DIGITAL, SUPPLY,
+        rows.append((t, clk, level(bit_high, 0.0, t), level(vdig, DIGITAL, t), level(vdd, SUPPLY, t),
                      level(g, SUPPLY - 0.001, t), level(a, 0.001, t), level(vbn, 0.002, t),
                      level(vbp, SUPPLY - 0.001, t), -drawn * 1e-6, -vrefp_ua * 1e-6,
                      -vrefn_ua * 1e-6, -vdig_ua * 1e-6))
@@ -44,8 +45,8 @@ def write(folder, rows, header=None):
     write_columns(os.path.join(folder, "power_down.txt"), header or power_down_post.COLUMNS, rows)
 
 
-def run(folder):
-    return runfiles.run_post("power_down_post.py", folder)
+def run(folder, **settings):
+    return runfiles.run_post("power_down_post.py", folder, **{"vdig": str(DIGITAL), **settings})
 
 
 def figures(result):
@@ -99,6 +100,23 @@ class Post(unittest.TestCase):
         result = run(self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(figures(result)["pd_ua"], 0.38, places=4)
+
+    def test_dead_supply_gives_no_value(self):
+        # every node of an unpowered modulator sits at 0 V and draws nothing
+        self.refused(vdd=(0, 1, 0.0), g=(0, 1, 0.0), vbp=(0, 1, 0.0), vdd_ua=0.0, vrefp_ua=0.0,
+                     vrefn_ua=0.0, vdig_ua=0.0)
+
+    def test_sagging_digital_supply_gives_no_value(self):
+        self.refused(vdig=(WINDOW_START + PERIOD, WINDOW_START + 2 * PERIOD, 0.9 * DIGITAL))
+
+    def test_missing_digital_supply_setting_fails(self):
+        write(self.folder, waveform())
+        environment = dict(os.environ, SIGNOFF_DIR=self.folder, SIGNOFF_VDD="1.0")
+        environment.pop("SIGNOFF_VDIG", None)
+        result = runfiles.subprocess.run([sys.executable, os.path.join(runfiles.ROOT, "bench", "power_down_post.py")],
+                                         env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("pd_ua", result.stdout)
 
     def test_core_running_gives_no_value(self):
         self.refused(g=(0, 1, 0.6), a=(0, 1, 0.4))
