@@ -113,3 +113,8 @@ run (a scratch configuration with corner sf_cold, process sf, 0.9 V, 0 C, vdig 1
 `signoff sim -j 1 build/cross.toml level_shifter --corner sf_cold` on commit a8260c6) gives
 3.13 ns rising and 9.36 ns falling, against 8.56 ns falling at ss_cold in CI. The decimator's SDC
 takes 9.36 ns as the shifter's longest delay.
+
+`dac_isi` with the drawn DAC at the two passive crossings (`signoff sim -j 1 build/cross2.toml
+dac_isi --corner CORNER`, the corners of `make crossings`, commit 73aaaf8) gives isi_pct
+0.00009 % and isi0_pct 0.0095 % at ff_hot_rc_high, 0.018 % and 0.033 % at ss_cold_rc_low, with
+full scales of 0.5038 and 0.4853 V. Both stay far inside the 0.2 % row.
