@@ -86,7 +86,7 @@ A finding whose part is not built yet has a row in ``signoff/pending``.
      - minor
      - Each pulse area runs from one clk rising edge to the next.
      - The planted fault ``tests/faults/dac_nrz.patch``, now in the DAC's layout script, fails
-       ``dac_isi`` (0.72 to 7.93 % in CI on commit a8260c6). The bench starts the integrator at
+       ``dac_isi`` (0.72 to 7.93 % in CI on commit 3926cd2). The bench starts the integrator at
        its balance, because the latch's state at the operating point is arbitrary (design note on
        the NRZ fault).
    * - R11
@@ -229,7 +229,7 @@ sections were read against the specification and the landed circuits, with no si
      - The datasheet gives 0.40 to 0.50 V. The loop benches drive only the input source at the
        input common mode and keep the rest at the references' midpoint, as in the modulator.
        Both OTAs then hold every row at both ends of the range (ota1 4.21 MHz at 0.40 V in CI
-       on commit a8260c6).
+       on commit 3926cd2).
      - Rows ``ota1_*_input_cm`` and ``ota2_*_input_cm`` at ss_cold with 0.40 and 0.50 V;
        ``make input-cm`` runs ``sdm_dc`` at ss_cold with 0.40 V once, recorded in the design
        note on the input common-mode range.
@@ -266,7 +266,7 @@ sections were read against the specification and the landed circuits, with no si
      - The model fault leaves one C1 plate out on each side (5.85 pF), inside the bounds. A weaker
        ota1 tail was tried first and the model refused it (design note on the model fault).
      - Fault entry ``c1_plate`` on the ``sndr`` row: 71.6, 72.2 and 66.7 dB at tt, ss_cold and
-       ff_hot in CI on commit a8260c6, with the model's block runs reading C1 as 5.85 pF at tt.
+       ff_hot in CI on commit 3926cd2, with the model's block runs reading C1 as 5.85 pF at tt.
    * - P5
      - Drawing the integrator networks as cells of their own would break the model's passives
        run, which reads each R and C by instance and length, or leave the model on the schematic

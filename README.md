@@ -27,7 +27,7 @@ vrefn, clk and phi on vdd, pd on vdig (high to power down), and bit on vdig. The
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit a8260c6, which runs
+Every figure below comes from `bash .ci/run` on a clean clone of commit 3926cd2, which runs
 `signoff run` on every configuration. ota1_core, rto_dac and the level shifter are simulated from
 their Magic extractions (capacitance only) in every bench that uses them. bias, ota2_core and the
 comparator are schematics with estimated wire loads, and signoff prints "met on the schematic"
@@ -75,10 +75,8 @@ noise analysis.
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
 | Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.63 | | | routed, sky130hd |
 
-The decimator's rows come from `signoff sim -j 1 signoff/rto_sdm.toml decimator_flow` on commit
-c1ea93a, whose SDC takes the drawn shifter's final delays; the CI run on a8260c6 gave
-355.9 ns of setup slack, 0.207 ns of hold slack and no violation with the SDC before it. Against the
-landed design, the full scale at ss_cold fell from 0.4953 to 0.4890 V. The power-down gate in
+Against the landed design (CI on commit 3d325d8), the full scale at ss_cold fell from 0.4953
+to 0.4890 V. The power-down gate in
 the DAC's phase path cost 0.65 % and the drawn DAC's slower drivers 1.04 %, and Rd1, taken again
 at tt, gave back 0.45 % (design note on Rd1). That moves the mean at +0.25 FS there by about
 0.3 % FS. ota1's
@@ -106,10 +104,12 @@ and y are routed alike. The picture shows the three cells at one scale (`make pl
 ![drawn cells](doc/plots/drawn_cells.png)
 
 The model (`model/`) simulates the loop's own equations with parameters from transistor block runs
-at the same corner (design note on the model's agreement). It puts the loop's mean 1.07 % below
+at the same corner (design note on the model's agreement). On the model run of commit 64dfe1b at
+tt (`python3 -m model.terms` on its block figures) it put the loop's mean 1.07 % below
 the pulse-area full scale at tt, as the transistors do: 0.174 % FS from the summing-node excursion
 acting on Rin and the T network, 0.068 % FS from the 1 kohm source and 0.031 % FS from the T
-network's DC path. It also set Rd2 to 775k for the best worst-corner SNDR (design note on Rd2).
+network's DC path. It also set Rd2 to 775k for the best worst-corner SNDR (`make rd2-trim`, design
+note on Rd2).
 
 Four planted faults are caught, each in the same CI run: the NRZ DAC (planted in the DAC's layout
 script) fails `dac_isi`, the missing contact fails ota1's LVS, one plate of C1 left out on each

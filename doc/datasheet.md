@@ -68,7 +68,8 @@ from vrefn. Up to 1.3 µA of that returns through vdd, so the vdd source or its 
 it, and the rest leaves through the input resistors, about 1.2 µA a side into a source held at
 0 V. Once vdd is in range the modulator restarts by itself within 10 µs. A vdd left floating
 while the references are up has not been run. These figures come from `make power-up` at tt,
-ss_cold and ff_hot (design note on the power-up order).
+ss_cold and ff_hot on commit 5ad6557, with ota1_core extracted and the other cells as
+schematics (design note on the power-up order).
 
 ## Power-down
 
@@ -76,7 +77,8 @@ While pd is high the bias stops its core and its outputs, so every amplifier cur
 DACs hold all four switches open and the comparator rests in reset with the bit at 0. The
 supplies, the references, clk and phi may keep running. The modulator then draws
 0.092 µA at tt from vdd, the references and vdig together (0.077 µA at ss_cold and
-0.504 µA at ff_hot, where the comparator's latch tail leaks most of it), against 1 µA allowed.
+0.504 µA at ff_hot, where the comparator's latch tail leaks most of it, design note on the
+current in power-down), against 1 µA allowed.
 
 The decimator takes pd as a synchronous clear. It holds its registers at zero, sends no word and
 keeps valid low, and starts again as after reset when pd falls. Its flip-flops still draw about
@@ -87,21 +89,20 @@ while pd is high.
 When pd falls the bias starts again through its start-up circuit, inside the 50 µs start-up row
 (10.4 µs at ss_cold after 20 µs of power-down). The integrators restart from whatever
 their capacitors held. In the wake-up runs (`make wake-up`, pd high for 20 µs, falling just after
-clk rises or just after phi falls) the bias was back within 6 µs at every corner, and the weighted
-mean over the 256 cycles from 50 µs after pd fell was within 0.25 % FS of the input (design note
-on wake-up).
+clk rises or just after phi falls, on commit 5ad6557 with ota1_core extracted and the other
+cells as schematics) the bias was back within 6 µs at every corner, and the weighted mean over
+the 256 cycles from 50 µs after pd fell was within 0.25 % FS of the input (design note on
+wake-up).
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit a8260c6, which runs
+Every figure below comes from `bash .ci/run` on a clean clone of commit 3926cd2, which runs
 `signoff run` on every configuration. ota1_core, rto_dac and the level shifter are simulated from
 their Magic extractions (capacitance only) in every bench that uses them. bias, ota2_core and the
 comparator are schematics with estimated wire loads. The corners are tt (1.0 V, 27 C, vdig
 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high, vdig 1.95 V) and ff_hot (ff,
 1.1 V, 70 C, resistors and capacitors low, vdig 1.6 V). The supply current is taken at 1.0 V
-and 27 C in each process corner. The decimator's flow rows come from `signoff sim -j 1
-signoff/rto_sdm.toml decimator_flow` on commit c1ea93a, whose SDC takes the drawn shifter's final
-delays.
+and 27 C in each process corner.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

@@ -79,3 +79,7 @@ three 384-cycle `sdm_dc` runs shared the machine with up to five other simulatio
 12 min 31 s at tt, 12 min 44 s at ss_cold and 11 min 17 s at ff_hot (from its deck's and its
 post's file times), inside the 15 minutes a corner that the drawn cells may cost. No cell had to
 stay schematic for run time.
+
+The same CI on a clean clone of commit 3926cd2 (after the review mends, figures unchanged) took
+17 min 58 s. Its `sdm_dc` runs took 13 min 18 s at tt, 13 min 38 s at ss_cold and 12 min 11 s at
+ff_hot, again side by side with the other benches.
