@@ -54,3 +54,13 @@ The figure meets the row with a factor of two at ff_hot, so nothing was changed.
 be needed later, xtail2 is the device to look at, either as a standard-threshold pfet or with a
 series device cut by pd. Either would have to be weighed against the comparator's decision time at
 ss_cold.
+
+## A dead supply passed the first post
+
+The first post judged g and vbp against v(vdd) itself and the bit against v(vdig), so a run
+whose vdd or vdig never came up would have put every node at a rail, drawn nothing and printed
+a pd_ua near zero. Reading the post again found this; no run had shown it. The post now gives
+no value unless vdd and vdig stay within 2 % of the corner's levels over the window, and it
+fails when the corner's vdig is not in its environment. A unit test feeds an unpowered
+waveform and one with vdig sagging by 10 %, and both give no value. `signoff sim -j 1
+signoff/rto_sdm.toml power_down --corner tt` on commit 73aaaf8 still gives pd_ua = 0.09175.
