@@ -59,10 +59,17 @@ cwbit bit 0 10f
 
 .save v(clk) v(bit) v(vdig) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
 
-.tran 1n {tramp+cycles*ts} 0 2n
+.tran 1n {tramp+cycles*ts} 0 10n
+
+* Looser than the header's reltol=1e-4, which the DAC's pulse area in the block benches needs.
+* With the 10 ns maximum step it gave the same bits and a weighted mean within 0.03 % FS at
+* every corner, in less than half the time.
+.options reltol=1e-3
 
 .control
 run
+rusage all
+option
 set wr_singlescale
 set wr_vecnames
 wrdata sdm_dc.txt v(clk) v(bit) v(vdig) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
