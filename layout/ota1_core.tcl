@@ -20,29 +20,39 @@ foreach net $spine_nets {
 }
 set x0 [expr {$i * 1.2 + 4.0}]
 
-# Resistors: 61.74 um segments, each pair interleaved, every end at the top
-set lsegment 61.74
-set ybottom_res 2.3
-set yres [expr {$ybottom_res + 2.13 + ($lsegment - 0.16) / 2.0}]
-set ytop_res [expr {$yres + ($lsegment - 0.16) / 2.0 + 2.13}]
+# Resistors that set no ratio, each a snake, the two of a pair side by side with
+# their shared net's ends next to each other in the middle; every end at the top
+set lsnake(xrs1) 62.40
+set lsnake(xro1) 62.44
+set lsnake(xrb) 62.63
+set ysnake [expr {2.5 + $lsnake(xrb) / 2.0}]
+set ytop_res [expr {$ysnake + $lsnake(xrb) / 2.0 - 1.08}]
 set y [channel passive [expr {$ytop_res + 2.4}] {body zp - d1p - vss - d1n - zn sense - outp - ocm - outn}]
 
-# Nulling resistors in two segments of 16.58 um
+proc snake_pair {name x n left right shared} {
+    global lsnake ysnake
+    set width [expr {($n - 1) * 0.83}]
+    set xc [expr {$x + $width / 2.0}]
+    lassign [snake ${name}p $xc $ysnake $n $lsnake($name)] xa xb yend
+    stub $xa $yend passive $left
+    stub $xb $yend passive $shared
+    lassign [snake ${name}n [expr {$xc + $width + 2.5}] $ysnake $n $lsnake($name)] xa xb yend
+    stub $xa $yend passive $shared
+    stub $xb $yend passive $right
+    return $xb
+}
+
+# Nulling resistors in two segments of 16.58 um, interleaved
 set lzero 16.58
 set yzero [expr {$ytop_res - 2.13 - ($lzero - 0.16) / 2.0}]
 set x [expr {$x0 + 1.0}]
 set span [resistor_pair xrz [expr {$x + 1.5 * 0.83}] $yzero 2 $lzero passive d1p d1n zp zn]
 set x [expr {[lindex $span 1] + 2.5}]
-set span [resistor_pair xrs1 [expr {$x + 47.5 * 0.83}] $yres 48 $lsegment passive d1p d1n sense sense]
-set x [expr {[lindex $span 1] + 2.5}]
-set span [resistor_pair xro1 [expr {$x + 31.5 * 0.83}] $yres 32 $lsegment passive outp outn ocm ocm]
-set x [expr {[lindex $span 1] + 2.5}]
-
-# xrb alone, one chain of twelve
-lassign [resistors xrb [expr {$x + 5.5 * 0.83}] $yres 12 $lsegment] xs ytop ybottom
-chain {0 1 2 3 4 5 6 7 8 9 10 11} $xs $ytop $ybottom m1
-stub [lindex $xs 0] [expr {$ytop - 0.3}] passive body
-stub [lindex $xs 11] [expr {$ytop - 0.3}] passive vss
+set x [expr {[snake_pair xrs1 $x 48 d1p d1n sense] + 2.5}]
+set x [expr {[snake_pair xro1 $x 32 outp outn ocm] + 2.5}]
+lassign [snake xrb [expr {$x + 5.5 * 0.83}] $ysnake 12 $lsnake(xrb)] xa xb yend
+stub $xa $yend passive body
+stub $xb $yend passive vss
 
 # Matched capacitor pairs above the channel, their plates routed down into it
 set ycap [expr {$y + 2.8 + 14.1}]

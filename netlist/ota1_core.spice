@@ -4,44 +4,10 @@
 * ports (sense and gate, ocm and cmin), so that the loop bench can break it.
 * ota1 ties them.
 
-* Poly resistors as drawn, in series segments. Every segment brings its own
-* contact heads, so the segments are shortened to hold each chain's value
-* (within 0.01 % of one device of the full length, at tt).
-.subckt ota1_r8 a b sub
-xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr2 n1 n2 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr3 n2 n3 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr4 n3 n4 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr5 n4 n5 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr6 n5 n6 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr7 n6 n7 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr8 n7 b sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-.ends ota1_r8
-
-.subckt ota1_r32 a b sub
-x1 a n1 sub ota1_r8
-x2 n1 n2 sub ota1_r8
-x3 n2 n3 sub ota1_r8
-x4 n3 b sub ota1_r8
-.ends ota1_r32
-
-.subckt ota1_r48 a b sub
-x1 a n1 sub ota1_r8
-x2 n1 n2 sub ota1_r8
-x3 n2 n3 sub ota1_r8
-x4 n3 n4 sub ota1_r8
-x5 n4 n5 sub ota1_r8
-x6 n5 b sub ota1_r8
-.ends ota1_r48
-
-.subckt ota1_r12 a b sub
-x1 a n1 sub ota1_r8
-xr9 n1 n2 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr10 n2 n3 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr11 n3 n4 sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-xr12 n4 b sub sky130_fd_pr__res_high_po w=0.35 l=61.74
-.ends ota1_r12
-
+* The Miller resistors are drawn in two segments each, and each segment brings its
+* own contact head. The sense, output-sense and body resistors are single snakes,
+* each as long as the chain of 61.74 um segments that it replaced, plus the length
+* of one head for each joint (48, 32 and 12 segments).
 .subckt ota1_rz a b sub
 xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=16.58
 xr2 n1 b sub sky130_fd_pr__res_high_po w=0.35 l=16.58
@@ -57,8 +23,8 @@ xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 p
 * Stage-1 loads under local common-mode control
 xm2p d1p gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ reference for the stage-2 mirror
 xm2n d1n gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xm2p
-xrs1p d1p sense vss ota1_r48 $ 3 Mohm sense, sets stage-1 gain with ro
-xrs1n d1n sense vss ota1_r48 $ matched to xrs1p
+xrs1p d1p sense vss sky130_fd_pr__res_high_po w=0.35 l=2997.15 $ 3 Mohm sense, sets stage-1 gain with ro
+xrs1n d1n sense vss sky130_fd_pr__res_high_po w=0.35 l=2997.15 $ matched to xrs1p
 xcs1p d1p sense sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 500 fF bypass keeps the local loop fast
 xcs1n d1n sense sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ matched to xcs1p
 
@@ -75,8 +41,8 @@ xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2 $ 1.6 pF sets the unity-ga
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2 $ matched to xccp
 
 * Output common-mode sense
-xro1p outp ocm vss ota1_r32 $ 2 Mohm, light next to the 400k load
-xro1n outn ocm vss ota1_r32 $ matched to xro1p
+xro1p outp ocm vss sky130_fd_pr__res_high_po w=0.35 l=1997.95 $ 2 Mohm, light next to the 400k load
+xro1n outn ocm vss sky130_fd_pr__res_high_po w=0.35 l=1997.95 $ matched to xro1p
 xcop outp ocm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF bypass for the CMFB loop
 xcon outn ocm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcop
 
@@ -96,6 +62,6 @@ xm7 ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * of forward bias while the tails keep their drain voltage at ss, 0.9 V and 0 C.
 xmb1 bodyhalf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units in series, half a unit
 xmb2 body vbp bodyhalf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the series pair
-xrb body vss vss ota1_r12 $ 750k, the least that holds the common-mode margin with resistors low at ss and 0 C
+xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=748.83 $ 750k, the least that holds the common-mode margin with resistors low at ss and 0 C
 
 .ends ota1_core
