@@ -13,6 +13,8 @@ xm2f g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 
 xm2g g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
 xm2h g a r vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one of K = 8 units of M1
 xr r vss vss sky130_fd_pr__res_high_po w=0.35 l=128 $ 128k sets IB = 2*n*VT*ln(K)/R near 1 uA with n = 1.18
+* Drawn as in the netlist except the mirror pfets, each two interdigitated units of
+* w=16, which LVS merges back into one device.
 xmp1 a g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for a low Vsg at ss_cold, long against supply pull
 xmp2 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xmp1
 
@@ -55,15 +57,4 @@ xrcmn vcm cm vss sky130_fd_pr__res_high_po w=0.35 l=1504.3 $ matches xrcmp
 xcmcut cm pdb vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so 0.8 V of gate drive at ss_cold leaves a few kohm beside 1.5M
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against gate kickback, 0.75 us with the divider
 
-* Wire estimates
-cwa a vss 10f
-cwg g vss 10f
-cwr r vss 5f
-cws s vss 2f
-cwms ms vss 0.5f
-cwpdb pdb vss 1f
-cwcm cm vss 0.5f
-cwvbn vbn vss 5f
-cwvbp vbp vss 5f
-cwvcm vcm vss 5f
 .ends bias

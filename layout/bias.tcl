@@ -1,0 +1,129 @@
+# bias drawn from the kit's device generators, written as bias.gds
+
+drc off
+load bias -force
+box values 0 0 0 0
+source [file join [file dirname [info script]] primitives.tcl]
+
+set ports {vdd vss vrefp vrefn pd vbn vbp vcm}
+
+# Floorplan, from the bottom up: the passives over their channel, the three
+# rows of the nfet array, then the pfet row in its n-well. Every net that
+# joins two channels has a spine line on the left.
+set spine_nets {vdd vbp vbn vcm cm pd pdb s g a r vss}
+set i 0
+foreach net $spine_nets {
+    set spine($net) [expr {1.5 + $i * 1.2}]
+    incr i
+}
+set x0 [expr {$i * 1.2 + 4.0}]
+
+# Passives
+
+set y [channel passive 1.0 {vss r vrefp vcm cm s vdd}]
+set ybottom_res [expr {$y + 1.5}]
+
+# Snake resistors, every end at the bottom. Magic extracts N fingers of
+# length F as N*F - 4.29 + 0.13*N um, so R takes 4 fingers of 32.94 um
+# (127.99 um) and each divider half 48 fingers of 31.30 um (1504.35 um).
+proc snake_resistor {name x fingers finger} {
+    global ybottom_res
+    set width [expr {0.35 + ($fingers - 1) * 0.83}]
+    set xc [expr {$x + $width / 2.0}]
+    device $name sky130_fd_pr__res_high_po_0p35 $xc [expr {$ybottom_res + $finger / 2.0}] \
+        [list w 0.35 l $finger nx $fingers snake 1 guard 0]
+    set first [expr {$x + 0.175}]
+    set last [expr {$x + $width - 0.175}]
+    set ycontact [expr {$ybottom_res + 0.5}]
+    mcon $first $ycontact
+    mcon $last $ycontact
+    return [list $first $last $ycontact [expr {$x + $width}]]
+}
+
+lassign [snake_resistor xr [expr {$x0 + 1.0}] 4 32.94] left right ycontact x
+stub $left $ycontact passive r
+stub $right $ycontact passive vss
+
+# The divider's halves side by side in one orientation, vcm between them
+lassign [snake_resistor xrcmp [expr {$x + 3.0}] 48 31.30] left right ycontact x
+stub $left $ycontact passive vrefp
+stub $right $ycontact passive vcm
+lassign [snake_resistor xrcmn [expr {$x + 2.0}] 48 31.30] left right ycontact x
+stub $left $ycontact passive vcm
+stub $right $ycontact passive cm
+
+# Capacitors beside the divider
+set ycap [expr {$y + 2.8 + 11.2}]
+set x [capacitor xccm [expr {$x + 3.0}] $ycap 22.4 passive vcm vss]
+capacitor xcs [expr {$x + 2.0}] [expr {$ycap - 11.2 + 3.5}] 7 passive s vdd
+set y [expr {$ybottom_res + 32.94}]
+
+# nfet array: M1 at the centre of a 3 by 3 array of M2 units, and the two
+# vbp sinks at opposite corners of it, so that each device has its centroid
+# at M1. Every unit is four fingers of w = 16, because a finger of w = 32
+# leaves its middle more than 15 um from the taps (LU.2). The start-up and
+# power-down nfets stand left of the middle row.
+set pitch_unit [expr {4 * 8.29 + 0.29 + 0.8}]
+set lvt sky130_fd_pr__nfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+proc core {name drain source} {
+    global lvt
+    return [list $name $lvt 16 8 4 a $drain $source]
+}
+set small [list \
+    [list xmk $lvt 8 2 1 a s vss] [list xcmcut $lvt 1 0.15 1 pdb cm vrefn] \
+    [list xmn $nfet 2 2 1 vbn vbn vss] [list xms $nfet 1 0.5 1 s g ms] \
+    [list xmscut $nfet 2 0.15 1 pdb ms vss] [list xpin $nfet 0.42 0.15 1 pd pdb vss] \
+    [list xpa $nfet 0.42 0.15 1 pd a vss] [list xpbn $nfet 0.42 0.15 1 pd vbn vss]]
+set rows [list \
+    [list 0 [list [core xmn3a vbp vss] [core xm2a g r] [core xm2b g r] [core xm2c g r]]] \
+    [list 0 $small $pitch_unit [list [core xm2d g r] [core xm1 a vss] [core xm2e g r]]] \
+    [list $pitch_unit [list [core xm2f g r] [core xm2g g r] [core xm2h g r] [core xmn3b vbp vss]]]]
+set sd_nets [list {vss r g vbp} {vss r g a vbn s ms pdb cm vrefn} {vss r g vbp}]
+set gate_nets [list {a} {a vbn s pdb pd} {a}]
+
+foreach groups $rows sd $sd_nets gates $gate_nets k {1 2 3} {
+    set all {}
+    foreach {offset units} $groups {
+        set all [concat $all $units]
+    }
+    set y [channel n${k}sd [expr {$y + 2.0}] $sd]
+    set ybase [expr {$y + 2.0}]
+    set ygate [channel n${k}gate [expr {$ybase + [tallest $all] + 2.1}] $gates]
+    foreach {offset units} $groups {
+        set extent [row $units [expr {$x0 + $offset}] $ybase n${k}gate n${k}sd]
+        row_taps $extent ptap n${k}sd vss
+    }
+    set y $ygate
+}
+
+# pfet row: the mirror units interdigitated between end dummies, each
+# device as two units of w = 16 with a common centroid, then the small pfets
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set punits [list [list xmpd1 $plvt 16 8 1 vdd vdd vdd]]
+foreach {name drain} {xmp1_1 a xmp2_1 g xmp3a_1 vbn xmp3b_1 vbn xmp3b_2 vbn xmp3a_2 vbn xmp2_2 g xmp1_2 a} {
+    lappend punits [list $name $plvt 16 8 1 g $drain vdd]
+}
+lappend punits [list xmpd2 $plvt 16 8 1 vdd vdd vdd]
+lappend punits [list xmp $plvt 2 2 1 vbp vbp vdd]
+lappend punits [list xmleak $pfet 0.42 10 1 vss s vdd]
+lappend punits [list xpip $pfet 0.42 0.15 1 pd pdb vdd]
+lappend punits [list xpg $pfet 0.42 0.15 1 pdb g vdd]
+lappend punits [list xps $pfet 0.42 0.15 1 pdb s vdd]
+lappend punits [list xpbp $pfet 0.42 0.15 1 pdb vbp vdd]
+
+set y [channel psd [expr {$y + 2.0}] {vdd a g vbn vbp s pdb}]
+set ybase [expr {$y + 2.0}]
+channel pgate [expr {$ybase + [tallest $punits] + 2.1}] {g vdd vbp vss pd pdb}
+set extent [row $punits $x0 $ybase pgate psd]
+lassign [row_taps $extent ntap psd vdd] ylow yhigh
+lassign $extent x1 x2
+rect nwell [expr {$x1 - 1.9}] [expr {$ylow - 0.9}] [expr {$x2 + 1.0}] [expr {$yhigh + 0.6}]
+
+join_tracks $ports
+label_ports $ports
+
+select top cell
+gds write bias.gds
+quit -noprompt
