@@ -20,7 +20,7 @@ set x0 [expr {$i * 1.2 + 4.0}]
 
 # Passives
 
-set y [channel passive 1.0 {vss r vrefp vcm cm s vdd}]
+set y [channel passive 1.0 {vss r vrefp vcm cm}]
 set ybottom_res [expr {$y + 1.5}]
 
 # Snake resistors, every end at the bottom. Magic extracts N fingers of
@@ -52,17 +52,15 @@ lassign [snake_resistor xrcmn [expr {$x + 2.0}] 48 31.30] left right ycontact x
 stub $left $ycontact passive vcm
 stub $right $ycontact passive cm
 
-# Capacitors beside the divider
+# vcm capacitor beside the divider
 set ycap [expr {$y + 2.8 + 11.2}]
-set x [capacitor xccm [expr {$x + 3.0}] $ycap 22.4 passive vcm vss]
-capacitor xcs [expr {$x + 2.0}] [expr {$ycap - 11.2 + 3.5}] 7 passive s vdd
+capacitor xccm [expr {$x + 3.0}] $ycap 22.4 passive vcm vss
 set y [expr {$ybottom_res + 32.94}]
 
 # nfet array: M1 at the centre of a 3 by 3 array of M2 units, and the two
 # vbp sinks at opposite corners of it, so that each device has its centroid
 # at M1. Every unit is four fingers of w = 16, because a finger of w = 32
-# leaves its middle more than 15 um from the taps (LU.2). The start-up and
-# power-down nfets stand left of the middle row.
+# leaves its middle more than 15 um from the taps (LU.2).
 set pitch_unit [expr {4 * 8.29 + 0.29 + 0.8}]
 set lvt sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
@@ -70,6 +68,10 @@ proc core {name drain source} {
     global lvt
     return [list $name $lvt 16 8 4 a $drain $source]
 }
+
+# The start-up nfets stand left of the top row, under the start-up pfets,
+# and the kick capacitor left of the middle row, so that s stays short. Its
+# wiring to anything but vdd weakens the kick on a fast supply ramp.
 set small [list \
     [list xmk $lvt 8 2 1 a s vss] [list xcmcut $lvt 1 0.15 1 pdb cm vrefn] \
     [list xmn $nfet 2 2 1 vbn vbn vss] [list xms $nfet 1 0.5 1 s g ms] \
@@ -77,10 +79,10 @@ set small [list \
     [list xpa $nfet 0.42 0.15 1 pd a vss] [list xpbn $nfet 0.42 0.15 1 pd vbn vss]]
 set rows [list \
     [list 0 [list [core xmn3a vbp vss] [core xm2a g r] [core xm2b g r] [core xm2c g r]]] \
-    [list 0 $small $pitch_unit [list [core xm2d g r] [core xm1 a vss] [core xm2e g r]]] \
-    [list $pitch_unit [list [core xm2f g r] [core xm2g g r] [core xm2h g r] [core xmn3b vbp vss]]]]
-set sd_nets [list {vss r g vbp} {vss r g a vbn s ms pdb cm vrefn} {vss r g vbp}]
-set gate_nets [list {a} {a vbn s pdb pd} {a}]
+    [list $pitch_unit [list [core xm2d g r] [core xm1 a vss] [core xm2e g r]]] \
+    [list 0 $small $pitch_unit [list [core xm2f g r] [core xm2g g r] [core xm2h g r] [core xmn3b vbp vss]]]]
+set sd_nets [list {vss r g vbp} {vss r g a s vdd} {vss r g vbp vbn s ms pdb a cm vrefn}]
+set gate_nets [list {a} {a} {a vbn s pdb pd}]
 
 foreach groups $rows sd $sd_nets gates $gate_nets k {1 2 3} {
     set all {}
@@ -94,24 +96,26 @@ foreach groups $rows sd $sd_nets gates $gate_nets k {1 2 3} {
         set extent [row $units [expr {$x0 + $offset}] $ybase n${k}gate n${k}sd]
         row_taps $extent ptap n${k}sd vss
     }
+    if {$k == 2} {
+        capacitor xcs [expr {$x0 + 2.0}] [expr {$ybase + 4.5}] 7 n2sd s vdd
+    }
     set y $ygate
 }
 
-# pfet row: the mirror units interdigitated between end dummies, each
-# device as two units of w = 16 with a common centroid, then the small pfets
+# pfet row: the start-up and power-down pfets on the left, then the mirror
+# units interdigitated between end dummies, each device as two units of
+# w = 16 with a common centroid
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
-set punits [list [list xmpd1 $plvt 16 8 1 vdd vdd vdd]]
+set punits [list \
+    [list xps $pfet 0.42 0.15 1 pdb s vdd] [list xmleak $pfet 0.42 10 1 vss s vdd] \
+    [list xpg $pfet 0.42 0.15 1 pdb g vdd] [list xpip $pfet 0.42 0.15 1 pd pdb vdd] \
+    [list xpbp $pfet 0.42 0.15 1 pdb vbp vdd] [list xmp $plvt 2 2 1 vbp vbp vdd] \
+    [list xmpd1 $plvt 16 8 1 vdd vdd vdd]]
 foreach {name drain} {xmp1_1 a xmp2_1 g xmp3a_1 vbn xmp3b_1 vbn xmp3b_2 vbn xmp3a_2 vbn xmp2_2 g xmp1_2 a} {
     lappend punits [list $name $plvt 16 8 1 g $drain vdd]
 }
 lappend punits [list xmpd2 $plvt 16 8 1 vdd vdd vdd]
-lappend punits [list xmp $plvt 2 2 1 vbp vbp vdd]
-lappend punits [list xmleak $pfet 0.42 10 1 vss s vdd]
-lappend punits [list xpip $pfet 0.42 0.15 1 pd pdb vdd]
-lappend punits [list xpg $pfet 0.42 0.15 1 pdb g vdd]
-lappend punits [list xps $pfet 0.42 0.15 1 pdb s vdd]
-lappend punits [list xpbp $pfet 0.42 0.15 1 pdb vbp vdd]
 
 set y [channel psd [expr {$y + 2.0}] {vdd a g vbn vbp s pdb}]
 set ybase [expr {$y + 2.0}]
