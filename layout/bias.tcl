@@ -29,14 +29,8 @@ set ybottom_res [expr {$y + 1.5}]
 proc snake_resistor {name x fingers finger} {
     global ybottom_res
     set width [expr {0.35 + ($fingers - 1) * 0.83}]
-    set xc [expr {$x + $width / 2.0}]
-    device $name sky130_fd_pr__res_high_po_0p35 $xc [expr {$ybottom_res + $finger / 2.0}] \
-        [list w 0.35 l $finger nx $fingers snake 1 guard 0]
-    set first [expr {$x + 0.175}]
-    set last [expr {$x + $width - 0.175}]
-    set ycontact [expr {$ybottom_res + 0.5}]
-    mcon $first $ycontact
-    mcon $last $ycontact
+    set yc [expr {$ybottom_res + $finger / 2.0}]
+    lassign [snake $name [expr {$x + $width / 2.0}] $yc $fingers $finger bottom] first last ycontact
     return [list $first $last $ycontact [expr {$x + $width}]]
 }
 

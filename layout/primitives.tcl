@@ -349,16 +349,21 @@ proc label_ports {ports} {
 }
 
 # A serpentine res_high_po 0.35 of n fingers (n even) centred on (xc, yc), which
-# extracts as one resistor. It is turned upside down so that both ends are at the
-# top, where each gets a contact to metal1. Returns the x of the left and right
-# ends and their y.
-proc snake {name xc yc n l} {
+# extracts as one resistor, with both ends at the bottom or, turned upside down,
+# at the top. Each end gets a contact to metal1. Returns the x of the left and
+# right ends and their y. Keep l/2 on the 5 nm grid, or Magic writes no cut for
+# the contacts.
+proc snake {name xc yc n l {ends top}} {
     device $name sky130_fd_pr__res_high_po_0p35 $xc $yc [list w 0.35 l $l nx $n snake 1 guard 0]
-    select cell $name
-    upsidedown
-    select clear
+    if {$ends eq "top"} {
+        select cell $name
+        upsidedown
+        select clear
+        set yend [expr {$yc + $l / 2.0 - 1.08}]
+    } else {
+        set yend [expr {$yc - $l / 2.0 + 1.08}]
+    }
     set half [expr {($n - 1) / 2.0 * 0.83}]
-    set yend [expr {$yc + $l / 2.0 - 1.08}]
     set xs [list [expr {$xc - $half}] [expr {$xc + $half}]]
     foreach x $xs {
         mcon $x $yend
