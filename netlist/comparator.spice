@@ -56,19 +56,4 @@ xbn1 qb sb bm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 xbn2 bm q bm2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ mirror of the q side
 xbn3 bm2 pdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ cuts the pull-down in power-down
 
-* Wire estimates
-cwpdb pdb vss 0.5f
-cwclkn clkn vss 1f
-cwclki clki vss 1f
-cwclkb clkb vss 0.5f
-cwtail tail vss 0.5f
-cwfa fa vss 1f
-cwfb fb vss 1f
-cwt2 t2 vss 0.5f
-cwla la vss 1f
-cwlb lb vss 1f
-cwsa sa vss 1f
-cwsb sb vss 1f
-cwq q vss 1f
-cwqb qb vss 1f
 .ends comparator
