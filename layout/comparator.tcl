@@ -73,8 +73,8 @@ foreach {name y nets} [list \
         gates [expr {$ygates + 4.8}] {sa fa fb sb pdb clkn} \
         nsd [expr {$ybase_n + 2.6}] {qm2 q la tail lb qb bm2 gm clki} \
         nsd [expr {$ybase_n + 3.4}] {qm sa sb bm pdb clkn clkb} \
-        pairsd [expr {$yvss + 0.8}] {tail} \
-        pairsd [expr {$yvss + 1.6}] {fa} \
+        pairsd [expr {$yvss + 0.8}] {fa} \
+        pairsd [expr {$yvss + 1.6}] {tail} \
         pairsd [expr {$yvss + 2.4}] {fb} \
         pairgate [expr {$ybase_pair + 3.9}] {inp} \
         pairgate [expr {$ybase_pair + 4.7}] {inn}] {
@@ -158,11 +158,12 @@ set yjog [expr {$ybase_p + 1.4}]
 hline m1 $yjog [expr {$x0 - 0.9}] $x0 0.23
 vline m1 [expr {$x0 - 0.9}] $yvdd $yjog 0.23
 
-# Input pair, common-centroid with a dummy at each end, over the substrate rail
+# Input pair, common-centroid with a dummy at each end, over the substrate rail.
+# Every drain has its own source on one side and the other drain on the other.
 set units [list \
     [list xinp_1 $nl 3 0.15 1 inp fa tail] \
-    [list xinn_1 $nl 3 0.15 1 inn fb tail] \
-    [list xinn_2 $nl 3 0.15 1 inn tail fb] \
+    [list xinn_1 $nl 3 0.15 1 inn tail fb] \
+    [list xinn_2 $nl 3 0.15 1 inn fb tail] \
     [list xinp_2 $nl 3 0.15 1 inp tail fa]]
 set pair_width [expr {6 * 0.73 + 5 * 0.8}]
 row $units [expr {-$pair_width / 2.0 + $step}] $ybase_pair pairgate pairsd
@@ -177,10 +178,27 @@ foreach name {xdl xdr} side {-1 1} {
     vline m1 $x $ygate $ytop 0.23
 }
 
-# fb and inn carry the same length of track as fa and inp
+# fa and fb lie on either side of tail. fb and inn carry the same length of
+# track as fa and inp, and the stubs of fb and tail run on past their tracks
+# as deep as fa's, so that every stub crosses the other two tracks. At 1 mV a
+# few tenths of a femtofarad between fa and fb, or on one of them from a
+# clock line, decide the bit.
 foreach {near far} {fb fa inn inp} channel {pairsd pairgate} {
     note_reach $channel $near $reach($channel,$far)
     note_reach $channel $near $start($channel,$far)
+}
+foreach x [list [expr {-0.765 - 0.22}] [expr {0.765 + 0.22}]] {
+    vline m1 $x [expr {$track(pairsd,fa) - 0.115}] $track(pairsd,fb) 0.23
+}
+foreach x [list -2.515 -0.545 0.545 2.515] {
+    vline m1 $x [expr {$track(pairsd,fa) - 0.115}] $track(pairsd,tail) 0.23
+}
+
+# The clock lines come in from the right. They run on over the a side as far
+# as they reach over the b side, so that every metal3 line of la, lb, fa and fb
+# crosses both of them.
+foreach net {clki clkb} {
+    note_reach gates $net [column_x 0]
 }
 
 # Metal3 lines between columns join each net's tracks. A line {net x channels}
@@ -210,8 +228,9 @@ foreach {net x channels} $lines {
         note_reach $name $net $x
         lappend ys $track($name,$net)
     }
-    # fa's line runs on past its track to fb's, so both carry the same metal3
-    if {$net in {fa fb}} {
+    # fa's and tail's lines run on past their tracks to fb's, so that fa and fb
+    # carry the same metal3 and tail crosses both
+    if {$net in {fa fb tail}} {
         lappend ys $track(pairsd,fb)
     }
     vline m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
