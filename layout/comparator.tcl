@@ -23,12 +23,12 @@ set columns [list \
     qb   [list xqp2 $p 1.68 0.15 q vdd]     qb   [list xqn2 $n 1.68 0.15 qm2 qm] \
     sa   [list xqp1 $p 1.68 0.15 vdd q]     sa   [list xqn1 $n 1.68 0.15 qm q] \
     la   [list xbpa $p 1.68 0.15 sa vdd]    la   [list xbna $n 0.84 0.15 sa vss] \
-    lb   [list xlpa $pl 2 0.35 t2 la]       lb   [list xlna $nl 1 0.15 vss la] \
-    clki [list xpra $p 0.42 0.15 vdd fa]    fa   [list xrsa $nl 1 0.15 la vss] \
-    clkb [list xtail2_1 $pl 2 0.35 vdd t2]  clki [list xtail_1 $n 2 0.15 vss tail] \
-    clkb [list xtail2_2 $pl 2 0.35 t2 vdd]  clki [list xtail_2 $n 2 0.15 tail vss] \
-    clki [list xprb $p 0.42 0.15 fb vdd]    fb   [list xrsb $nl 1 0.15 vss lb] \
-    la   [list xlpb $pl 2 0.35 lb t2]       la   [list xlnb $nl 1 0.15 lb vss] \
+    lb   [list xlpa $pl 3 0.35 t2 la]       lb   [list xlna $nl 1 0.15 vss la] \
+    clki [list xpra $p 0.42 0.15 vdd fa]    fa   [list xrsa $nl 0.42 0.15 la vss] \
+    clkb [list xtail2_1 $pl 3 0.35 vdd t2]  clki [list xtail_1 $n 2 0.15 vss tail] \
+    clkb [list xtail2_2 $pl 3 0.35 t2 vdd]  clki [list xtail_2 $n 2 0.15 tail vss] \
+    clki [list xprb $p 0.42 0.15 fb vdd]    fb   [list xrsb $nl 0.42 0.15 vss lb] \
+    la   [list xlpb $pl 3 0.35 lb t2]       la   [list xlnb $nl 1 0.15 lb vss] \
     lb   [list xbpb $p 1.68 0.15 vdd sb]    lb   [list xbnb $n 0.84 0.15 vss sb] \
     sb   [list xbp1 $p 1.68 0.15 qb vdd]    sb   [list xbn1 $n 1.68 0.15 qb bm] \
     q    [list xbp2 $p 1.68 0.15 vdd qb]    q    [list xbn2 $n 1.68 0.15 bm bm2] \
@@ -52,7 +52,8 @@ set xlast [column_x [expr {$count - 1}]]
 # Heights, from the vdd rail up to the substrate rail over the input pair
 set yvdd 0.6
 set ybase_p [expr {$yvdd + 2.2}]
-set ygates [expr {$ybase_p + 2.9}]
+set wmax_p 3
+set ygates [expr {$ybase_p + $wmax_p + 0.9}]
 set ybase_n [expr {$ygates + 6 * 0.8 + 0.9}]
 set yvss [expr {$ybase_n + 4.2}]
 set ybase_pair [expr {$yvss + 3.2}]
@@ -260,7 +261,7 @@ set xrail2 [expr {$xlast + 1.6}]
 rail ntap $xrail1 $xrail2 $yvdd
 rail ptap $xrail1 $xrail2 $yvss
 rail ptap $xrail1 [expr {$pair_width / 2.0 + 1.0}] $ytop
-rect nwell [expr {$xrail1 - 0.4}] [expr {$yvdd - 0.6}] [expr {$xrail2 + 0.4}] [expr {$ybase_p + 2.8}]
+rect nwell [expr {$xrail1 - 0.4}] [expr {$yvdd - 0.6}] [expr {$xrail2 + 0.4}] [expr {$ybase_p + $wmax_p + 0.8}]
 vline m1 [expr {$xrail1 + 0.2}] $yvss $ytop 0.23
 
 # Port labels

@@ -1,5 +1,7 @@
 * Clocked comparator: double-tail latch with an lvt input pair, buffered into a NAND set-reset latch
 
+* Devices drawn in units are parallel copies that netgen merges into the one line here.
+
 .subckt comparator vdd vss inp inn clk pd q qb
 
 * Power-down: pdb is low while pd is high. pd swings to vdig and reaches gates only.
@@ -11,7 +13,7 @@ xgcp clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xgdp clkn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xgcp
 xgcn clkn clk gm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
 xgdn gm pdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xgcn
-xcip clki clkn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 $ drives the 4 um tail and both prechargers in about a ns at ss_cold
+xcip clki clkn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 $ drives the 4 um tail and both prechargers in about a ns at ss_cold; drawn as two units of 1.68
 xcin clki clkn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the pfet
 
 * Clock inverter for the second stage's tail
@@ -19,20 +21,20 @@ xckp clkb clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xckn clkb clki vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * First stage: integrates the input difference on fa and fb
-xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stays in triode, so the pair sets the current
-xinp fa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt and wide, the pair runs subthreshold at 0.45 V at ss_cold
+xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stays in triode, so the pair sets the current; drawn as two units of 2
+xinp fa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt and wide, the pair runs subthreshold at 0.45 V at ss_cold; drawn as two units of 3
 xinn fb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xinp
 xpra fa clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a half period to precharge
 xprb fb clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Second stage: latch with its own tail, held low while fa and fb are high
-xtail2 t2 clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the latch its own current, independent of the input
-xlpa la lb t2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, pulls the winning side up at 0.9 V
-xlpb lb la t2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlpa
+xtail2 t2 clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ feeds the latch its own current, independent of the input; drawn as two units of 3
+xlpa la lb t2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, pulls the winning side up at 0.9 V through the drawn wiring
+xlpb lb la t2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xlpa
 xlna la lb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, pulls the losing side down
 xlnb lb la vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlna
-xrsa la fa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, releases as fa falls through 0.8 V
-xrsb lb fb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrsa
+xrsa la fa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt and minimum, releases la early and keeps fa light
+xrsb lb fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xrsa
 
 * Buffers give the latch nodes a load that does not depend on the stored bit
 xbpa sa la vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for a mid-rail threshold
