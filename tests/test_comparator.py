@@ -1,0 +1,152 @@
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import comparator_post
+from bitstream import interpolate
+
+import runfiles
+from runfiles import write_columns
+
+PERIOD = 781.25e-9
+START = 200e-9
+CYCLES = 6
+SUPPLY = 1.0
+RAMP = 1e-9
+
+
+def ramp(points, at, low, high):
+    """A 1 ns edge from low to high whose midpoint is at `at`."""
+    points.append((at - RAMP / 2, low))
+    points.append((at + RAMP / 2, high))
+
+
+def write_run(folder, delays_ns=(5.0,), qb_lag_ns=2.0, first_bit=0, inverted=False, stuck_after=None,
+              glitch_at=None):
+    """A comparator.txt as the bench writes it: clk rises at START and every period after.
+
+    At the k-th clock edge q moves to the k-th bit after delays_ns[k] (the last value repeats)
+    and qb follows it qb_lag_ns later. The first edge, which the post leaves out, latches
+    first_bit, and the counted edges alternate from a 1. inverted latches every counted bit
+    the wrong way, stuck_after stops q and qb from that edge on, and glitch_at adds a pulse on
+    q after that edge.
+    """
+    end = START + CYCLES * PERIOD
+    clock, q, qb = [(0.0, 0.0)], [(0.0, SUPPLY * (1 - first_bit))], [(0.0, SUPPLY * first_bit)]
+    for k in range(CYCLES):
+        edge = START + k * PERIOD
+        ramp(clock, edge, 0.0, SUPPLY)
+        ramp(clock, edge + PERIOD / 2, SUPPLY, 0.0)
+        if stuck_after is not None and k >= stuck_after:
+            continue
+        bit = first_bit if k == 0 else k % 2
+        if inverted and k > 0:
+            bit = 1 - bit
+        delay = delays_ns[min(k, len(delays_ns) - 1)] * 1e-9
+        target = SUPPLY * bit
+        if q[-1][1] != target:
+            ramp(q, edge + delay, q[-1][1], target)
+            ramp(qb, edge + delay + qb_lag_ns * 1e-9, qb[-1][1], SUPPLY - target)
+        if glitch_at == k:
+            at = edge + delay + 20e-9
+            level = q[-1][1]
+            ramp(q, at, level, SUPPLY - level)
+            ramp(q, at + 5e-9, SUPPLY - level, level)
+    for points in (clock, q, qb):
+        points.append((end, points[-1][1]))
+
+    times = sorted({t for points in (clock, q, qb) for t, _ in points})
+    signals = []
+    for points in (clock, q, qb):
+        at = [t for t, _ in points]
+        values = [v for _, v in points]
+        signals.append([interpolate(at, values, t) for t in times])
+    rows = list(zip(times, *signals))
+    return write_columns(os.path.join(folder, "comparator.txt"), comparator_post.COLUMNS, rows)
+
+
+def run(folder, **settings):
+    return runfiles.run_post("comparator_post.py", folder, **settings)
+
+
+def figures(result):
+    return {key: float(value) for key, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+class Post(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def assert_no_value(self, result):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("decision_ns", result.stdout)
+
+    def test_known_delay(self):
+        # The later of the pair is qb, 2 ns behind q
+        write_run(self.folder, delays_ns=(5.0,))
+        result = run(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result)
+        self.assertAlmostEqual(values["decision_ns"], 7.0, places=3)
+        self.assertEqual(values["decisions"], 5)
+
+    def test_worst_edge_in_either_order(self):
+        # The slow edge is a 1 in one run and a 0 in the other
+        for delays in ((5.0, 5.0, 5.0, 17.0, 5.0), (5.0, 17.0, 5.0, 5.0, 5.0, 5.0)):
+            write_run(self.folder, delays_ns=delays)
+            result = run(self.folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures(result)["decision_ns"], 19.0, places=3)
+
+    def test_threshold_follows_vdd(self):
+        # Edges 1 ns long from 0 to 1 V read at 0.45 V: clk and a rising qb cross 0.05 ns
+        # early, a falling qb 0.05 ns late
+        write_run(self.folder)
+        values = figures(run(self.folder, vdd="0.9"))
+        self.assertAlmostEqual(values["decision_ns"], 7.1, places=3)
+
+    def test_wrong_bit_gives_no_value(self):
+        write_run(self.folder, inverted=True)
+        self.assert_no_value(run(self.folder))
+
+    def test_first_edge_latched_wrong_gives_no_value(self):
+        # A 1 at the first edge leaves q still at 1 for the first counted edge
+        write_run(self.folder, first_bit=1)
+        self.assert_no_value(run(self.folder))
+
+    def test_stuck_outputs_give_no_value(self):
+        write_run(self.folder, stuck_after=3)
+        self.assert_no_value(run(self.folder))
+
+    def test_second_switch_gives_no_value(self):
+        write_run(self.folder, glitch_at=2)
+        self.assert_no_value(run(self.folder))
+
+    def test_too_few_edges_gives_no_value(self):
+        path = write_run(self.folder)
+        with open(path) as handle:
+            lines = handle.readlines()
+        cut = [line for line in lines[1:] if float(line.split()[0]) < START + 2.6 * PERIOD]
+        with open(path, "w") as handle:
+            handle.writelines([lines[0]] + cut)
+        self.assert_no_value(run(self.folder))
+
+    def test_missing_file_fails(self):
+        self.assert_no_value(run(self.folder))
+
+    def test_garbled_file_fails(self):
+        path = write_run(self.folder)
+        with open(path, "a") as handle:
+            handle.write("1.0e-5 0.5 garbage\n")
+        self.assert_no_value(run(self.folder))
+
+    def test_missing_column_fails(self):
+        write_columns(os.path.join(self.folder, "comparator.txt"), ["time", "v(clk)", "v(q)"],
+                      [(0.0, 0.0, 0.0), (1e-6, 1.0, 1.0)])
+        self.assert_no_value(run(self.folder))
+
+
+if __name__ == "__main__":
+    unittest.main()
