@@ -69,7 +69,6 @@ cwbit bit 0 10f
 .control
 run
 rusage all
-option
 set wr_singlescale
 set wr_vecnames
 wrdata sdm_dc.txt v(clk) v(bit) v(vdig) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
