@@ -22,7 +22,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 # Drawn cells, always redrawn (a few seconds). Magic exits 0 even when a
 # script fails, so each GDS is removed first and must be there afterwards.
-DRAWN_CELLS := ota1_core level_shifter rto_dac
+DRAWN_CELLS := ota1_core level_shifter rto_dac ota2_core
 
 layout:
 	mkdir -p build/layout

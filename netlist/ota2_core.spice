@@ -3,6 +3,15 @@
 * Each common-mode loop has its sense node and the gates it drives on separate
 * ports (sense and gate, ocm and cmin), so that the loop bench can break it.
 * ota2 ties them.
+
+* Nulling resistors as drawn, two segments each. Every segment brings its own
+* contact head, so the segments are shortened to hold the value of one device
+* of l=69.28 (within 0.01 %, at tt).
+.subckt ota2_rz a b sub
+xr1 a n1 sub sky130_fd_pr__res_high_po w=0.35 l=34.15
+xr2 n1 b sub sky130_fd_pr__res_high_po w=0.35 l=34.15
+.ends ota2_rz
+
 .subckt ota2_core vdd vss inp inn outp outn vbn vbp vcm sense gate ocm cmin
 
 * Input pair and tail
@@ -25,8 +34,8 @@ xm4p outp ncm vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 p
 xm4n outn ncm vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matched to xm4p
 
 * Miller compensation
-xrzp d1p zp vss sky130_fd_pr__res_high_po w=0.35 l=69.28 $ 70k puts the nulling zero below the unity-gain frequency
-xrzn d1n zn vss sky130_fd_pr__res_high_po w=0.35 l=69.28 $ matched to xrzp
+xrzp d1p zp vss ota2_rz $ 70k puts the nulling zero below the unity-gain frequency
+xrzn d1n zn vss ota2_rz $ matched to xrzp
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF sets the unity-gain frequency
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ matched to xccp
 
@@ -54,17 +63,4 @@ xmb1 bodyhalf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd
 xmb2 body vbp bodyhalf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the series pair
 xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=500.86 $ 500k, below 0.3 V of forward bias at every corner
 
-* Wire estimates
-cwd1p d1p vss 5f
-cwd1n d1n vss 5f
-cwsense sense vss 3f
-cwgate gate vss 3f
-cwtail tail vss 5f
-cwbody body vss 6f
-cwocm ocm vss 3f
-cwc1 c1 vss 2f
-cwncm ncm vss 4f
-cwncmhalf ncmhalf vss 1f
-cwoutp outp vss 6f
-cwoutn outn vss 6f
 .ends ota2_core

@@ -1,0 +1,182 @@
+# ota2_core drawn from the kit's device generators, written as ota2_core.gds
+
+drc off
+load ota2_core -force
+box values 0 0 0 0
+source [file join [file dirname [info script]] primitives.tcl]
+
+# Floorplan: one passive channel along the bottom, the capacitors above its
+# left part with the transistor rows stacked over them, and the resistors
+# above its right part, every resistor end pointing down into it
+
+set ports {vdd vss inp inn outp outn vbn vbp vcm sense gate ocm cmin}
+
+# The stage-1 nodes and the outputs keep an empty slot to their neighbours.
+# Nets that join several channels get a spine line. The order keeps d1p and
+# d1n apart and puts a quiet net beside each.
+set spine_nets {outp vdd d1p tail c1 ncm ctail body d1n vss outn}
+set i 0
+foreach net $spine_nets {
+    set spine($net) [expr {1.5 + $i * 1.2}]
+    incr i
+}
+set x0 [expr {$i * 1.2 + 4.0}]
+
+set y [channel passive 1.0 {body zp - d1p - vss - d1n - zn sense - outp - ocm - outn}]
+set ypassive $y
+
+# Matched capacitor pairs, bottoms aligned, plates routed down into the channel
+set ycap [expr {$y + 2.8}]
+set x $x0
+foreach {name side top bottom gap} {
+    xcs1p 11 d1p sense 0
+    xcs1n 11 d1n sense 2.0
+    xcop 5 outp ocm 3.0
+    xcon 5 outn ocm 2.0
+    xccp 22.2 zp outp 3.0
+    xccn 22.2 zn outn 2.0
+} {
+    set x [capacitor $name [expr {$x + $gap}] [expr {$ycap + $side / 2.0}] $side passive $top $bottom]
+}
+set xcaps $x
+set y [expr {$ycap + 22.2 + 0.2}]
+
+# Nulling resistors, an interleaved pair of two 34.15 um segments each,
+# joined at the top (xrzp on metal1, xrzn on metal2) with their ends down
+set lzero 34.15
+set ybottom_zero [expr {$ypassive + 1.8}]
+set yzero [expr {$ybottom_zero + 2.13 + ($lzero - 0.16) / 2.0}]
+set x [expr {$xcaps + 2.5}]
+lassign [resistors xrz [expr {$x + 1.5 * 0.83}] $yzero 4 $lzero] xs ytop ybottom
+lassign $xs xa xb xc xd
+foreach x [list $xa $xc] {
+    vline m1 $x [expr {$ytop - 0.3}] [expr {$ytop + 0.5}] 0.25
+}
+hline m1 [expr {$ytop + 0.5}] $xa $xc 0.3
+foreach x [list $xb $xd] {
+    via1 $x [expr {$ytop - 0.2}]
+    vline m2 $x [expr {$ytop - 0.2}] [expr {$ytop + 1.3}] 0.3
+}
+hline m2 [expr {$ytop + 1.3}] $xb $xd 0.3
+foreach x $xs net {d1p d1n zp zn} {
+    stub $x [expr {$ybottom + 0.3}] passive $net
+}
+set x [expr {$xd + 2.5}]
+
+# Sense, output-sense and body resistors, each one snake device whose two
+# ends sit at the bottom of its outer fingers. The finger lengths make the
+# extracted l equal the schematic's (3009.99, 2006.19 and 500.86 um
+# against 3009.8, 2006.25 and 500.86, within 0.01 %).
+set ybottom_snake [expr {$ypassive + 1.5}]
+foreach {name fingers lfinger left right} {
+    xrs1p 36 83.6 d1p sense
+    xrs1n 36 83.6 sense d1n
+    xro1p 24 83.64 outp ocm
+    xro1n 24 83.64 ocm outn
+    xrb 6 84.06 body vss
+} {
+    set half [expr {($fingers - 1) * 0.415}]
+    set xc [expr {$x + $half}]
+    set yc [expr {$ybottom_snake + $lfinger / 2.0}]
+    device $name sky130_fd_pr__res_high_po_0p35 $xc $yc [list w 0.35 l $lfinger nx $fingers snake 1 guard 0]
+    set yend [expr {$ybottom_snake + 0.6}]
+    mcon [expr {$xc - $half}] $yend
+    mcon [expr {$xc + $half}] $yend
+    stub [expr {$xc - $half}] $yend passive $left
+    stub [expr {$xc + $half}] $yend passive $right
+    set x [expr {$xc + $half + 2.5}]
+}
+
+# Sinks and bias devices on the substrate
+set y [channel nsd [expr {$y + 1.5}] {outp - vss - outn - tail ctail ncm}]
+set ybase [expr {$y + 2.0}]
+set nunits {}
+lappend nunits {xm4d1 sky130_fd_pr__nfet_01v8 4.5 2 1 vss vss vss}
+lappend nunits {xm4p_1 sky130_fd_pr__nfet_01v8 4.5 2 1 ncm outp vss}
+lappend nunits {xm4n_1 sky130_fd_pr__nfet_01v8 4.5 2 1 ncm outn vss}
+lappend nunits {xm4n_2 sky130_fd_pr__nfet_01v8 4.5 2 1 ncm outn vss}
+lappend nunits {xm4p_2 sky130_fd_pr__nfet_01v8 4.5 2 1 ncm outp vss}
+lappend nunits {xm4d2 sky130_fd_pr__nfet_01v8 4.5 2 1 vss vss vss}
+lappend nunits {xm7 sky130_fd_pr__nfet_01v8 2 2 1 ncm ncm vss}
+lappend nunits {xm5t sky130_fd_pr__nfet_01v8 2 2 1 vbn ctail vss}
+lappend nunits {xmt sky130_fd_pr__nfet_01v8 6 2 1 vbn tail vss}
+set gate_y [expr {$ybase + [tallest $nunits] + 2.1}]
+set ygate [channel ngate $gate_y {vss ncm vbn}]
+set extent [row $nunits [expr {$x0 + 2.0}] $ybase ngate nsd]
+row_taps $extent ptap nsd vss
+set y $ygate
+
+# Input pair and CMFB pair, common-centroid in one p-well in deep n-well
+set y [channel dsd [expr {$y + 1.5}] {d1p - tail - d1n - body c1 ncm ctail vdd}]
+set ybase [expr {$y + 1.0 + 0.4 + 2.8}]
+set dunits {}
+set order {A B B A Ca Cb Cb Ca A B B A}
+set count(A) 0
+set count(B) 0
+set count(Ca) 0
+set count(Cb) 0
+foreach kind $order {
+    incr count($kind)
+    switch $kind {
+        A  {lappend dunits [list xm1p_$count(A) sky130_fd_pr__nfet_01v8_lvt 7.5 1 2 inp d1p tail]}
+        B  {lappend dunits [list xm1n_$count(B) sky130_fd_pr__nfet_01v8_lvt 7.5 1 2 inn d1n tail]}
+        Ca {lappend dunits [list xm5a_$count(Ca) sky130_fd_pr__nfet_01v8_lvt 4 1 1 cmin c1 ctail]}
+        Cb {lappend dunits [list xm5b_$count(Cb) sky130_fd_pr__nfet_01v8_lvt 4 1 1 vcm ncm ctail]}
+    }
+}
+set gate_y [expr {$ybase + [tallest $dunits] + 4.6}]
+set ygate [channel dgate $gate_y {inp vcm inn cmin}]
+set extent [row $dunits [expr {$x0 + 5.0}] $ybase dgate dsd]
+lassign [row_taps $extent ptap dsd body] ylow yhigh
+lassign $extent x1 x2
+set dx1 [expr {$x1 - 3.4}]
+set dx2 [expr {$x2 + 2.6}]
+set dy1 [expr {$ylow - 2.0}]
+set dy2 [expr {$yhigh + 1.9}]
+box values [ongrid $dx1]um [ongrid $dy1]um [ongrid $dx2]um [ongrid $dy2]um
+sky130::deep_nwell_draw
+set xring [expr {$dx1 - 0.03}]
+mcon $xring [expr {($dy1 + $dy2) / 2.0}]
+stub $xring [expr {($dy1 + $dy2) / 2.0}] dsd vdd
+set y $ygate
+
+# Loads, stage 2, CMFB mirror and body bias in one n-well; the loads and
+# stage 2 in units of w=8, two a load and three a stage-2 device
+set y [channel psd [expr {$y + 2.0}] {outp - d1p - vdd - d1n - outn - c1 ncm ncmhalf bodyhalf body}]
+set ybase [expr {$y + 2.0}]
+set punits {}
+lappend punits {xmd1 sky130_fd_pr__pfet_01v8_lvt 8 2 1 vdd vdd vdd}
+set order {P3 N3 P2 N2 P3 N3 N2 P2 N3 P3}
+set count(P3) 0
+set count(N3) 0
+set count(P2) 0
+set count(N2) 0
+foreach kind $order {
+    incr count($kind)
+    switch $kind {
+        P3 {lappend punits [list xm3p_$count(P3) sky130_fd_pr__pfet_01v8_lvt 8 2 1 d1p outp vdd]}
+        N3 {lappend punits [list xm3n_$count(N3) sky130_fd_pr__pfet_01v8_lvt 8 2 1 d1n outn vdd]}
+        P2 {lappend punits [list xm2p_$count(P2) sky130_fd_pr__pfet_01v8_lvt 8 2 1 gate d1p vdd]}
+        N2 {lappend punits [list xm2n_$count(N2) sky130_fd_pr__pfet_01v8_lvt 8 2 1 gate d1n vdd]}
+    }
+}
+lappend punits {xmd2 sky130_fd_pr__pfet_01v8_lvt 8 2 1 vdd vdd vdd}
+lappend punits {xm6a sky130_fd_pr__pfet_01v8_lvt 2 2 1 c1 c1 vdd}
+lappend punits {xm6b sky130_fd_pr__pfet_01v8_lvt 2 2 1 c1 ncm vdd}
+lappend punits {xm6c1 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp ncmhalf vdd}
+lappend punits {xm6c2 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp ncm ncmhalf}
+lappend punits {xmb1 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp bodyhalf vdd}
+lappend punits {xmb2 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp body bodyhalf}
+set gate_y [expr {$ybase + [tallest $punits] + 2.1}]
+channel pgate $gate_y {d1p - vdd - d1n - gate c1 vbp}
+set extent [row $punits [expr {$x0 + 2.0}] $ybase pgate psd]
+lassign [row_taps $extent ntap psd vdd] ylow yhigh
+lassign $extent x1 x2
+rect nwell [expr {$x1 - 1.9}] [expr {$ylow - 0.9}] [expr {$x2 + 1.0}] [expr {$yhigh + 0.6}]
+
+join_tracks $ports
+label_ports $ports
+
+select top cell
+gds write ota2_core.gds
+quit -noprompt
