@@ -65,14 +65,14 @@ set x [expr {$xd + 2.5}]
 
 # Sense, output-sense and body resistors, each one snake device whose two
 # ends sit at the bottom of its outer fingers. The finger lengths make the
-# extracted l equal the schematic's (3009.99, 2006.19 and 500.86 um
+# extracted l equal the schematic's (3009.81, 2006.31 and 500.85 um
 # against 3009.8, 2006.25 and 500.86, within 0.01 %).
 set ybottom_snake [expr {$ypassive + 1.5}]
 foreach {name fingers lfinger left right} {
-    xrs1p 36 83.6 d1p sense
-    xrs1n 36 83.6 sense d1n
-    xro1p 24 83.64 outp ocm
-    xro1n 24 83.64 ocm outn
+    xrs1p 30 100.34 d1p sense
+    xrs1n 30 100.34 sense d1n
+    xro1p 20 100.4 outp ocm
+    xro1n 20 100.4 ocm outn
     xrb 6 84.06 body vss
 } {
     set half [expr {($fingers - 1) * 0.415}]
