@@ -25,19 +25,18 @@ set x0 [expr {$i * 1.2 + 4.0}]
 set y [channel passive 1.0 {body zp - d1p - vss - d1n - zn sense - outp - ocm - outn}]
 set ypassive $y
 
-# Matched capacitor pairs, bottoms aligned, plates routed down into the channel
+# Matched capacitor pairs. Each sense bypass stands over an output-sense
+# bypass, whose plates lie between its own two leads, and the Miller pair
+# stands beside them.
 set ycap [expr {$y + 2.8}]
 set x $x0
-foreach {name side top bottom gap} {
-    xcs1p 11 d1p sense 0
-    xcs1n 11 d1n sense 2.0
-    xcop 5 outp ocm 3.0
-    xcon 5 outn ocm 2.0
-    xccp 22.2 zp outp 3.0
-    xccn 22.2 zn outn 2.0
-} {
-    set x [capacitor $name [expr {$x + $gap}] [expr {$ycap + $side / 2.0}] $side passive $top $bottom]
+foreach {upper lower top bottom} {xcs1p xcop d1p outp xcs1n xcon d1n outn} {
+    capacitor $lower [expr {$x + 3.9}] [expr {$ycap + 2.5}] 5 passive $bottom ocm
+    set x [capacitor $upper $x [expr {$ycap + 14.5}] 11 passive $top sense]
+    set x [expr {$x + 2.0}]
 }
+set x [capacitor xccp [expr {$x + 1.0}] [expr {$ycap + 11.1}] 22.2 passive zp outp]
+set x [capacitor xccn [expr {$x + 2.0}] [expr {$ycap + 11.1}] 22.2 passive zn outn]
 set xcaps $x
 set y [expr {$ycap + 22.2 + 0.2}]
 
@@ -70,9 +69,9 @@ set x [expr {$xd + 2.5}]
 set ybottom_snake [expr {$ypassive + 1.5}]
 foreach {name fingers lfinger left right} {
     xrs1p 30 100.34 d1p sense
-    xrs1n 30 100.34 sense d1n
+    xrs1n 30 100.34 d1n sense
     xro1p 20 100.4 outp ocm
-    xro1n 20 100.4 ocm outn
+    xro1n 20 100.4 outn ocm
     xrb 6 84.06 body vss
 } {
     set half [expr {($fingers - 1) * 0.415}]
