@@ -26,13 +26,13 @@ set y [channel passive 1.0 {body zp - d1p - vss - d1n - zn sense - outp - ocm - 
 set ypassive $y
 
 # Matched capacitor pairs. Each sense bypass stands over an output-sense
-# bypass, whose plates lie between its own two leads, and the Miller pair
-# stands beside them.
+# bypass, which sits midway between the two leads that the upper plates send
+# down, 1.34 um clear of each. The Miller pair stands beside them.
 set ycap [expr {$y + 2.8}]
 set x $x0
-foreach {upper lower top bottom} {xcs1p xcop d1p outp xcs1n xcon d1n outn} {
-    capacitor $lower [expr {$x + 3.9}] [expr {$ycap + 2.5}] 5 passive $bottom ocm
-    set x [capacitor $upper $x [expr {$ycap + 14.5}] 11 passive $top sense]
+foreach {upper lower stage1 output} {xcs1p xcop d1p outp xcs1n xcon d1n outn} {
+    capacitor $lower [expr {$x + 3.9}] [expr {$ycap + 2.5}] 5 passive $output ocm
+    set x [capacitor $upper $x [expr {$ycap + 14.5}] 11 passive $stage1 sense]
     set x [expr {$x + 2.0}]
 }
 set x [capacitor xccp [expr {$x + 1.0}] [expr {$ycap + 11.1}] 22.2 passive zp outp]
