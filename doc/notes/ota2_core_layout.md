@@ -61,11 +61,12 @@ right, so that it sits midway between the two leads, cleared both.
 ## Extraction
 
 The extraction holds 26 nets, 47 transistor fingers (four of them dummies), 9 resistors, 6 MIM
-capacitors and 170 wiring capacitors, 815 fF in all. The stage-1 nodes carry 81 fF each and the
-outputs 106 fF (outp) and 102 fF (outn), mostly to vss and vdd. A further 44 fF on each side lies
-between the Miller capacitor's plates, where the top plate's metal4 lead crosses the metal3
-bottom plate, and 12 to 14 fF between each stage-1 node and sense in the same way at the sense
-bypass.
+capacitors and 170 wiring capacitors, 815 fF in all. ota1_core's extraction, drawn with resistor
+segments, holds 192 nets, 56 transistor fingers, 176 resistors and 747 wiring capacitors. The
+stage-1 nodes carry 81 fF each and the outputs 106 fF (outp) and 102 fF (outn), mostly to vss and
+vdd. A further 44 fF on each side lies between the Miller capacitor's plates, where the top plate's
+metal4 lead crosses the metal3 bottom plate, and 12 to 14 fF between each stage-1 node and sense in
+the same way at the sense bypass.
 
 The extraction costs 11 to 13 % of the unity-gain frequency, 3 to 4 degrees of phase
 margin, and 9 degrees of common-mode margin at ss_cold. We reran `ota2_loop` at tt on copies of
