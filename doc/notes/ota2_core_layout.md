@@ -109,6 +109,13 @@ signoff/rto_sdm.toml ota2_loop --corner tt,ss_cold,ff_hot`) gave phase margins o
 and 66.26 degrees and common-mode margins of 101.68, 90.09 and 102.79 degrees at tt, ss_cold and
 ff_hot.
 
+We also ran the passive crossings, where ota1's common-mode loops once missed 45 degrees, with
+the same corners as `make crossings` in a scratch configuration on commit 0f8d81c. At
+ss_cold_rc_low (ss, 0.9 V, 0 C, resistors and capacitors low) the common-mode margin is 62.03
+degrees extracted against 72.60 on the schematic, and the phase margin 67.06 against 70.82. At
+ff_hot_rc_high they are 107.87 against 111.45 and 67.23 against 69.73 degrees. These corners
+hold no locked row for ota2.
+
 The modulator's block benches that hold ota2_core were run at tt on commit bb47531 with
 `signoff sim -j 1 CONFIG BENCH --corner tt`. CONFIG was a scratch configuration that includes
 `signoff/rto_sdm.toml` and gives ota2_core its layout, and then `signoff/rto_sdm.toml` itself,
