@@ -132,6 +132,14 @@ where ota2_core is the schematic.
 | `model` block run, ota2 gain | 578.7 | 580.1 |
 | `model` block run, ota2 unity-gain frequency in its integrator, MHz | 4.466 | 4.687 |
 
+The model bench also ran at ss_cold and ff_hot on commit 1584de5, with the same geometry as
+bb47531 and the same two configurations.
+
+| `model`, dB | ss_cold, extracted | ss_cold, schematic | ff_hot, extracted | ff_hot, schematic |
+|---|---|---|---|---|
+| SNDR at -6 dBFS | 71.74 | 71.70 | 71.66 | 71.65 |
+| SQNR | 72.45 | 72.72 | 72.89 | 72.45 |
+
 The model's SNDR is a single seeded run, and it moves by about a decibel with block figures that
 hardly differ. The fa749be layout gave the same ota2 figures to four digits (4.467 MHz) and
 73.52 dB. The whole-circuit benches (sdm_dc, supply, agreement and power_down) were not run
