@@ -141,6 +141,6 @@ bb47531 and the same two configurations.
 | SQNR | 72.45 | 72.72 | 72.89 | 72.45 |
 
 The model's SNDR is a single seeded run, and it moves by about a decibel with block figures that
-hardly differ. The fa749be layout gave the same ota2 figures to four digits (4.467 MHz) and
+hardly differ. The fa749be layout gave ota2 figures within 0.02 % of these (4.467 MHz) and
 73.52 dB. The whole-circuit benches (sdm_dc, supply, agreement and power_down) were not run
 with the drawn ota2_core.
