@@ -74,16 +74,11 @@ foreach {name fingers lfinger left right} {
     xro1n 20 100.4 outn ocm
     xrb 6 84.06 body vss
 } {
-    set half [expr {($fingers - 1) * 0.415}]
-    set xc [expr {$x + $half}]
     set yc [expr {$ybottom_snake + $lfinger / 2.0}]
-    device $name sky130_fd_pr__res_high_po_0p35 $xc $yc [list w 0.35 l $lfinger nx $fingers snake 1 guard 0]
-    set yend [expr {$ybottom_snake + 0.6}]
-    mcon [expr {$xc - $half}] $yend
-    mcon [expr {$xc + $half}] $yend
-    stub [expr {$xc - $half}] $yend passive $left
-    stub [expr {$xc + $half}] $yend passive $right
-    set x [expr {$xc + $half + 2.5}]
+    lassign [snake $name [expr {$x + ($fingers - 1) * 0.415}] $yc $fingers $lfinger bottom] xa xb yend
+    stub $xa $yend passive $left
+    stub $xb $yend passive $right
+    set x [expr {$xb + 2.5}]
 }
 
 # Sinks and bias devices on the substrate
