@@ -21,16 +21,16 @@ set nl sky130_fd_pr__nfet_01v8_lvt
 set columns [list \
     vdd  [list xqp3 $p 0.42 0.15 vdd q]     vdd  [list xqn3 $n 1.68 0.15 vss qm2] \
     qb   [list xqp2 $p 1.68 0.15 q vdd]     qb   [list xqn2 $n 1.68 0.15 qm2 qm] \
-    sa   [list xqp1 $p 1.68 0.15 vdd q]     sa   [list xqn1 $n 1.68 0.15 qm q] \
+    sa   [list xqp1 $p 3 0.15 vdd q]     sa   [list xqn1 $n 1.68 0.15 qm q] \
     la   [list xbpa $p 1.68 0.15 sa vdd]    la   [list xbna $n 0.84 0.15 sa vss] \
-    lb   [list xlpa $pl 3 0.35 t2 la]       lb   [list xlna $nl 1 0.15 vss la] \
+    lb   [list xlpa $pl 4 0.35 t2 la]       lb   [list xlna $nl 1 0.15 vss la] \
     clki [list xpra $p 0.42 0.15 vdd fa]    fa   [list xrsa $nl 0.42 0.15 la vss] \
-    clkb [list xtail2_1 $pl 3 0.35 vdd t2]  clki [list xtail_1 $n 2 0.15 vss tail] \
-    clkb [list xtail2_2 $pl 3 0.35 t2 vdd]  clki [list xtail_2 $n 2 0.15 tail vss] \
+    clkb [list xtail2_1 $pl 2 0.35 vdd t2]  clki [list xtail_1 $n 2 0.15 vss tail] \
+    clkb [list xtail2_2 $pl 2 0.35 t2 vdd]  clki [list xtail_2 $n 2 0.15 tail vss] \
     clki [list xprb $p 0.42 0.15 fb vdd]    fb   [list xrsb $nl 0.42 0.15 vss lb] \
-    la   [list xlpb $pl 3 0.35 lb t2]       la   [list xlnb $nl 1 0.15 lb vss] \
+    la   [list xlpb $pl 4 0.35 lb t2]       la   [list xlnb $nl 1 0.15 lb vss] \
     lb   [list xbpb $p 1.68 0.15 vdd sb]    lb   [list xbnb $n 0.84 0.15 vss sb] \
-    sb   [list xbp1 $p 1.68 0.15 qb vdd]    sb   [list xbn1 $n 1.68 0.15 qb bm] \
+    sb   [list xbp1 $p 3 0.15 qb vdd]    sb   [list xbn1 $n 1.68 0.15 qb bm] \
     q    [list xbp2 $p 1.68 0.15 vdd qb]    q    [list xbn2 $n 1.68 0.15 bm bm2] \
     pdb  [list xbp3 $p 0.42 0.15 qb vdd]    pdb  [list xbn3 $n 1.68 0.15 bm2 vss] \
     pd   [list xpip $p 0.42 0.15 vdd pdb]   pd   [list xpin $n 0.42 0.15 vss pdb] \
@@ -38,7 +38,7 @@ set columns [list \
     clk  [list xgcp $p 0.84 0.15 clkn vdd]  clk  [list xgcn $n 1.68 0.15 gm clkn] \
     clkn [list xcip_1 $p 1.68 0.15 vdd clki] clkn [list xcin $n 1.68 0.15 vss clki] \
     clkn [list xcip_2 $p 1.68 0.15 clki vdd] -   - \
-    clki [list xckp $p 0.84 0.15 vdd clkb]  clki [list xckn $n 0.42 0.15 vss clkb] \
+    clki [list xckp $p 1.68 0.15 vdd clkb]  clki [list xckn $n 0.84 0.15 vss clkb] \
 ]
 set step 1.53
 set count [expr {[llength $columns] / 4}]
@@ -52,7 +52,7 @@ set xlast [column_x [expr {$count - 1}]]
 # Heights, from the vdd rail up to the substrate rail over the input pair
 set yvdd 0.6
 set ybase_p [expr {$yvdd + 2.2}]
-set wmax_p 3
+set wmax_p 4
 set ygates [expr {$ybase_p + $wmax_p + 0.9}]
 set ybase_n [expr {$ygates + 6 * 0.8 + 0.9}]
 set yvss [expr {$ybase_n + 4.2}]
