@@ -121,3 +121,43 @@ shifter are extracted in both.
 
 The model's SNDR falls by 0.44 dB with the extraction, while its SQNR moves by 0.04 dB and its
 noise estimate not at all. We have not looked into where the rest comes from.
+
+## With every cell extracted
+
+The modulator's configuration holds the same row, and there the two DACs and the level shifter
+on q and qb are their extractions too. On commit e1bbd5d (bias drawn, ota2_core still a
+schematic) `signoff run -j 5 signoff/rto_sdm.toml --only spec` gave 30.12 ns at ss_cold, over
+the 30 ns row. Probing the latch in a scratch copy of that run
+showed where the time went after the clock edge:
+
+| Node crossing vdd/2 at ss_cold | Time, ns |
+|---|---|
+| clki | 3.2 |
+| clkb (latch tail on) | 7.7 |
+| la (latch decided) | 11.2 |
+| sa | 14.2 |
+| q rising | 20.7 |
+| qb falling | 30.1 |
+
+The latch decides within 12 ns, and the rest is the set-reset latch driving two DACs, the shifter
+and their wiring. q rises through one 1.68 µm pfet at 0.9 V, and qb only falls once q is up,
+through its three-high stack. In scratch copies of the same extraction a wider stack gained 0.6 ns,
+3 µm set pull-ups (xqp1, xbp1) 3.7 ns, a tail inverter of twice the size 1.1 ns and 4 µm latch
+pfets a further 1.6 ns. Those three were drawn (commit 6aad609), and the stack stays at
+1.68 µm.
+
+A wider latch tail also costs current in power-down. There clkb is high and xtail2 is off, but
+its lvt leakage flows through the latch pfets, which are on, into la and lb held low. In the
+`power_down` bench at ff_hot the comparator alone drew 0.76 µA with the 6 µm tail and 0.55 µA
+with 4 µm, and 0.04 µA with a standard-threshold tail, which then took 120 ns to decide at
+ss_cold. The tail went back to 4 µm, which costs 1.7 ns at ss_cold.
+
+The figures below come from commit 6aad609.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision, ns, every cell extracted (`signoff sim -j 3 signoff/rto_sdm.toml comparator --corner tt,ss_cold,ff_hot`) | 6.37 | 26.45 | 2.93 |
+| decision, ns, comparator extracted alone (`signoff run -j 3 signoff/comparator.toml`, SIGNOFF PASS) | 6.14 | 25.03 | 2.84 |
+| power-down current of the whole modulator, µA (`power_down`, every cell extracted) | 0.100 | 0.079 | 0.682 |
+
+The cell is now 871.38 µm² with 116.95 fF of wiring.
