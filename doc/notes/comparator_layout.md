@@ -150,7 +150,7 @@ A wider latch tail also costs current in power-down. There clkb is high and xtai
 its lvt leakage flows through the latch pfets, which are on, into la and lb held low. In the
 `power_down` bench at ff_hot the comparator alone drew 0.76 µA with the 6 µm tail and 0.55 µA
 with 4 µm, and 0.04 µA with a standard-threshold tail, which then took 120 ns to decide at
-ss_cold. The tail went back to 4 µm, which costs 1.7 ns at ss_cold.
+ss_cold. The tail went back to 4 µm, which costs 1.6 ns at ss_cold.
 
 The figures below come from commit 6aad609.
 
