@@ -83,3 +83,107 @@ stay schematic for run time.
 The same CI on a clean clone of commit 3926cd2 (after the review mends, figures unchanged) took
 17 min 58 s. Its `sdm_dc` runs took 13 min 18 s at tt, 13 min 38 s at ss_cold and 12 min 11 s at
 ff_hot, again side by side with the other benches.
+
+## Where the time goes
+
+ngspice's own counts do not depend on the machine, so every run below prints them with `rusage
+all` after `run` in `sdm_dc` (commit e59a75b and later, and added by hand to the deck of commit
+33f2603 for its timings here). The first pair ran side by side on commit 33f2603, with
+`signoff sim -j 1 --out DIR signoff/rto_sdm.toml sdm_dc --corner tt --at cycles=40`, once with
+`--schematic`:
+
+| 40 cycles at tt, 2 ns step, reltol 1e-4 | Schematic | ota1_core, rto_dac, level shifter extracted |
+|---|---|---|
+| accepted time points | 28,381 | 27,870 |
+| rejected time points | 5,405 | 5,265 |
+| Newton iterations | 101,114 | 98,115 |
+| analysis, s | 43.5 | 65.0 |
+| device loading, s (share) | 28.9 (66 %) | 39.0 (60 %) |
+| matrix factoring, s (share) | 7.3 (17 %) | 14.2 (22 %) |
+
+The extraction leaves the number of steps alone and makes each iteration dearer: ota1_core's 176
+resistor segments and 747 capacitors grow the matrix, and its 56 fingers the loading. Note that
+ngspice lowers trtol from 7 to 1 whenever a circuit holds XSPICE devices (its log says so), and
+it did so even with `.options trtol=7` in the deck, so the bridges and d_cosim cost steps that no
+deck option gives back.
+
+## Step and tolerance
+
+The block benches need reltol 1e-4. With 1e-3 in the modulator's [spice] options, `dac_isi` at tt
+gave 0.00903 % and 0.02257 % of ISI and 0.50041 V of full scale, against 0.010 %, 0.019 % and
+0.4999 V with 1e-4 (CI on commit 3926cd2), and `bias_start`, `supply` and `power_down` moved in
+their last printed digit too. So the header keeps 1e-4, and `sdm_dc` sets its own reltol of 1e-3
+after it, with a maximum step of 10 ns instead of 2 ns. The option listing of a run on commit
+e59a75b showed that ngspice used 0.001, and the 40-cycle counts equal those of a run with 1e-3 in the header.
+`agreement` runs the `sdm_dc` deck itself, so it takes the same settings.
+
+On the 40-cycle run at tt the two changes together gave the same 40 bits as the unchanged deck,
+with v1 within 1.65 mV and v2 within 1.24 mV, in 8,805 accepted time points and 37,923 iterations.
+The 384-cycle run at every corner (`signoff sim -j 3 signoff/rto_sdm.toml sdm_dc --corner
+tt,ss_cold,ff_hot` with both changes, ota1_core, rto_dac and the level shifter extracted) and the
+`agreement` bench gave these figures against CI on commit 3926cd2:
+
+| % FS | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| weighted mean error, 2 ns and 1e-4 | 0.269 | 0.305 | 0.317 |
+| weighted mean error, 10 ns and 1e-3 | 0.2686 | 0.2808 | 0.2930 |
+| last word error, 2 ns and 1e-4 | 0.265 | 0.299 | 0.309 |
+| last word error, 10 ns and 1e-3 | 0.2655 | 0.2708 | 0.3036 |
+| model against transistors, 2 ns and 1e-4 | 0.0000 | 0.0244 | 0.0000 |
+| model against transistors, 10 ns and 1e-3 | 0 | 0 | 0 |
+
+Every figure stays within 0.05 % FS. The `agreement` bench composes the same deck in another
+order and its own transistor means came out 0.012 and 0.024 % FS apart from `sdm_dc`'s at ss_cold
+and ff_hot, which is the spread that the looser tolerance leaves between two equal netlists.
+
+## Other levers
+
+Each was timed on the 40-cycle run at tt side by side with the run it changes.
+
+| Lever | Before | After |
+|---|---|---|
+| ota1_core's sense, output-sense and body resistors as snakes (design note on the snakes), commit e59a75b against 17331af | 25.7 s, 8,805 points, 916 wiring capacitors and 186 resistors in the cells | 19.9 s, 8,737 points, 335 and 19 |
+| `sdm_dc` saving every node instead of its nine vectors, commit 17331af | 22.2 s | 22.6 s |
+
+The decks of the whole circuit already save only what their posts read, so saving is not where
+the time goes. The bias and both integrators pass the post's own settling tests from the fifth to
+the seventh cycle at every corner, far ahead of the window at cycle 128. The window stays there,
+because the start-up row allows the bias 50 µs, and moving it would move every figure of the run
+by more than 0.05 % FS.
+
+## Each drawn cell
+
+Every pair ran side by side, the commit before the cell's layout key against the one with it,
+with the command above.
+
+| Cell | Before | After | Change |
+|---|---|---|---|
+| ota1_core as snakes (e59a75b, 17331af) | 25.7 s | 19.9 s | -23 % |
+| bias (17331af, b6db8fc with its key) | 20.9 s | 25.0 s | +20 % |
+| comparator (d896cfe, 12a8d60 with its key) | 27.7 s | 27.5 s | none |
+| ota2_core (e1bbd5d, 94201e2) | 26.7 s | 30.5 s | +14 % |
+
+The times of one cell's pair differ from the next pair's because other simulations ran beside
+them. The bias brings 68 transistor fingers in place of 29 devices, because its array units are
+four fingers of 16 µm each (design note on the bias layout), and ota2_core 47 fingers
+and 170 capacitors in place of 19 devices. The comparator's extraction took fewer time steps and cost nothing.
+
+## Against commit 33f2603
+
+With all six active cells extracted, the whole-circuit run was timed side by side with commit
+33f2603 on one machine, both with `signoff sim -j 1 --out build/final384 signoff/rto_sdm.toml
+sdm_dc --corner tt` (and `--at cycles=40 --out build/final40` for the short pair), on commit
+428d230 and with nothing else running.
+
+| Run at tt | 33f2603 | 428d230 | Ratio |
+|---|---|---|---|
+| 384 cycles, wall time | 11 min 50 s | 4 min 56 s | 0.42 |
+| 384 cycles, analysis | 704 s | 290 s | 0.41 |
+| 384 cycles, accepted time points / iterations | 264,493 / 931,683 | 80,252 / 329,431 | |
+| 40 cycles, wall time | 75.8 s | 34.3 s | 0.45 |
+| 40 cycles, analysis | 71.9 s | 28.7 s | 0.40 |
+| weighted mean error, % FS | 0.2686 | 0.2747 | |
+| last word error, % FS | 0.2647 | 0.2708 | |
+
+The newer run finished first, so the older one ran alone for its last seven minutes and the
+ratios lean in its favour.
