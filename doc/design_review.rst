@@ -276,3 +276,35 @@ sections were read against the specification and the landed circuits, with no si
        network at its ports through signoff's netlist.
      - Not built yet: the networks are undrawn, and the row ``integrator_networks`` in
        ``signoff/pending`` stands until they are.
+
+Review of the power-down landing
+--------------------------------
+
+The landed design was run again in CI on a clean clone, on a machine two to three times as slow a
+thread as the one it was developed on, and its 40-cycle whole-circuit run was timed there with a
+changed step and tolerance on a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D3
+     - On the slower machine ``sdm_dc`` had not finished after its 25 minutes at any corner, so
+       every whole-circuit row gave no value and the modulator's configuration ended SIGNOFF FAIL
+       after 37.5 minutes. The 40-cycle run took 27,870 time points at 3.5 Newton iterations
+       each, with a 2 ns maximum step and reltol 1e-4, and three cells were still to be
+       extracted.
+     - serious
+     - ``sdm_dc`` takes a 10 ns maximum step and its own reltol of 1e-3, while the block benches
+       keep 1e-4 because the DAC's pulse area moves with the looser tolerance. ota1_core's
+       sense, output-sense and body resistors are single snakes. Each drawn cell was timed
+       before and after its layout key. With all six active cells extracted the 384-cycle run
+       at tt takes 0.42 of commit 33f2603's time, side by side on one machine.
+     - The design note on CPU time (both pairs, each cell, and the figures against commit
+       3926cd2, each within 0.05 % FS); every whole-circuit row at every corner in CI; CI's time
+       in the closing note.
