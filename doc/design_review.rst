@@ -173,8 +173,9 @@ figures of that cut, and C1 to C6 from a review of the changes to the plan after
        schematic reaches no row.
      - minor
      - The diode-load fault is a patch to the layout script, rebuilt by ``make layout``.
-     - The fault entry on the ``sndr`` row. It moves the model's SNDR by 3.5 to 4 dB but not below
-       68 dB, so it is a listed miss (design note on the diode-load fault).
+     - The fault entry on the ``sndr`` row. It moves the model's SNDR by 2.1 to 3.1 dB (CI on
+       commit c5f216d) but not below 68 dB, so it is a listed miss (design note on the diode-load
+       fault).
    * - C4
      - With 0/1 bits a sinc3 word reaches exactly 2^18, so a register one bit short shows only
        when every bit of a span is 1.

@@ -27,79 +27,95 @@ vrefn, clk and phi on vdd, pd on vdig (high to power down), and bit on vdig. The
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 3926cd2, which runs
-`signoff run` on every configuration. ota1_core, rto_dac and the level shifter are simulated from
-their Magic extractions (capacitance only) in every bench that uses them. bias, ota2_core and the
-comparator are schematics with estimated wire loads, and signoff prints "met on the schematic"
-for every bench that holds one of them. The corners are tt (1.0 V, 27 C, vdig 1.8 V), ss_cold
-(ss, 0.9 V, 0 C, resistors and capacitors high, vdig 1.95 V) and ff_hot (ff, 1.1 V, 70 C,
-resistors and capacitors low, vdig 1.6 V), and the supply row is taken at 1.0 V and 27 C in each
-process corner. The model's noise is an estimate from `.noise`, because ngspice has no periodic
-noise analysis.
+Every figure below comes from `bash .ci/run` on a clean clone of commit c5f216d, which runs
+`signoff run` on every configuration. All six active cells (bias, ota1_core, ota2_core, the
+comparator, rto_dac and the level shifter) are simulated from their Magic extractions
+(capacitance only) in every bench that holds them, and the run folders' netlists say so for every
+row. Only the integrators' resistor and capacitor networks and the top level's wire estimates
+are still schematic. The corners are tt (1.0 V, 27 C, vdig 1.8 V), ss_cold (ss, 0.9 V, 0 C,
+resistors and capacitors high, vdig 1.95 V) and ff_hot (ff, 1.1 V, 70 C, resistors and
+capacitors low, vdig 1.6 V), and the supply row is taken at 1.0 V and 27 C in each process
+corner. The model's noise is an estimate from `.noise`, because ngspice has no periodic noise
+analysis. That CI run took 11 min 40 s on 8 cores, and `sdm_dc` 4 min 34 s to 5 min 14 s a
+corner beside the other benches (design note on CPU time).
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.9 | 72.0 | 71.8 | model |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 73.1 | 71.0 | 71.3 | model |
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
-| SQNR without noise, dB (`model`) | | 72.9 | 72.7 | 72.0 | model |
+| SQNR without noise, dB (`model`) | | 73.2 | 72.7 | 72.0 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
-| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0000 | 0.0244 | 0.0000 | model and extracted cells |
-| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.269 | 0.305 | 0.317 | extracted cells |
-| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.265 | 0.299 | 0.309 | extracted cells, decimator RTL |
-| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.3 | 30.7 | 39.0 | extracted cells |
-| of which from vdig, µA (`supply`) | | 0.056 | 0.070 | 0.037 | extracted cells |
-| Current in power-down, µA (`power_down`) | ≤ 1 | 0.092 | 0.077 | 0.504 | extracted cells |
-| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.2 | 72.0 | 62.8 | extracted |
-| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.60 | 4.96 | 7.53 | extracted |
-| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.5 | 101.1 | extracted |
-| ota1 DC gain, dB (`ota1_loop`) | | 57.3 | 55.5 | 57.3 | extracted |
-| ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.21 / 5.55 | | extracted |
-| ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 73.4 / 70.2 | | extracted |
-| ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 73.0 / 88.7 | | extracted |
-| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 70.8 | 77.0 | 66.3 | schematic |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 90.1 | 102.8 | schematic |
-| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 77.0 / 77.0, common mode 89.7 / 90.4 | | schematic |
-| Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 9.99 | 14.86 | 8.21 | schematic |
-| of which the restart after 20 µs of power-down, µs (`bias_start`) | | 8.86 | 10.44 | 8.21 | schematic |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.010 | 0.016 | 0.008 | extracted cells |
-| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.019 | 0.025 | 0.027 | extracted cells |
-| Full scale from the pulse area, V (`dac_isi`) | | 0.4999 | 0.4890 | 0.5004 | extracted cells |
-| Comparator decision, 1 mV input, ns (`model` block run) | | 5.76 | 26.49 | 2.36 | schematic |
-| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.55 | 3.81 | 0.23 | extracted |
-| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.79 | 8.56 | 3.79 | extracted |
-| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.19 | | | extracted |
+| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0061 | 0.0000 | 0.0122 | model and extracted cells |
+| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.275 | 0.269 | 0.305 | extracted cells |
+| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.271 | 0.276 | 0.301 | extracted cells, decimator RTL |
+| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.4 | 30.8 | 39.2 | extracted cells |
+| of which from vdig, µA (`supply`) | | 0.061 | 0.076 | 0.041 | extracted cells |
+| Current in power-down, µA (`power_down`) | ≤ 1 | 0.100 | 0.079 | 0.682 | extracted cells |
+| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 63.5 | 69.4 | 60.5 | extracted cells |
+| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.71 | 5.04 | 7.68 | extracted cells |
+| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 106.6 | 90.8 | 105.2 | extracted cells |
+| ota1 DC gain, dB (`ota1_loop`) | | 57.3 | 55.4 | 57.3 | extracted cells |
+| ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.28 / 5.62 | | extracted cells |
+| ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 71.3 / 67.4 | | extracted cells |
+| ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 83.4 / 96.9 | | extracted cells |
+| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 67.9 | 73.6 | 63.6 | extracted cells |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 97.7 | 82.0 | 100.0 | extracted cells |
+| ota2 unity-gain bandwidth, MHz (`ota2_loop`) | | 4.96 | 3.24 | 6.22 | extracted cells |
+| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 73.6 / 73.6, common mode 81.2 / 82.8 | | extracted cells |
+| Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 10.05 | 15.13 | 8.57 | extracted |
+| of which the restart after 20 µs of power-down, µs (`bias_start`) | | 9.47 | 11.74 | 8.57 | extracted |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.015 | 0.012 | 0.022 | extracted cells |
+| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.020 | 0.041 | 0.023 | extracted cells |
+| Full scale from the pulse area, V (`dac_isi`) | | 0.5000 | 0.4891 | 0.5003 | extracted cells |
+| Comparator decision, 1 mV input, later of q and qb, ns (`comparator`) | ≤ 30 | 6.37 | 26.45 | 2.93 | extracted cells |
+| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.48 | 3.50 | 0.21 | extracted cells |
+| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.78 | 8.36 | 3.81 | extracted cells |
+| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.28 | | | extracted cells |
 | Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
 | Decimator unknown outputs after reset and power-down (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 354.9 | | | routed, sky130hd |
-| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.202 | | | routed, sky130hd |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 355.7 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.203 | | | routed, sky130hd |
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
-| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.63 | | | routed, sky130hd |
+| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.58 | | | routed, sky130hd |
 
-Against the landed design (CI on commit 3d325d8), the full scale at ss_cold fell from 0.4953
-to 0.4890 V. The power-down gate in
-the DAC's phase path cost 0.65 % and the drawn DAC's slower drivers 1.04 %, and Rd1, taken again
-at tt, gave back 0.45 % (design note on Rd1). That moves the mean at +0.25 FS there by about
-0.3 % FS. ota1's
-offset over 16 mismatch samples reads 1.19 mV sigma against 0.72 mV on commit 869a87e; its cause
-has not been looked into.
+Against the previous landing (CI on commit 3926cd2), the comparator was resized once it was
+drawn, because with every cell extracted it took 30.1 ns at ss_cold against its 30 ns row: its
+set-reset latch now has 3 µm set pull-ups, 4 µm latch pfets and a tail inverter of twice the size
+(design note on the comparator layout). Its drawn latch tail leaks 0.55 µA in power-down at
+ff_hot, which took that figure from 0.504 to 0.682 µA. ota1_core's long resistors became single
+snakes, which costs about 2.5 degrees of phase margin in the extraction (design note on the
+snakes). The drawn bias settles its 10 µs ramp more slowly than the schematic, because of the
+wiring on g and a, and the start-up row holds at every corner (design note on the bias layout).
+The full scale at ss_cold is 0.4891 V, 2.2 % below tt, as before. ota1's offset over 16 mismatch
+samples reads 1.28 mV sigma against 0.72 mV on commit 869a87e; its cause has not been looked
+into.
 
 Each drawn cell also has a configuration of its own, which judges it alone: DRC in KLayout's deck
-and in Magic's full rules, LVS with netgen, and one row on the extracted cell at the three
-corners. `signoff/ota1.toml` holds ota1's phase margin in its integrator and the project's
-common-mode row at the passive crossing, `signoff/rto_dac.toml` holds `dac_isi`, and
-`signoff/level_shifter.toml` holds the shifter's rise and fall delays (the project's rows, at
-most 50 ns). All three end SIGNOFF PASS in the same CI run.
+and in Magic's full rules, LVS with netgen, and its rows on the extracted cell at the three
+corners.
 
-| Drawn cell | Script | Area, µm² | Wiring capacitance of its extraction, fF |
-|---|---|---|---|
-| ota1_core | `layout/ota1_core.tcl` | 34,787 | 1,325 |
-| rto_dac | `layout/rto_dac.tcl` | 483 | 65.0 |
-| level_shifter | `layout/level_shifter.tcl` | 142 | 15.4 |
+| Drawn cell | Script | Configuration holds | Area, µm² | Wiring capacitance of its extraction, fF |
+|---|---|---|---|---|
+| ota1_core | `layout/ota1_core.tcl` | ota1's phase margin in its integrator, the common-mode row at the passive crossing | 34,522 | 1,131 |
+| ota2_core | `layout/ota2_core.tcl` | ota2's phase margin in its integrator, its common-mode margin, both at the ends of the input range | 23,542 | 815 |
+| bias | `layout/bias.tcl` | the start-up row with the power-down restart case | 29,081 | 1,016 |
+| comparator | `layout/comparator.tcl` | the decision time at 1 mV, at most 30 ns (the project's row) | 871 | 117 |
+| rto_dac | `layout/rto_dac.tcl` | `dac_isi` | 483 | 65.0 |
+| level_shifter | `layout/level_shifter.tcl` | the rise and fall delays, at most 50 ns (the project's rows) | 142 | 15.4 |
 
-The DAC's two pfet switches sit side by side in their own n-well on vrefp, apart from the
-drivers' n-well on vdd, its two nfet switches likewise, and dacp and dacn are mirror images with
-3.0 fF of wiring each. The shifter's pull-downs and cross-coupled pfets sit side by side, and x
-and y are routed alike. The picture shows the three cells at one scale (`make plots`).
+All six end SIGNOFF PASS in the same CI run. In each configuration the other cells of a bench are
+schematics, so the modulator's configuration, with every cell extracted, is the one whose figures
+the table above gives. ota1_core and ota2_core put their pairs common-centroid in one p-well in
+deep n-well, with interdigitated loads and stage-2 devices between end dummies, and their sense,
+output-sense and body resistors as single snakes. The bias puts M1 at the centre of a 3 by 3
+array of its eight M2 units, interdigitates its pfet mirror between dummies, and draws R and the
+vcm divider as snakes, the divider's halves side by side. The comparator's input pair is
+common-centroid with a dummy at each end, its latch and set-reset halves are mirror images, and
+the clock lines cross the input lines only at right angles. The DAC's two pfet switches sit side
+by side in their own n-well on vrefp, apart from the drivers' n-well on vdd, its two nfet switches
+likewise, and dacp and dacn are mirror images. The shifter's pull-downs and cross-coupled pfets
+sit side by side, and x and y are routed alike. The picture shows the six cells at one scale
+(`make plots` on commit 0742b69).
 
 ![drawn cells](doc/plots/drawn_cells.png)
 
@@ -115,7 +131,8 @@ Four planted faults are caught, each in the same CI run: the NRZ DAC (planted in
 script) fails `dac_isi`, the missing contact fails ota1's LVS, one plate of C1 left out on each
 side fails the model's SNDR row at ff_hot, and the CIC register one bit short fails
 `decimator_bench`. The fifth, ota1_core's stage-1 loads wired as diodes, is a listed miss: it
-costs the model 3.5 to 4 dB of SNDR but leaves it above 68 dB at every corner (design note on the
+costs the model 2.1 to 3.1 dB of SNDR in CI on commit c5f216d but leaves it above 68 dB at every
+corner (design note on the
 diode-load fault). Open items stand in `signoff/pending` with their reasons, and `make test`
 prints them.
 
@@ -125,7 +142,7 @@ prints them.
 |---|---|
 | `make sdm` | the whole circuit with the decimator's RTL from a supply ramp at tt, 384 cycles at +0.25 FS, printing the weighted bitstream mean, the last full decimated word and their errors (`make sdm CORNER=ss_cold` for another corner) |
 | `make rtl` | compiles the decimator with Icarus into `build/rtl/decimator.vvp`, which `sdm_dc` loads through d_cosim (`make sdm` and `make test` build it first) |
-| `make layout` | draws every drawn cell (ota1_core, level_shifter, rto_dac) in Magic into `build/layout/CELL.gds` |
+| `make layout` | draws every drawn cell (ota1_core, level_shifter, rto_dac, bias, comparator, ota2_core) in Magic into `build/layout/CELL.gds` |
 | `make test` | the unit tests of the measurement code, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make plots` | the datasheet's pictures in `doc/plots/`: the drawn cells, then the model at every corner, ota1's loop gain and the DAC pulses at tt |
 | `make model` | the model bench at one corner (`CORNER=ss_cold`) |
@@ -151,10 +168,10 @@ sky130A under `$PDK_ROOT`. `make plots` needs a Python with the klayout module (
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | `netlist/bias.spice` | self-starting bias with its start-up circuit, vcm divider from the references; pd stops the core (g to vdd, a to vss), takes vbn to vss and vbp to vdd, holds the start-up node at vdd with its kick cut by a series device, and cuts the divider at its vrefn end |
-| ota1_core, ota2_core | `netlist/ota1_core.spice`, `netlist/ota2_core.spice` | two-stage Miller OTAs, lvt nfet input pair with forward body bias in deep n-well, lvt pfet loads under local common-mode control, mirrored lvt pfet second stage, output CMFB to vcm; both common-mode loops open at the ports. ota1_core is drawn |
+| bias | `netlist/bias.spice` | self-starting bias with its start-up circuit, vcm divider from the references; pd stops the core (g to vdd, a to vss), takes vbn to vss and vbp to vdd, holds the start-up node at vdd with its kick cut by a series device, and cuts the divider at its vrefn end. Drawn |
+| ota1_core, ota2_core | `netlist/ota1_core.spice`, `netlist/ota2_core.spice` | two-stage Miller OTAs, lvt nfet input pair with forward body bias in deep n-well, lvt pfet loads under local common-mode control, mirrored lvt pfet second stage, output CMFB to vcm; both common-mode loops open at the ports. Both are drawn |
 | ota1, ota2 | `netlist/ota1.spice`, `netlist/ota2.spice` | each core with its common-mode loops closed (level above) |
-| comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period; pd holds its clock low and clears the latch to 0 |
+| comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period; pd holds its clock low and clears the latch to 0. Drawn |
 | rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp in an n-well on vrefp, two nfet switches to vrefn, and their gating drivers on a phase that pd holds low, so pd opens all four switches. Drawn |
 | level_shifter | `netlist/level_shifter.spice` | lvt nfet pull-downs driven by q and qb against a cross-coupled pfet pair on vdig, and an inverter on vdig that drives the bit (out high for a 1). Drawn |
 | integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1 = 278.5k, C1 = 7.8 pF and the resonator T network (level above) |
@@ -202,9 +219,10 @@ by its next stage, and a bench gives no value when the circuit has not done what
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp, triangular window on the last 256, bits read at the shifter's output against vdig/2, and the decimator's RTL in Icarus through d_cosim on that bit, with reset released after cycle 60 | `error_pct_fs`, `mean`, `word_error_pct_fs` |
+| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp at a 10 ns maximum step and its own reltol of 1e-3 (every other bench keeps 1e-4), triangular window on the last 256, bits read at the shifter's output against vdig/2, and the decimator's RTL in Icarus through d_cosim on that bit, with reset released after cycle 60 | `error_pct_fs`, `mean`, `word_error_pct_fs` |
 | `supply` | whole circuit at zero input, mean current over 32 cycles after start-up, from vdd, the references and vdig | `total_ua`, `vdig_ua` |
 | `level_shifter` | comparator toggling every cycle with both DACs on its bit lines, driving the shifter into the decimator's 5 fF flip-flop and 10 fF of wire; each delay runs from the first of q and qb to cross vdd/2 to out at vdig/2, worst of six edges a direction, and there is no value unless out follows q and comes within 10 % of its rails | `rise_ns`, `fall_ns`, `vdig_ua` |
+| `comparator` | comparator with 1 mV of each sign in turn through 1 kohm, loaded by both DACs with their resistors, 10 fF on q and qb and the level shifter into 15 fF; the delay runs from clk at vdd/2 to the later of q and qb, worst of five edges, and there is no value unless q and qb each switch once and latch the right bit | `decision_ns` |
 | `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection; only the input source (ota1) or the T network's inner end (ota2) follows the input common mode, vicm | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
 | `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms, a dip to 0.3 V, and 20 us of power-down once it has settled, timed from pd falling; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current, worst of the five cases | `settle_us`, `settle_restart_us` |
 | `power_down` | whole circuit with pd high from the start and the supplies, references, clocks and phi running, 32 cycles; mean current over the last 8 from vdd, the references and vdig, with no value unless g and vbp sit within 50 mV of vdd, a and vbn within 50 mV of vss, and the bit stays at 0 | `pd_ua`, `vdd_ua`, `vrefp_ua`, `vrefn_ua`, `vdig_ua` |
@@ -224,8 +242,9 @@ The decimator has two command benches, each run once rather than at every corner
 | `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` on bitstreams of the model's loop (+0.3 FS, then a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd in mid-frame) and on 160 words of all ones, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words, and any word or valid under pd), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
 | `decimator_flow` | `flow/run.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/decimator.sdc`, then OpenROAD's timing of the routed design with its extracted parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time with a 5 % derate, then its power at the typical Liberty (1.8 V, 25 C) with pd high and every data input still | `setup_slack_ns`, `hold_slack_ns` (worst of both), `violations` (routing DRC, antenna, and max slew, capacitance and fanout), `pd_clock_ua` |
 
-The bit's input delay in the SDC runs from 2.59 ns (comparator and shifter at ff_hot) to
-35.9 ns (the comparator's 26.5 ns at ss_cold plus the drawn shifter's 9.4 ns at its slow-nfet crossing),
+The bit's input delay in the SDC runs from 3.14 ns (comparator and shifter at ff_hot) to
+35.0 ns (the comparator's 26.45 ns at ss_cold plus the shifter's 8.55 ns at its slow-nfet crossing,
+both with every cell extracted),
 against a capture half a period after the launching edge. The flow's work area is `build/flow/`
 when `flow/run.py` is run by hand, or the bench's own folder under signoff. It takes about 3
 minutes on two cores.
@@ -245,7 +264,7 @@ The post-processing (`bench/*.py`) and the decimator's scripts are product code 
 
 `netlist/` holds the circuits, `rtl/` the decimator with its testbench and bench script, `flow/`
 the decimator's OpenROAD flow, `model/` the loop model, its block-run decks, its CIC, the Rd2 trim
-and the datasheet plots, `layout/` the Magic scripts of ota1_core, rto_dac and the level shifter,
+and the datasheet plots, `layout/` the Magic scripts of the six drawn cells,
 their shared primitives and the picture's generator, `bench/` the decks and their post-processing, `signoff/` the
 configurations, the locked limits and the pending list, `tests/` the unit tests and the planted
 faults, and `doc/` the datasheet, the design review, the design notes and the plots.

@@ -76,9 +76,9 @@ schematics (design note on the power-up order).
 While pd is high the bias stops its core and its outputs, so every amplifier current stops, both
 DACs hold all four switches open and the comparator rests in reset with the bit at 0. The
 supplies, the references, clk and phi may keep running. The modulator then draws
-0.092 µA at tt from vdd, the references and vdig together (0.077 µA at ss_cold and
-0.504 µA at ff_hot, where the comparator's latch tail leaks most of it, design note on the
-current in power-down), against 1 µA allowed.
+0.100 µA at tt from vdd, the references and vdig together (0.079 µA at ss_cold and
+0.682 µA at ff_hot, where the comparator's latch tail leaks most of it, design notes on the
+current in power-down and on the comparator layout), against 1 µA allowed.
 
 The decimator takes pd as a synchronous clear. It holds its registers at zero, sends no word and
 keeps valid low, and starts again as after reset when pd falls. Its flip-flops still draw about
@@ -87,7 +87,7 @@ the typical Liberty, 1.8 V and 25 C, with every data input still). The system sh
 while pd is high.
 
 When pd falls the bias starts again through its start-up circuit, inside the 50 µs start-up row
-(10.4 µs at ss_cold after 20 µs of power-down). The integrators restart from whatever
+(11.7 µs at ss_cold after 20 µs of power-down, with the drawn bias). The integrators restart from whatever
 their capacitors held. In the wake-up runs (`make wake-up`, pd high for 20 µs, falling just after
 clk rises or just after phi falls, on commit 5ad6557 with ota1_core extracted and the other
 cells as schematics) the bias was back within 6 µs at every corner, and the weighted mean over
@@ -96,51 +96,53 @@ wake-up).
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 3926cd2, which runs
-`signoff run` on every configuration. ota1_core, rto_dac and the level shifter are simulated from
-their Magic extractions (capacitance only) in every bench that uses them. bias, ota2_core and the
-comparator are schematics with estimated wire loads. The corners are tt (1.0 V, 27 C, vdig
+Every figure below comes from `bash .ci/run` on a clean clone of commit c5f216d, which runs
+`signoff run` on every configuration. All six active cells (bias, ota1_core, ota2_core, the
+comparator, rto_dac and the level shifter) are simulated from their Magic extractions
+(capacitance only) in every bench that holds them. The integrators' resistor and capacitor
+networks are still schematics. The corners are tt (1.0 V, 27 C, vdig
 1.8 V), ss_cold (ss, 0.9 V, 0 C, resistors and capacitors high, vdig 1.95 V) and ff_hot (ff,
 1.1 V, 70 C, resistors and capacitors low, vdig 1.6 V). The supply current is taken at 1.0 V
 and 27 C in each process corner.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.9 | 72.0 | 71.8 | model |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 73.1 | 71.0 | 71.3 | model |
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
-| SQNR without noise, dB (`model`) | | 72.9 | 72.7 | 72.0 | model |
+| SQNR without noise, dB (`model`) | | 73.2 | 72.7 | 72.0 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
-| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0000 | 0.0244 | 0.0000 | model and extracted cells |
-| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.269 | 0.305 | 0.317 | extracted cells |
-| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.265 | 0.299 | 0.309 | extracted cells, decimator RTL |
-| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.3 | 30.7 | 39.0 | extracted cells |
-| of which from vdig, µA (`supply`) | | 0.056 | 0.070 | 0.037 | extracted cells |
-| Current in power-down, µA (`power_down`) | ≤ 1 | 0.092 | 0.077 | 0.504 | extracted cells |
-| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 66.2 | 72.0 | 62.8 | extracted |
-| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.60 | 4.96 | 7.53 | extracted |
-| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 98.6 | 81.5 | 101.1 | extracted |
-| ota1 DC gain, dB (`ota1_loop`) | | 57.3 | 55.5 | 57.3 | extracted |
-| ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.21 / 5.55 | | extracted |
-| ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 73.4 / 70.2 | | extracted |
-| ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 73.0 / 88.7 | | extracted |
-| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 70.8 | 77.0 | 66.3 | schematic |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 101.7 | 90.1 | 102.8 | schematic |
-| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 77.0 / 77.0, common mode 89.7 / 90.4 | | schematic |
-| Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 9.99 | 14.86 | 8.21 | schematic |
-| of which the restart after 20 µs of power-down, µs (`bias_start`) | | 8.86 | 10.44 | 8.21 | schematic |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.010 | 0.016 | 0.008 | extracted cells |
-| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.019 | 0.025 | 0.027 | extracted cells |
-| Full scale from the pulse area, V (`dac_isi`) | | 0.4999 | 0.4890 | 0.5004 | extracted cells |
-| Comparator decision, 1 mV input, ns (`model` block run) | | 5.76 | 26.49 | 2.36 | schematic |
-| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.55 | 3.81 | 0.23 | extracted |
-| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.79 | 8.56 | 3.79 | extracted |
-| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.19 | | | extracted |
+| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0061 | 0.0000 | 0.0122 | model and extracted cells |
+| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.275 | 0.269 | 0.305 | extracted cells |
+| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.271 | 0.276 | 0.301 | extracted cells, decimator RTL |
+| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.4 | 30.8 | 39.2 | extracted cells |
+| of which from vdig, µA (`supply`) | | 0.061 | 0.076 | 0.041 | extracted cells |
+| Current in power-down, µA (`power_down`) | ≤ 1 | 0.100 | 0.079 | 0.682 | extracted cells |
+| ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 63.5 | 69.4 | 60.5 | extracted cells |
+| ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.71 | 5.04 | 7.68 | extracted cells |
+| ota1 common-mode phase margin, deg (`ota1_loop`) | ≥ 45 | 106.6 | 90.8 | 105.2 | extracted cells |
+| ota1 DC gain, dB (`ota1_loop`) | | 57.3 | 55.4 | 57.3 | extracted cells |
+| ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.28 / 5.62 | | extracted cells |
+| ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 71.3 / 67.4 | | extracted cells |
+| ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 83.4 / 96.9 | | extracted cells |
+| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 67.9 | 73.6 | 63.6 | extracted cells |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 97.7 | 82.0 | 100.0 | extracted cells |
+| ota2 unity-gain bandwidth, MHz (`ota2_loop`) | | 4.96 | 3.24 | 6.22 | extracted cells |
+| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 73.6 / 73.6, common mode 81.2 / 82.8 | | extracted cells |
+| Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 10.05 | 15.13 | 8.57 | extracted |
+| of which the restart after 20 µs of power-down, µs (`bias_start`) | | 9.47 | 11.74 | 8.57 | extracted |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.015 | 0.012 | 0.022 | extracted cells |
+| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.020 | 0.041 | 0.023 | extracted cells |
+| Full scale from the pulse area, V (`dac_isi`) | | 0.5000 | 0.4891 | 0.5003 | extracted cells |
+| Comparator decision, 1 mV input, later of q and qb, ns (`comparator`) | ≤ 30 | 6.37 | 26.45 | 2.93 | extracted cells |
+| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.48 | 3.50 | 0.21 | extracted cells |
+| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.78 | 8.36 | 3.81 | extracted cells |
+| Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.28 | | | extracted cells |
 | Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
 | Decimator unknown outputs after reset and power-down (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 354.9 | | | routed, sky130hd |
-| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.202 | | | routed, sky130hd |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 355.7 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.203 | | | routed, sky130hd |
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
-| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.63 | | | routed, sky130hd |
+| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.58 | | | routed, sky130hd |
 
 The stretch row of 74 dB is what this loop reaches at -6 dBFS with ideal parts (74.0 dB at
 nominal RC, from `simulate(ideal_parameters())` without noise, one 2.48 kHz tone), so real
@@ -156,9 +158,11 @@ ota1_core before the level shifter and the decimator joined the run and before R
 0.30 % FS sigma (worst 0.63 % FS). The offset is not trimmed.
 
 Each drawn cell passes its own configuration in the same run: KLayout's DRC and Magic's full DRC
-are clean, netgen's LVS matches, and its row holds at the three corners (ota1's phase margin,
-also at the passive crossing, `dac_isi` for rto_dac, and the shifter's delays). ota1_core
-measures 34,787 µm², rto_dac 483 µm² and the level shifter 142 µm².
+are clean, netgen's LVS matches, and its rows hold at the three corners (ota1's and ota2's phase
+margins, ota1's also at the passive crossing, the bias start-up, the comparator's decision time,
+`dac_isi` for rto_dac, and the shifter's delays). ota1_core measures 34,522 µm², ota2_core
+23,542 µm², the bias 29,081 µm², the comparator 871 µm², rto_dac 483 µm² and the level shifter
+142 µm².
 
 ## Plots
 
@@ -183,10 +187,11 @@ run alternates from one step to the next (trapezoidal integration); the mean kee
 
 ![DAC pulses](plots/dac_pulses.png)
 
-The drawn cells at one scale: ota1_core, the level shifter and rto_dac.
+The drawn cells at one scale: ota1_core, the level shifter, rto_dac, the bias, the comparator
+and ota2_core.
 
 ![drawn cells](plots/drawn_cells.png)
 
 `make plots` makes every picture here: it draws the cells, runs the model bench at every corner
 and `ota1_loop` and `dac_isi` at tt, then `model/plots.py`. The pictures in this folder were made
-by `make plots` on commit a8260c6.
+by `make plots` on commit 0742b69.
