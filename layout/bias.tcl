@@ -114,10 +114,7 @@ lappend punits [list xmpd2 $plvt 16 8 1 vdd vdd vdd]
 set y [channel psd [expr {$y + 2.0}] {vdd a g vbn vbp s pdb}]
 set ybase [expr {$y + 2.0}]
 channel pgate [expr {$ybase + [tallest $punits] + 2.1}] {g vdd vbp vss pd pdb}
-set extent [row $punits $x0 $ybase pgate psd]
-lassign [row_taps $extent ntap psd vdd] ylow yhigh
-lassign $extent x1 x2
-rect nwell [expr {$x1 - 1.9}] [expr {$ylow - 0.9}] [expr {$x2 + 1.0}] [expr {$yhigh + 0.6}]
+pfet_row $punits $x0 $ybase pgate psd vdd
 
 join_tracks $ports
 label_ports $ports

@@ -146,10 +146,7 @@ lappend punits {xmb1 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp bodyhalf vdd}
 lappend punits {xmb2 sky130_fd_pr__pfet_01v8_lvt 2 2 1 vbp body bodyhalf}
 set gate_y [expr {$ybase + [tallest $punits] + 2.1}]
 channel pgate $gate_y {d1p - vdd - d1n - gate c1 vbp}
-set extent [row $punits [expr {$x0 + 2.0}] $ybase pgate psd]
-lassign [row_taps $extent ntap psd vdd] ylow yhigh
-lassign $extent x1 x2
-rect nwell [expr {$x1 - 1.9}] [expr {$ylow - 0.9}] [expr {$x2 + 1.0}] [expr {$yhigh + 0.6}]
+pfet_row $punits [expr {$x0 + 2.0}] $ybase pgate psd vdd
 
 join_tracks $ports
 label_ports $ports

@@ -229,6 +229,16 @@ proc row_taps {extent kind below rail} {
     return [list $ylow $yhigh]
 }
 
+# A pfet row with its tap strips on rail and the n-well around them; returns the
+# row's extent
+proc pfet_row {units x0 ybase gates below rail} {
+    set extent [row $units $x0 $ybase $gates $below]
+    lassign [row_taps $extent ntap $below $rail] ylow yhigh
+    lassign $extent x1 x2
+    rect nwell [expr {$x1 - 1.9}] [expr {$ylow - 0.9}] [expr {$x2 + 1.0}] [expr {$yhigh + 0.6}]
+    return $extent
+}
+
 # Resistor arrays
 
 # An array of n strips of res_high_po 0.35 at 0.83 um pitch, centred on
