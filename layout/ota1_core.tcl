@@ -104,18 +104,7 @@ foreach kind $order {
 }
 set gate_y [expr {$ybase + [tallest $dunits] + 4.6}]
 set ygate [channel dgate $gate_y {inp vcm inn cmin}]
-set extent [row $dunits [expr {$x0 + 5.0}] $ybase dgate dsd]
-lassign [row_taps $extent ptap dsd body] ylow yhigh
-lassign $extent x1 x2
-set dx1 [expr {$x1 - 3.4}]
-set dx2 [expr {$x2 + 2.6}]
-set dy1 [expr {$ylow - 2.0}]
-set dy2 [expr {$yhigh + 1.9}]
-box values [ongrid $dx1]um [ongrid $dy1]um [ongrid $dx2]um [ongrid $dy2]um
-sky130::deep_nwell_draw
-set xring [expr {$dx1 - 0.03}]
-mcon $xring [expr {($dy1 + $dy2) / 2.0}]
-stub $xring [expr {($dy1 + $dy2) / 2.0}] dsd vdd
+deep_nwell_row $dunits [expr {$x0 + 5.0}] $ybase dgate dsd body vdd
 set y $ygate
 
 # Loads, stage 2, CMFB mirror and body bias in one n-well

@@ -239,6 +239,24 @@ proc pfet_row {units x0 ybase gates below rail} {
     return $extent
 }
 
+# An nfet row in its own p-well inside deep n-well: taps on the body net, and the
+# ring contacted to the supply on its left; returns the row's extent
+proc deep_nwell_row {units x0 ybase gates below body supply} {
+    set extent [row $units $x0 $ybase $gates $below]
+    lassign [row_taps $extent ptap $below $body] ylow yhigh
+    lassign $extent x1 x2
+    set dx1 [expr {$x1 - 3.4}]
+    set dx2 [expr {$x2 + 2.6}]
+    set dy1 [expr {$ylow - 2.0}]
+    set dy2 [expr {$yhigh + 1.9}]
+    box values [ongrid $dx1]um [ongrid $dy1]um [ongrid $dx2]um [ongrid $dy2]um
+    sky130::deep_nwell_draw
+    set xring [expr {$dx1 - 0.03}]
+    mcon $xring [expr {($dy1 + $dy2) / 2.0}]
+    stub $xring [expr {($dy1 + $dy2) / 2.0}] $below $supply
+    return $extent
+}
+
 # Resistor arrays
 
 # An array of n strips of res_high_po 0.35 at 0.83 um pitch, centred on
