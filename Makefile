@@ -87,7 +87,7 @@ crossings: layout
 		'res = "low"' 'cap = "low"' 'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.95}' \
 		'[[corner]]' 'name = "sf_cold"' 'process = "sf"' 'vdd = 0.9' 'temp = 0' \
 		'params = {vrefp = 0.8, vrefn = 0.1, vdig = 1.95}' > build/cross.toml
-	@for bench in bias_start ota1_loop ota2_loop dac_isi; do \
+	@for bench in bias_start ota1_loop ota2_loop dac_isi comparator; do \
 		for corner in ff_hot_rc_high ss_cold_rc_low; do \
 			signoff sim -j 1 build/cross.toml $$bench --corner $$corner || exit 1; \
 		done; \
