@@ -118,3 +118,26 @@ takes 9.36 ns as the shifter's longest delay.
 dac_isi --corner CORNER`, the corners of `make crossings`, commit 73aaaf8) gives isi_pct
 0.00009 % and isi0_pct 0.0095 % at ff_hot_rc_high, 0.018 % and 0.033 % at ss_cold_rc_low, with
 full scales of 0.5038 and 0.4853 V. Both stay far inside the 0.2 % row.
+
+## With every active cell drawn
+
+Once the bias, the comparator and ota2_core were drawn, their shortest benches and the other
+blocks' were run again at the crossings with all six active cells extracted, on commit 7cf0bcc
+(`make crossings`, which now includes the comparator bench, and `signoff sim -j 2
+signoff/rto_sdm.toml BENCH --corner ss_cold,ff_hot --at vdd=1.1` and `--corner ff_hot --at
+vdd=0.9`). Every figure held.
+
+| Bench | ss at 1.1 V, 0 C | ff at 0.9 V, 70 C | ff, RC high, 1.1 V, 70 C | ss, RC low, 0.9 V, 0 C |
+|---|---|---|---|---|
+| `bias_start`, settle_us | 11.31 (IB +1.53 %) | 8.13 (IB -1.59 %) | 10.55 (IB -0.29 %) | 13.16 (IB -0.16 %) |
+| `ota1_loop`, pm_deg / ugb_mhz / cm_pm_deg | | | 64.7 / 5.75 / 113.3 | 64.4 / 6.27 / 67.5 |
+| `ota1_loop`, cm_pm_deg at vicm 0.40 / 0.50 V | | | 112.8 / 113.5 | 59.6 / 75.6 |
+| `ota2_loop`, pm_deg / ugb_mhz / cm_pm_deg | 72.9 / 3.77 / 84.6 | 64.6 / 5.80 / 99.4 | 67.2 / 4.63 / 107.9 | 67.1 / 4.09 / 62.0 |
+| `dac_isi`, isi_pct / isi0_pct / fs_v | | | 0.012 / 0.016 / 0.5038 | 0.017 / 0.031 / 0.4853 |
+| `comparator`, decision_ns | 9.89 | 5.69 | 2.93 | 26.45 |
+
+The level shifter at its own crossing, sf_cold (slow nfets against fast pfets at 0 C, 0.9 V and
+vdig 1.95 V), took 2.61 ns rising and 8.55 ns falling, which the decimator's SDC now takes as
+the shifter's longest delay. The comparator is slowest at ss_cold, where the resistors and capacitors do not matter to it, so
+the passive crossing repeats that figure. The least common-mode margin is ota1's at the passive
+crossing with 0.40 V of input common mode, 59.6 degrees.
