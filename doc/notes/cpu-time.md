@@ -187,3 +187,20 @@ sdm_dc --corner tt` (and `--at cycles=40 --out build/final40` for the short pair
 
 The newer run finished first, so the older one ran alone for its last seven minutes and the
 ratios lean in its favour.
+
+## In CI
+
+`bash .ci/run` on a clean clone of commit c5f216d (empty HOME, 8 cores) took 11 min 40 s in all,
+against 17 min 58 s on commit 3926cd2. From its run folders' file times, the longest benches
+took:
+
+| Bench | Longest corner in CI | Its `minutes` |
+|---|---|---|
+| `sdm_dc` | 5 min 14 s (ss_cold) | 25 |
+| `agreement` | 4 min 49 s (ss_cold) | 40 |
+| `supply` | 2 min 6 s | 25 |
+| `decimator_flow` | 2 min | 30 |
+| `bias_start` | 1 min 22 s | 30 (signoff's default) |
+
+Every other bench took under a minute a corner, against signoff's default of 30 minutes, and the
+model bench's `minutes` of 10. Each limit is at least three times its bench's time here.
