@@ -204,3 +204,7 @@ took:
 
 Every other bench took under a minute a corner, against signoff's default of 30 minutes, and the
 model bench's `minutes` of 10. Each limit is at least three times its bench's time here.
+
+The same CI on a clean clone of commit 76e3679, whose layout scripts draw the same GDS, took
+12 min 57 s, with `sdm_dc` at 5 min 36 s, 6 min 9 s and 5 min 21 s at tt, ss_cold and ff_hot and
+every figure as on c5f216d.
