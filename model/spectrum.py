@@ -49,3 +49,17 @@ def sndr(samples, bin_index, band_bins):
     if noise <= 0 or signal <= 0:
         raise SpectrumError("no signal or no noise in the band")
     return signal, noise, 10 * np.log10(signal / noise)
+
+
+def harmonic(samples, bin_index, order, band_bins, width=1):
+    """Power of one harmonic of a coherent tone against the tone, in dBc; the harmonic takes
+    its bin and `width` either side, and must lie inside the band."""
+    power = power_spectrum(samples)
+    centre = order * bin_index
+    if not DC_BINS + width < centre <= band_bins - width or band_bins >= len(power):
+        raise SpectrumError(f"harmonic {order} at bin {centre} is not inside the band of {band_bins} bins")
+    signal = np.sum(power[bin_index - SIGNAL_BINS:bin_index + SIGNAL_BINS + 1])
+    distortion = np.sum(power[centre - width:centre + width + 1])
+    if signal <= 0 or distortion <= 0:
+        raise SpectrumError(f"no power at the tone or at harmonic {order}")
+    return 10 * np.log10(distortion / signal)
