@@ -99,9 +99,9 @@ power-up: layout
 	@mkdir -p build
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[bench]]' 'name = "power_up"' 'deck = "bench/power_up.sp"' \
-		'post = "python3 bench/power_up_post.py"' 'minutes = 15' \
+		'post = "python3 -m bench.power_up_post"' 'minutes = 15' \
 		'[[bench]]' 'name = "power_dip"' 'deck = "bench/power_dip.sp"' \
-		'post = "python3 bench/power_dip_post.py"' 'minutes = 20' > build/power_up.toml
+		'post = "python3 -m bench.power_dip_post"' 'minutes = 20' > build/power_up.toml
 	signoff sim -j 1 --out build/power-up build/power_up.toml power_up --corner tt,ss_cold,ff_hot
 	signoff sim -j 1 --out build/power-dip build/power_up.toml power_dip --corner tt,ss_cold,ff_hot
 
@@ -110,7 +110,7 @@ wake-up: layout
 	@mkdir -p build
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[bench]]' 'name = "wake_up"' 'deck = "bench/wake_up.sp"' \
-		'post = "python3 bench/wake_up_post.py"' 'minutes = 20' > build/wake_up.toml
+		'post = "python3 -m bench.wake_up_post"' 'minutes = 20' > build/wake_up.toml
 	signoff sim -j 1 --out build/wake-up-clk-$(CORNER) build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0
 	signoff sim -j 1 --out build/wake-up-phi-$(CORNER) build/wake_up.toml wake_up --corner $(CORNER) --at pdphase=0.6
 
@@ -119,7 +119,7 @@ overload: layout
 	@mkdir -p build
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[bench]]' 'name = "overload"' 'deck = "bench/overload.sp"' \
-		'post = "python3 bench/overload_post.py"' 'minutes = 15' > build/overload.toml
+		'post = "python3 -m bench.overload_post"' 'minutes = 15' > build/overload.toml
 	signoff sim -j 1 build/overload.toml overload --corner ss_cold
 
 # The whole circuit at the low end of the input common-mode range, where the OTA tails have least room
@@ -132,7 +132,7 @@ input-cm: layout rtl
 mismatch: layout rtl
 	signoff sim -j 2 --out build/mismatch/quarter signoff/rto_sdm.toml sdm_dc --corner tt --samples 16
 	-signoff sim -j 2 --out build/mismatch/zero signoff/rto_sdm.toml sdm_dc --corner tt --samples 16 --at vin=0
-	$(PYTHON) bench/mismatch.py build/mismatch/quarter/spec/sdm_dc build/mismatch/zero/spec/sdm_dc
+	$(PYTHON) -m bench.mismatch build/mismatch/quarter/spec/sdm_dc build/mismatch/zero/spec/sdm_dc
 
 clean:
 	rm -rf build

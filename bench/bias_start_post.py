@@ -4,9 +4,8 @@ each against its own final current."""
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, read_wrdata, rising_edges
-from settle import SettleError, design_current, final_value, settle_time, supply_settled, worst
+from measure.bitstream import MeasureError, read_wrdata, rising_edges
+from measure.settle import SettleError, design_current, final_value, settle_time, supply_settled, worst
 
 # Core constants of netlist/bias.spice; n is fitted to IB at tt
 SLOPE = 1.1686

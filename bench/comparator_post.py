@@ -3,9 +3,8 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
-from level_shifter_post import crossings
+from bench.level_shifter_post import crossings
+from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edges
 
 PERIOD = 781.25e-9
 SKIP_EDGES = 1

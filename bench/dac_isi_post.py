@@ -3,9 +3,8 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
-from pulse import isi, period_areas
+from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edges
+from measure.pulse import isi, period_areas
 
 PERIOD = 781.25e-9
 CYCLES = 24

@@ -3,9 +3,8 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
-from supply_post import average
+from bench.supply_post import average
+from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edges
 
 MIN_EDGES = 4
 RAIL_BAND = 0.1

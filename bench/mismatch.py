@@ -5,8 +5,7 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError
+from measure.bitstream import MeasureError
 
 INPUT_FS = 0.25
 FULL_SCALE_MV = 500.0

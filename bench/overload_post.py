@@ -3,10 +3,9 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits
-from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import CYCLES, PERIOD, WINDOW, bit_levels, print_window, window_mean
+from bench.sdm_dc_post import COLUMNS as SDM_COLUMNS
+from bench.sdm_dc_post import CYCLES, PERIOD, WINDOW, bit_levels, print_window, window_mean
+from measure.bitstream import MeasureError, read_wrdata, rising_edges, sample_bits
 
 FULL_SCALE = 0.5
 OVERLOAD_CYCLES = 40

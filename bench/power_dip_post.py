@@ -3,12 +3,11 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
-from sdm_dc_post import PERIOD, print_window, window_mean
-from power_up_post import COLUMNS as POWER_UP_COLUMNS
-from power_up_post import edges_once_up, print_restart, start_times
-from supply_post import average
+from bench.sdm_dc_post import PERIOD, print_window, window_mean
+from bench.power_up_post import COLUMNS as POWER_UP_COLUMNS
+from bench.power_up_post import edges_once_up, print_restart, start_times
+from bench.supply_post import average
+from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edges
 
 DIP = 1e-6 + 40 * PERIOD
 EDGE = 1e-6

@@ -3,12 +3,11 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, interpolate, read_wrdata, rising_edges
-from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import CYCLES, print_window, window_mean
-from overload_post import outside
-from supply_post import average
+from bench.sdm_dc_post import COLUMNS as SDM_COLUMNS
+from bench.sdm_dc_post import CYCLES, print_window, window_mean
+from bench.overload_post import outside
+from bench.supply_post import average
+from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edges
 
 LEAD = 10e-6
 RAMP = 1e-6

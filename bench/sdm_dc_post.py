@@ -4,11 +4,8 @@ import os
 import re
 import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-sys.path.insert(1, os.path.dirname(HERE))
-from bitstream import (MeasureError, interpolate, read_wrdata, rising_edges,
-                       sample_bits, toggles, weighted_mean)
+from measure.bitstream import (MeasureError, interpolate, read_wrdata, rising_edges,
+                               sample_bits, toggles, weighted_mean)
 from model.cic import FULL_SCALE, RATIO, span, to_unit
 
 PERIOD = 781.25e-9

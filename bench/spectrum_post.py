@@ -5,9 +5,7 @@ import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.dirname(HERE))
-from model.spectrum import SpectrumError, harmonic, sndr
+from measure.spectrum import SpectrumError, harmonic, sndr
 
 PERIOD = 781.25e-9
 SETTLE = 256

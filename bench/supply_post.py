@@ -3,11 +3,10 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits, toggles
-from settle import SettleError, design_current
-from bias_start_post import RATIO, SLOPE
-from sdm_dc_post import bit_levels
+from bench.bias_start_post import RATIO, SLOPE
+from bench.sdm_dc_post import bit_levels
+from measure.bitstream import MeasureError, read_wrdata, rising_edges, sample_bits, toggles
+from measure.settle import SettleError, design_current
 
 PERIOD = 781.25e-9
 CYCLES = 80

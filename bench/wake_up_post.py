@@ -3,11 +3,10 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bitstream import MeasureError, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
-from sdm_dc_post import COLUMNS as SDM_COLUMNS
-from sdm_dc_post import PERIOD, WINDOW, bit_levels, print_window
-from power_up_post import print_restart, start_times
+from bench.sdm_dc_post import COLUMNS as SDM_COLUMNS
+from bench.sdm_dc_post import PERIOD, WINDOW, bit_levels, print_window
+from bench.power_up_post import print_restart, start_times
+from measure.bitstream import MeasureError, read_wrdata, rising_edges, sample_bits, toggles, weighted_mean
 
 DELAY = 50e-6
 HELD = 20e-6

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from bench import sdm_dc_post
+from measure.bitstream import MeasureError, read_wrdata, rising_edges, weighted_mean
 from model.bench import BenchError, block_figures, corner_setting, corner_vcm
 from model.blocks import BlockError
 from model.deck import DeckError, compose
@@ -14,9 +16,6 @@ from model.loop import simulate
 from model.parameters import ParameterError, from_blocks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "bench"))
-from bitstream import MeasureError, read_wrdata, rising_edges, weighted_mean  # noqa: E402
-import sdm_dc_post  # noqa: E402
 
 DECK = os.path.join(ROOT, "bench", "sdm_dc.sp")
 TIMEOUT_S = 40 * 60

@@ -6,10 +6,11 @@ import sys
 
 import numpy as np
 
+from measure.spectrum import SpectrumError, sndr
 from model.blocks import BlockError, MeasureError, characterise
 from model.loop import PERIOD, simulate
 from model.parameters import FIGURES, ParameterError, from_blocks, input_noise
-from model.spectrum import SpectrumError, sine, sndr, tone
+from model.spectrum import sine, tone
 
 CYCLES = 65536
 BAND_HZ = 10e3

@@ -10,11 +10,9 @@ import time
 
 import numpy as np
 
+from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edges
+from measure.pulse import isi, period_areas
 from model.deck import ROOT, DeckError, compose, statements
-
-sys.path.insert(0, os.path.join(ROOT, "bench"))
-from bitstream import MeasureError, interpolate, read_wrdata, rising_edges  # noqa: E402
-from pulse import isi, period_areas  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model")
 NETLIST = os.path.join(ROOT, "netlist")

@@ -13,13 +13,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from measure.bitstream import read_wrdata, rising_edges  # noqa: E402
+from measure.spectrum import power_spectrum  # noqa: E402
 from model.bench import BAND_HZ, sndr_run  # noqa: E402
 from model.loop import PERIOD  # noqa: E402
 from model.parameters import from_blocks  # noqa: E402
-from model.spectrum import power_spectrum  # noqa: E402
-
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
-from bitstream import read_wrdata, rising_edges  # noqa: E402
 
 VCM = 0.45
 LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)

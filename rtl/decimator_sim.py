@@ -9,9 +9,9 @@ import sys
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
 from model.cic import RATIO, decimate
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 SOURCES = ["rtl/decimator_tb.sv", "rtl/decimator.sv"]
 FIGURES = ("failures", "unknown_outputs")

@@ -16,11 +16,16 @@ def write_columns(path, names, rows):
     return path
 
 
+def module(script):
+    """bench/NAME.py as the module that signoff runs, bench.NAME."""
+    return "bench." + script.removesuffix(".py")
+
+
 def run_post(script, folder, **settings):
-    """Run bench/SCRIPT as signoff does, with SIGNOFF_DIR and the corner's settings."""
+    """Run bench/SCRIPT as signoff does, from the project's root with SIGNOFF_DIR and the corner's settings."""
     environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.0")
     environment.update({f"SIGNOFF_{key.upper()}": value for key, value in settings.items()})
-    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", script)],
+    return subprocess.run([sys.executable, "-m", module(script)], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 

@@ -1,14 +1,12 @@
 import math
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import bias_start_post
-from bias_start_post import RATIO, SLOPE
-from bitstream import MeasureError, read_wrdata
-from settle import design_current
+from bench import bias_start_post
+from bench.bias_start_post import RATIO, SLOPE
+from measure.bitstream import MeasureError, read_wrdata
+from measure.settle import design_current
 
 import runfiles
 from runfiles import write_columns

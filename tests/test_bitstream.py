@@ -1,12 +1,10 @@
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import bitstream
-import sdm_dc_post
-from bitstream import MeasureError
+from measure import bitstream
+from bench import sdm_dc_post
+from measure.bitstream import MeasureError
 
 import runfiles
 from runfiles import write_columns, write_decimator_run

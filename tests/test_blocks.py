@@ -10,10 +10,10 @@ import unittest
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
 from model import blocks
 from model.blocks import BlockError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CASES = os.path.join(ROOT, "tests", "cases", "blocks")
 PERIOD = blocks.PERIOD

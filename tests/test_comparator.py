@@ -1,11 +1,9 @@
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import comparator_post
-from bitstream import interpolate
+from bench import comparator_post
+from measure.bitstream import interpolate
 
 import runfiles
 from runfiles import write_columns

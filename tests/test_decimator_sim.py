@@ -4,10 +4,10 @@ import sys
 import tempfile
 import unittest
 
+from rtl import decimator_sim
+from rtl.decimator_sim import BenchError
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "rtl"))
-import decimator_sim
-from decimator_sim import BenchError
 
 
 class ReadCounts(unittest.TestCase):
@@ -63,7 +63,7 @@ class MissingTool(unittest.TestCase):
     def test_no_iverilog_gives_no_value(self):
         with tempfile.TemporaryDirectory() as folder:
             environment = dict(os.environ, PATH=folder, SIGNOFF_DIR=folder)
-            result = subprocess.run([sys.executable, os.path.join(ROOT, "rtl", "decimator_sim.py")],
+            result = subprocess.run([sys.executable, "-m", "rtl.decimator_sim"], cwd=ROOT,
                                     env=environment, capture_output=True, text=True)
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("failures", result.stdout)

@@ -1,10 +1,9 @@
 import os
-import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
 from model.deck import DeckError, compose
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CASES = os.path.join(ROOT, "tests", "cases", "deck")
 HEADER = os.path.join(CASES, "header.spice")

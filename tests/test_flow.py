@@ -5,10 +5,10 @@ import sys
 import tempfile
 import unittest
 
+from flow import run as flow
+from flow.run import FlowError
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "flow"))
-import run as flow
-from run import FlowError
 
 TIMING = """Startpoint: bit_in (input port clocked by clk_dig)
           319.636   slack (MET)
@@ -116,7 +116,7 @@ class MissingTool(unittest.TestCase):
     def test_no_openroad_gives_no_value(self):
         with tempfile.TemporaryDirectory() as folder:
             environment = dict(os.environ, PATH=folder, SIGNOFF_DIR=folder)
-            result = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "run.py")],
+            result = subprocess.run([sys.executable, "-m", "flow.run"], cwd=ROOT,
                                     env=environment, capture_output=True, text=True)
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("slack", result.stdout)

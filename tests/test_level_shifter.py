@@ -4,9 +4,8 @@ import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import level_shifter_post
-from bitstream import interpolate
+from bench import level_shifter_post
+from measure.bitstream import interpolate
 
 import runfiles
 from runfiles import write_columns
@@ -155,8 +154,8 @@ class Post(unittest.TestCase):
         write_run(self.folder)
         environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDIG"}
         environment.update(SIGNOFF_DIR=self.folder, SIGNOFF_VDD=str(SUPPLY))
-        script = os.path.join(runfiles.ROOT, "bench", "level_shifter_post.py")
-        self.assert_no_value(subprocess.run([sys.executable, script], env=environment,
+        self.assert_no_value(subprocess.run([sys.executable, "-m", "bench.level_shifter_post"],
+                                            cwd=runfiles.ROOT, env=environment,
                                             capture_output=True, text=True))
 
     def test_missing_file_fails(self):

@@ -4,9 +4,8 @@ import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import mismatch
-from bitstream import MeasureError
+from bench import mismatch
+from measure.bitstream import MeasureError
 
 import runfiles
 
@@ -29,7 +28,7 @@ def write_samples(folder, means, prefix="tt", shift=0.0):
 
 
 def run_script(*folders):
-    return subprocess.run([sys.executable, os.path.join(runfiles.ROOT, "bench", "mismatch.py"), *folders],
+    return subprocess.run([sys.executable, "-m", "bench.mismatch", *folders], cwd=runfiles.ROOT,
                           capture_output=True, text=True)
 
 

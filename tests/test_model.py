@@ -2,15 +2,14 @@
 
 import json
 import os
-import sys
 import unittest
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.spectrum import SpectrumError, sndr
 from model.loop import Amplifier, ideal_parameters, pulse_areas, simulate
 from model.parameters import ParameterError, checked, fit_references, from_blocks
-from model.spectrum import SpectrumError, sine, sndr, tone
+from model.spectrum import sine, tone
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 

@@ -3,9 +3,8 @@ import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import power_down_post
-from bitstream import MeasureError, read_wrdata
+from bench import power_down_post
+from measure.bitstream import MeasureError, read_wrdata
 
 import runfiles
 from runfiles import write_columns
@@ -113,7 +112,7 @@ class Post(unittest.TestCase):
         write(self.folder, waveform())
         environment = dict(os.environ, SIGNOFF_DIR=self.folder, SIGNOFF_VDD="1.0")
         environment.pop("SIGNOFF_VDIG", None)
-        result = runfiles.subprocess.run([sys.executable, os.path.join(runfiles.ROOT, "bench", "power_down_post.py")],
+        result = runfiles.subprocess.run([sys.executable, "-m", "bench.power_down_post"], cwd=runfiles.ROOT,
                                          env=environment, capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("pd_ua", result.stdout)

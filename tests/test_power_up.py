@@ -1,11 +1,9 @@
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import power_up_post
-from bitstream import MeasureError, read_wrdata
+from bench import power_up_post
+from measure.bitstream import MeasureError, read_wrdata
 
 import runfiles
 from runfiles import write_columns

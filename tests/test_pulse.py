@@ -1,11 +1,9 @@
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import pulse
-from bitstream import MeasureError, interpolate
+from measure import pulse
+from measure.bitstream import MeasureError, interpolate
 
 import runfiles
 from runfiles import write_columns

@@ -1,11 +1,9 @@
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import sdm_dc_post
-from bitstream import MeasureError
+from bench import sdm_dc_post
+from measure.bitstream import MeasureError
 
 from runfiles import write_decimator_run
 

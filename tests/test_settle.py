@@ -1,10 +1,7 @@
 import math
-import os
-import sys
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
-from settle import SettleError, design_current, final_value, settle_time, supply_settled, thermal_voltage, worst
+from measure.settle import SettleError, design_current, final_value, settle_time, supply_settled, thermal_voltage, worst
 
 STEP = 0.1e-6
 TAU = 2e-6

@@ -1,13 +1,11 @@
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import supply_post
-from bias_start_post import RATIO, SLOPE
-from bitstream import MeasureError
-from settle import design_current
+from bench import supply_post
+from bench.bias_start_post import RATIO, SLOPE
+from measure.bitstream import MeasureError
+from measure.settle import design_current
 
 import runfiles
 from runfiles import write_columns

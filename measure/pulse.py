@@ -1,6 +1,6 @@
 """DAC pulse areas between clock edges and the intersymbol interference they show."""
 
-from bitstream import MeasureError, interpolate
+from measure.bitstream import MeasureError, interpolate
 
 
 def charge(time, current, start, stop):
