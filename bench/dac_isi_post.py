@@ -4,13 +4,15 @@ import os
 import sys
 
 from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edges
-from measure.pulse import isi, period_areas
+from measure.pulse import isi, period_areas, tail_time_constant
 
 PERIOD = 781.25e-9
 CYCLES = 24
 PATTERN = [1, 0, 0, 1, 1, 0]
 WARMUP = len(PATTERN)
 SAMPLES = (0.08, 0.35, 0.62, 0.95)
+PULSE_ON = 0.5
+PHI_FALL = 0.6
 C1 = 7.8e-12
 RIN_VOLTS = 0.1
 FULL_SCALE = 0.5
@@ -60,6 +62,7 @@ def main():
         areas = period_areas(time, difference, edges)
         check_integrator(time, v1p, v1n, edges, areas, bits, supply)
         result = isi(areas[WARMUP - 1:], bits[WARMUP - 1:])
+        tails = tail_time_constant(time, difference, edges[WARMUP - 1:], PULSE_ON, PHI_FALL)
 
         resistance = RIN_VOLTS / (sum(rin_current) / len(rin_current))
         if not 300e3 < resistance < 500e3:
@@ -76,6 +79,7 @@ def main():
     print(f"rin_kohm = {resistance / 1e3:.3f}")
     print(f"fs_v = {full_scale:.5f}")
     print(f"fs_gain = {full_scale / FULL_SCALE:.5f}")
+    print(f"tail_ns = {max(tails) * 1e9:.3f}")
     return 0
 
 

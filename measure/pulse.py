@@ -64,3 +64,42 @@ def isi(areas, bits):
         "isi_pct": 100 * abs((one_after_zero - one_after_one) / one_after_one),
         "isi0_pct": 100 * abs((zero_after_one - zero_after_zero) / zero_after_zero),
     }
+
+
+def tail_time_constant(time, current, edges, on_at, off_at, start=0.6, stop=0.6 / 2.718281828459045):
+    """Time constant of each pulse's tail after the switches open.
+
+    The on-current is read at on_at periods after each edge. From off_at on, the tail takes one
+    time constant to fall from `start` to `stop` of it, so its decay is timed between the two
+    crossings, away from the switching edge and from the summing node's later settling.
+    """
+    constants = []
+    for a, b in zip(edges, edges[1:]):
+        period = b - a
+        level = interpolate(time, current, a + on_at * period)
+        if level == 0:
+            raise MeasureError(f"no pulse current {on_at} periods after the edge at {a:.4e} s")
+        crossings = []
+        for fraction in (start, stop):
+            threshold = fraction * abs(level)
+            after = crossings[-1] if crossings else a + off_at * period
+            found = None
+            previous_t, previous_v = None, None
+            for t, value in zip(time, current):
+                if t < after:
+                    continue
+                if t > b:
+                    break
+                magnitude = value if level > 0 else -value
+                if magnitude < threshold:
+                    if previous_t is None:
+                        found = t
+                    else:
+                        found = previous_t + (previous_v - threshold) / (previous_v - magnitude) * (t - previous_t)
+                    break
+                previous_t, previous_v = t, magnitude
+            if found is None:
+                raise MeasureError(f"the tail after the edge at {a:.4e} s never falls below {fraction:.2f} of the pulse")
+            crossings.append(found)
+        constants.append(crossings[1] - crossings[0])
+    return constants

@@ -1,3 +1,4 @@
+import math
 import os
 import tempfile
 import unittest
@@ -107,6 +108,52 @@ class Isi(unittest.TestCase):
     def test_missing_transition_fails(self):
         with self.assertRaises(MeasureError):
             pulse.isi([1.0] * 6, [1] * 6)
+
+
+def decaying_pulses(constants, height=1e-6, delay=5e-9, step=0.25e-9):
+    """Pulses from 0.1 to 0.6 Ts of alternating sign, each decaying with its own time constant
+    once the switches open `delay` after 0.6 Ts."""
+    time, current = [], []
+    periods = len(constants)
+    for n in range(int(periods * PERIOD / step) + 1):
+        t = n * step
+        k = min(int(t // PERIOD), periods - 1)
+        phase = t - k * PERIOD
+        sign = 1 if k % 2 == 0 else -1
+        off = 0.6 * PERIOD + delay
+        if phase < 0.1 * PERIOD:
+            level = 0.0
+        elif phase < off:
+            level = height
+        else:
+            level = height * math.exp(-(phase - off) / constants[k])
+        time.append(t)
+        current.append(sign * level)
+    edges = [k * PERIOD for k in range(periods + 1)]
+    return time, current, edges
+
+
+class TailTimeConstant(unittest.TestCase):
+    def test_known_constants_both_signs(self):
+        time, current, edges = decaying_pulses([5e-9, 8e-9, 8e-9, 5e-9])
+        found = pulse.tail_time_constant(time, current, edges, 0.5, 0.6)
+        for expected, value in zip([5e-9, 8e-9, 8e-9, 5e-9], found):
+            self.assertAlmostEqual(value, expected, delta=0.05e-9)
+
+    def test_switch_delay_is_not_counted(self):
+        time, current, edges = decaying_pulses([6e-9, 6e-9], delay=12e-9)
+        found = pulse.tail_time_constant(time, current, edges, 0.5, 0.6)
+        self.assertAlmostEqual(max(found), 6e-9, delta=0.05e-9)
+
+    def test_no_decay_fails(self):
+        time, current, edges = decaying_pulses([1.0, 1.0])
+        with self.assertRaises(MeasureError):
+            pulse.tail_time_constant(time, current, edges, 0.5, 0.6)
+
+    def test_no_pulse_fails(self):
+        time, current, edges = decaying_pulses([5e-9, 5e-9], height=0.0)
+        with self.assertRaises(MeasureError):
+            pulse.tail_time_constant(time, current, edges, 0.5, 0.6)
 
 
 def write_run(folder, cycles=24, late=0.0, flip=None, railed=False, supply=1.0):

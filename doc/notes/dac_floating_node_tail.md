@@ -13,3 +13,17 @@ charge is the same in every pulse, so it does not show as ISI, and the pulse are
 reports includes it. Shrinking the pfet switches from w=12 to w=10 would save about 1.5 fF at the
 cost of Ron rising from 1.9 k to about 2.3 k at ss_cold. We kept w=12 for now; the model should
 take the measured pulse area at each corner rather than a computed tau.
+
+## On the drawn DAC
+
+dac_isi now prints the tail's time constant (`tail_ns`, the worst pulse of the run). It times the
+decay of the differential DAC current from 60 % to 22 % of the pulse current, one time constant,
+so the switches' own turn-off, which ends about 10 ns after phi falls at ss_cold, is not counted.
+On the waveforms of CI on commit a5917cd, with rto_dac and every other active cell extracted,
+it reads 6.06 ns at tt, 6.38 ns at ss_cold and 4.21 ns at ff_hot. The drawn DAC carries less on its
+floating nodes than the first schematic cut (6.6 ns at ss_cold), but τ1 still lies 6 % above the
+6 ns that the plan set. Its spread over the corners, 2.2 ns, is 0.28 % of a period against a pulse
+of half a period, so it moves the gain by 0.56 % from ff_hot to ss_cold, against the plan's 0.5 %.
+The tail charge is the same in every pulse and lies inside the measured area that the model takes,
+so it shows in the full-scale error at each corner (datasheet) and not as ISI. We leave the
+switches as they are and keep the target listed as missed.
