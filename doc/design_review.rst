@@ -309,3 +309,84 @@ changed step and tolerance on a scratch copy.
      - The design note on CPU time (both pairs, each cell, and the figures against commit
        3926cd2, each within 0.05 % FS); every whole-circuit row at every corner in CI; CI's time
        in the closing note.
+   * - D4
+     - ota1's offset over 16 mismatch samples read 1.19 mV sigma against 0.72 mV one landing
+       earlier, with ota1_core unchanged, and the datasheet gave a figure whose cause was not
+       known. The ratio of the two lies at the edge of what 16 samples can tell apart.
+     - minor
+     - A Pelgrom estimate from the sizes of the input pair and the loads, and one run of 64
+       samples outside CI, which the datasheet now gives.
+     - ``make offset-64`` and the design note on mismatch.
+   * - D5
+     - The full scale from the pulse area is 0.4999 V at tt and 0.4891 V at ss_cold, because the
+       phase gating and the drawn drivers lose 2.2 % of the pulse at slow and cold, and the
+       loop's own full scale spreads from 0.495 to 0.506 V. The datasheet gave no gain error.
+     - minor
+     - The datasheet gives the full-scale error at every corner, from the pulse area and from
+       the loop's weighted mean. A pulse width that does not depend on the drivers' delay, and
+       Rd1 taken from the loop's full scale, follow the networks' drawing.
+     - ``dac_isi`` (``fs_v``) and ``sdm_dc`` (``mean``) at every corner in CI.
+
+Review of the plan for the networks, the macro and the spectrum
+---------------------------------------------------------------
+
+The plan's sections on drawing the integrator networks and the macro, and on a transistor-level
+spectrum, were read against the specification and the landed circuits, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - The networks' port measurement drove resp with 1 V and held every other port at 0 V. The
+       T network's common-mode path then dominates, and the summing node takes 0.26 uA, which
+       reads 3.84 MOhm instead of 48.5 MOhm. That would move the resonance from 5.8 to about
+       21 kHz and fail agreement, and one figure cannot give arm and shunt apart.
+     - serious
+     - The T network is measured as a differential two-port: resp and resn at +-0.5 V for its
+       transfer resistance, then the summing nodes driven for its load, with arm and shunt
+       solved from both. C1 and C2 come from the AC current at the output port with the summing
+       node held.
+     - The model's passives run at the ports, equal to the instance values within 0.1 % on the
+       schematic; ``agreement`` at every corner; the unit test of the two-port solution.
+   * - Q2
+     - The plan moved the C1-plate fault into integrator1_rc's layout script once the cell is
+       drawn. A drawn cell that breaks the run-time ceiling stays schematic in the modulator's
+       configuration, so the sndr row would simulate the unpatched schematic and the faults
+       check would fail.
+     - serious
+     - The fault follows what the modulator's configuration simulates: the netlist while
+       integrator1_rc has no layout key there, the layout script once it has.
+     - The c1_plate fault in CI (it patches ``netlist/integrator1_rc.spice`` today); the
+       ``integrator_networks`` row in ``signoff/pending`` until the networks are drawn.
+   * - Q3
+     - LVS refuses ideal elements, and the top level carries its wire estimates (10 fF on q and
+       qb, 5 fF on each DAC line), so the macro's LVS against it would fail, while dropping them
+       would leave the whole-circuit rows with no top-level wire load.
+     - serious
+     - The macro gets its own schematic with the same instances and no estimates, held equal to
+       the top level apart from them by a unit test.
+     - The ``sdm_macro`` row in ``signoff/pending`` until the macro is drawn.
+   * - Q4
+     - A 384-cycle ``sdm_dc`` row on the macro's extraction would run every cell extracted plus
+       the top-level wiring with no fallback, past 15 minutes a corner, and CI would come to
+       about 40 minutes.
+     - serious
+     - The macro's configuration has one short row (supply current over 32 cycles), and its
+       384-cycle run is a make target outside CI, recorded.
+     - The ``sdm_macro`` row in ``signoff/pending`` until the macro is drawn.
+   * - Q5
+     - One 4,096-cycle transistor record cannot check the model to 1.5 dB: the NTF zeros crowd
+       the in-band noise into a few top bins, so one record's SNDR scatters by 1.2 to 1.4 dB. At
+       4.06 kHz HD3 falls out of band, and a run takes more than two hours.
+     - serious
+     - The tone lies at 9 cycles in 4,096 (2.81 kHz), the model runs 64 noiseless records of the
+       same length from different start states, the transistor figure must lie inside their
+       5 to 95 % range, and HD2 and HD3 are compared apart.
+     - ``make spectrum`` at tt and ff_hot, recorded in the design note on the transistor
+       spectrum.

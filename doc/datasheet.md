@@ -146,11 +146,28 @@ and 27 C in each process corner.
 
 The stretch row of 74 dB is what this loop reaches at -6 dBFS with ideal parts (74.0 dB at
 nominal RC, from `simulate(ideal_parameters())` without noise, one 2.48 kHz tone), so real
-parts with noise miss it. On the schematic DAC the first DAC's floating-node tail decayed with 6.6 ns
-at ss_cold against the plan's 6 ns. The drawn DAC carries less on its floating nodes (9.7 fF
-against 11.9 fF at ss_cold, small-signal), and its tail has not been measured again. The tail's
-charge is the same in every pulse and belongs to the area, so it sets the full scale and nothing
-else.
+parts with noise miss it.
+
+### Gain error
+
+The full scale differs from its nominal 0.5 V by a gain error that is not trimmed. We give it two
+ways. From the pulse area, the full scale is the charge of one pulse times Rin over a period
+(`dac_isi`'s `fs_v`), which leaves out the loop. From the loop, it is the input that the
+weighted bitstream mean would read as full scale, 0.125 V divided by `sdm_dc`'s mean at
++0.25 FS, which includes the bench's 1 kΩ source, the summing nodes' excursion and the T
+network. Both come from CI on commit a5917cd.
+
+| Corner | Full scale from the pulse area, V | Error, % | Full scale from the loop's mean, V | Error, % |
+|---|---|---|---|---|
+| tt | 0.4999 | -0.01 | 0.5056 | +1.11 |
+| ss_cold | 0.4891 | -2.18 | 0.4947 | -1.06 |
+| ff_hot | 0.5003 | +0.07 | 0.5062 | +1.23 |
+
+At ss_cold the slow drivers and the phase gating shorten the pulse by about 2 %. The loop's
+full scale sits about 1.1 % above the pulse area's at every corner, for the reasons that the
+design note on the model's agreement gives. The first DAC's floating-node tail, which belongs to
+the pulse area, decays with 6.06, 6.38 and 4.21 ns at tt, ss_cold and ff_hot (`dac_isi`'s
+`tail_ns` on the same waveforms), so its spread moves the gain by about 0.56 % of the total.
 
 Over mismatch, `make mismatch` (16 fixed-seed samples of `sdm_dc` at tt, run on the drawn
 ota1_core before the level shifter and the decimator joined the run and before Rd2 moved to
