@@ -10,32 +10,23 @@ import time
 
 import numpy as np
 
-from model.deck import ROOT, DeckError, compose, statements
+from model.deck import ROOT, DeckError, compose
+from model.parameters import FIGURES as PLAUSIBLE
 
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 from bitstream import MeasureError, interpolate, read_wrdata, rising_edges  # noqa: E402
 from pulse import isi, period_areas  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model")
-NETLIST = os.path.join(ROOT, "netlist")
 PERIOD = 781.25e-9
 BOLTZMANN = 1.380649e-23
 TIMEOUT = 600
 
-# Loop resistors by instance, all instances of one element drawn alike
-RESISTORS = {
-    "rin": ("integrator1.spice", ["xrinp", "xrinn"]),
-    "rd1": ("integrator1.spice", ["xrdp", "xrdn"]),
-    "rarm": ("integrator1.spice", ["xrtp1", "xrtp2", "xrtn1", "xrtn2"]),
-    "rshunt": ("integrator1.spice", ["xrts"]),
-    "r2": ("integrator2.spice", ["xr2p", "xr2n"]),
-    "rd2": ("integrator2.spice", ["xrdp", "xrdn"]),
-}
-# Integrating capacitors by the nodes of their plates, one pair a side
-CAPACITORS = {
-    "c1": ("integrator1.spice", [("sn", "outp"), ("sp", "outn")]),
-    "c2": ("integrator2.spice", [("sn", "outp"), ("sp", "outn")]),
-}
+# Network figures that passives.sp prints for each side
+SIDES = ("rin", "rd1", "r2", "rd2")
+CAPACITORS = ("c1", "c2")
+SIDE_MISMATCH = 0.01
+NOISE_TOLERANCE = 0.02
 
 # Input steps of ota_integrator.sp, which must match its tstep, trise and tfall
 STEP_START = 0.5e-6
@@ -137,71 +128,7 @@ def columns(path, names):
         raise BlockError(str(error)) from error
 
 
-# Geometry from the netlists
-
-def instance(statement_list, name):
-    for statement in statement_list:
-        words = statement.split()
-        if words[0].lower() == name:
-            return words
-    raise BlockError(f"no instance {name}")
-
-
-def geometry(words):
-    params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-    if set(params) != {"w", "l"}:
-        raise BlockError(f"{words[0]} has parameters other than w and l")
-    try:
-        return float(params["w"]), float(params["l"])
-    except (KeyError, ValueError):
-        raise BlockError(f"{words[0]} has no plain w and l") from None
-
-
-def netlist_statements(name):
-    path = os.path.join(NETLIST, name)
-    try:
-        with open(path) as handle:
-            return statements(handle.read().splitlines())
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error}") from error
-
-
-def loop_geometry():
-    """w and l of each loop resistor and capacitor plate, and the plates per capacitor."""
-    result = {}
-    for element, (name, instances) in RESISTORS.items():
-        found = netlist_statements(name)
-        shapes = set()
-        for label in instances:
-            words = instance(found, label)
-            if "sky130_fd_pr__res_high_po" not in [word.lower() for word in words]:
-                raise BlockError(f"{name}: {label} is not res_high_po")
-            shapes.add(geometry(words))
-        if len(shapes) > 1:
-            raise BlockError(f"{name}: {', '.join(instances)} differ")
-        result[element] = shapes.pop() + (1,)
-    for element, (name, sides) in CAPACITORS.items():
-        plates = {side: [] for side in sides}
-        for statement in netlist_statements(name):
-            words = [word.lower() for word in statement.split()]
-            if "sky130_fd_pr__cap_mim_m3_1" in words and tuple(words[1:3]) in plates:
-                plates[tuple(words[1:3])].append(geometry(words))
-        found = list(plates.values())
-        if not found[0]:
-            raise BlockError(f"{name}: no plate between {' and '.join(sides[0])}")
-        if any(sorted(side) != sorted(found[0]) for side in found) or len(set(found[0])) > 1:
-            raise BlockError(f"{name}: the plates of {element} differ in size or number")
-        result[element] = found[0][0] + (len(found[0]),)
-    return result
-
-
-def geometry_params(shapes):
-    params = {}
-    for element, (width, length, _) in shapes.items():
-        params[f"{element}_w"] = width
-        params[f"{element}_l"] = length
-    return params
-
+# Corner settings
 
 def header_settings(header):
     """Temperature and supply of the corner, from the header's .temp and .param lines."""
@@ -225,18 +152,31 @@ def check_range(values, ranges):
             raise BlockError(f"{name} = {values[name]:.6g} lies outside {low:.4g} to {high:.4g}")
 
 
-def passive_ranges(shapes):
-    ranges = {}
-    # res_high_po: about 350 ohm a square plus 700 ohm of heads, MIM about 2 fF/um2
-    for element in RESISTORS:
-        width, length, _ = shapes[element]
-        nominal = 349 * length / width + 700
-        ranges[f"{element}_ohm"] = (0.6 * nominal, 1.6 * nominal)
-    for element in CAPACITORS:
-        width, length, count = shapes[element]
-        nominal = 2e-15 * width * length * count
-        ranges[f"{element}_f"] = (0.6 * nominal, 1.6 * nominal)
-    return ranges
+def both_sides(found, element, unit):
+    """Mean of the two sides, which must agree, because the model has one value a side."""
+    plus, minus = found[f"{element}_p_{unit}"], found[f"{element}_n_{unit}"]
+    if plus <= 0 or minus <= 0:
+        raise BlockError(f"{element} reads {plus:.6g} and {minus:.6g}")
+    if abs(plus / minus - 1) > SIDE_MISMATCH:
+        raise BlockError(f"{element} differs between the sides: {plus:.6g} and {minus:.6g}")
+    return (plus + minus) / 2
+
+
+def t_network(transfer, load):
+    """Arm and shunt of a symmetric T network from its two differential port figures.
+
+    transfer is the voltage at one outer end over the current into the held inner end, with
+    both outer ends driven apart; load is what one inner end sees with the outer ends at 0 V.
+    With h the half shunt, transfer = 2 arm + arm^2/h and load = arm + arm h/(arm + h),
+    which give arm = transfer load/(transfer + load).
+    """
+    if not (math.isfinite(transfer) and math.isfinite(load)) or transfer <= 0 or load <= 0:
+        raise BlockError(f"T network reads {transfer:.6g} ohm across and {load:.6g} ohm of load")
+    arm = transfer * load / (transfer + load)
+    rest = load - arm
+    if not 0 < rest < arm:
+        raise BlockError(f"T network of {transfer:.6g} ohm across and {load:.6g} ohm of load has no shunt")
+    return arm, 2 * rest * arm / (arm - rest)
 
 
 # Measurements
@@ -431,25 +371,35 @@ def run_deck(folder, name, params=None, header=None, netlist=None):
     return output, seconds
 
 
-def passives(folder, header, netlist, shapes, temperature):
-    names = [f"{element}_ohm" for element in RESISTORS] + [f"{element}_plate_f" for element in CAPACITORS]
-    output, seconds = run_deck(folder, "passives", geometry_params(shapes), header, netlist)
+def passives(folder, header, netlist, temperature):
+    """Each network measured at its ports, and the thermal noise of each element."""
+    names = [f"{element}_{side}_ohm" for element in SIDES for side in "pn"]
+    names += [f"{element}_{side}_f" for element in CAPACITORS for side in "pn"]
+    names += ["t_transfer_ohm", "t_load_ohm"]
+    output, seconds = run_deck(folder, "passives", None, header, netlist)
     found = parse_figures(output, names)
-    values = {f"{element}_ohm": found[f"{element}_ohm"] for element in RESISTORS}
+    values = {f"{element}_ohm": both_sides(found, element, "ohm") for element in SIDES}
+    values["rarm_ohm"], values["rshunt_ohm"] = t_network(found["t_transfer_ohm"], found["t_load_ohm"])
     for element in CAPACITORS:
-        values[f"{element}_f"] = found[f"{element}_plate_f"] * shapes[element][2]
-    check_range(values, passive_ranges(shapes))
+        values[f"{element}_f"] = both_sides(found, element, "f")
+    check_range(values, {name: PLAUSIBLE[name] for name in values})
 
-    names = [f"{element}_noise_a_rthz" for element in RESISTORS] + ["lone_noise_v_rthz"]
-    output, more = run_deck(folder, "resistor_noise", geometry_params(shapes), header, netlist)
-    noise = parse_figures(output, names)
+    # Each element's noise is taken as thermal from its measured value, so the network's own
+    # noise at each summing node must be exactly that of its conductance there
     kelvin = temperature + 273.15
-    ranges = {"lone_noise_v_rthz": (60e-9, 110e-9)}
-    for element in RESISTORS:
-        thermal = math.sqrt(4 * BOLTZMANN * kelvin / values[f"{element}_ohm"])
-        ranges[f"{element}_noise_a_rthz"] = (0.9 * thermal, 1.5 * thermal)
-    check_range(noise, ranges)
-    values.update(noise)
+    for element in ("rin", "rd1", "r2", "rd2", "rarm", "rshunt"):
+        values[f"{element}_noise_a_rthz"] = math.sqrt(4 * BOLTZMANN * kelvin / values[f"{element}_ohm"])
+    names = [f"net{index}_{figure}" for index in (1, 2) for figure in ("conductance_s", "noise_a_rthz")]
+    output, more = run_deck(folder, "resistor_noise", None, header, netlist)
+    noise = parse_figures(output, names)
+    for index in (1, 2):
+        conductance, density = noise[f"net{index}_conductance_s"], noise[f"net{index}_noise_a_rthz"]
+        if conductance <= 0:
+            raise BlockError(f"network {index} has a conductance of {conductance:.6g} S at its summing node")
+        ratio = density / math.sqrt(4 * BOLTZMANN * kelvin * conductance)
+        if abs(ratio - 1) > NOISE_TOLERANCE:
+            raise BlockError(f"network {index} makes {ratio:.4f} of its thermal noise at its summing node")
+        values[f"net{index}_noise_ratio"] = ratio
     return values, {"passives": seconds, "resistor_noise": more}
 
 
@@ -542,9 +492,8 @@ def characterise(folder, header, netlist):
     """Every model parameter at the corner of the header, in SI units."""
     os.makedirs(folder, exist_ok=True)
     temperature, supply = header_settings(header)
-    shapes = loop_geometry()
     values, seconds = {}, {}
-    for found, taken in (passives(folder, header, netlist, shapes, temperature),
+    for found, taken in (passives(folder, header, netlist, temperature),
                          otas(folder, header, netlist, supply),
                          comparator(folder, header, netlist, supply),
                          dacs(folder, header, netlist, supply)):
