@@ -153,7 +153,7 @@ def check_range(values, ranges):
 
 
 def both_sides(found, element, unit):
-    """Mean of the two sides, which must agree, because the model has one value a side."""
+    """Mean of the two sides, which must agree, because the model takes one value for both."""
     plus, minus = found[f"{element}_p_{unit}"], found[f"{element}_n_{unit}"]
     if plus <= 0 or minus <= 0:
         raise BlockError(f"{element} reads {plus:.6g} and {minus:.6g}")

@@ -1,7 +1,5 @@
-import contextlib
 import math
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -19,8 +17,9 @@ CASES = os.path.join(ROOT, "tests", "cases", "blocks")
 PERIOD = blocks.PERIOD
 BOLTZMANN = 1.380649e-23
 
-PASSIVES = ["rin_ohm", "rd1_ohm", "r2_ohm", "rd2_ohm", "rarm_ohm", "rshunt_ohm",
-            "c1_plate_f", "c2_plate_f"]
+PASSIVES = [f"{element}_{side}_{unit}" for element, unit in (("rin", "ohm"), ("rd1", "ohm"), ("r2", "ohm"),
+                                                              ("rd2", "ohm"), ("c1", "f"), ("c2", "f"))
+            for side in "pn"] + ["t_transfer_ohm", "t_load_ohm"]
 
 
 def read_case(name):
@@ -46,29 +45,30 @@ def write_raw(path, vectors, points):
 class Figures(unittest.TestCase):
     def test_known_output(self):
         found = blocks.parse_figures(read_case("passives.log"), PASSIVES)
-        self.assertEqual(found["rin_ohm"], 399368)
-        self.assertEqual(found["rd2_ohm"], 728843)
-        self.assertAlmostEqual(found["c1_plate_f"], 1.95063e-12, delta=1e-18)
+        self.assertEqual(found["rin_p_ohm"], 399368)
+        self.assertEqual(found["rd2_n_ohm"], 775048)
+        self.assertEqual(found["t_transfer_ohm"], 48.4394e6)
+        self.assertAlmostEqual(found["c1_p_f"], 7.8025e-12, delta=1e-18)
 
     def test_missing_figure_fails(self):
-        text = read_case("passives.log").replace("rd1_ohm = 279567\n", "")
-        with self.assertRaisesRegex(BlockError, "no figure for rd1_ohm"):
+        text = read_case("passives.log").replace("rd1_p_ohm = 278323\n", "")
+        with self.assertRaisesRegex(BlockError, "no figure for rd1_p_ohm"):
             blocks.parse_figures(text, PASSIVES)
 
     def test_garbled_line_fails(self):
-        for garbled in ("rd1_ohm = 2795x67", "rd1_ohm = ", "rd1_ohm = 279567 ohm"):
-            text = read_case("passives.log").replace("rd1_ohm = 279567", garbled)
-            with self.assertRaisesRegex(BlockError, "rd1_ohm has no number"):
+        for garbled in ("rd1_p_ohm = 2783x23", "rd1_p_ohm = ", "rd1_p_ohm = 278323 ohm"):
+            text = read_case("passives.log").replace("rd1_p_ohm = 278323", garbled)
+            with self.assertRaisesRegex(BlockError, "rd1_p_ohm has no number"):
                 blocks.parse_figures(text, PASSIVES)
 
     def test_nan_fails(self):
         for value in ("nan", "-nan", "inf"):
-            text = read_case("passives.log").replace("rd1_ohm = 279567", f"rd1_ohm = {value}")
-            with self.assertRaisesRegex(BlockError, "rd1_ohm is"):
+            text = read_case("passives.log").replace("rd1_p_ohm = 278323", f"rd1_p_ohm = {value}")
+            with self.assertRaisesRegex(BlockError, "rd1_p_ohm is"):
                 blocks.parse_figures(text, PASSIVES)
 
     def test_figure_printed_twice_fails(self):
-        text = read_case("passives.log") + "rin_ohm = 1\n"
+        text = read_case("passives.log") + "rin_p_ohm = 1\n"
         with self.assertRaisesRegex(BlockError, "printed twice"):
             blocks.parse_figures(text, PASSIVES)
 
@@ -79,77 +79,74 @@ class Figures(unittest.TestCase):
                 blocks.check_log(read_case("passives.log") + line + "\n", "passives")
 
 
-class Plausibility(unittest.TestCase):
-    def setUp(self):
-        self.shapes = blocks.loop_geometry()
-        self.ranges = blocks.passive_ranges(self.shapes)
+def t_network_ports(arm, shunt):
+    """Transfer and load of a T network with equal arms, from nodal analysis of both sides."""
+    # nodes resp, resn, sp, sn driven; tp and tn inside
+    nodes = ["resp", "resn", "sp", "sn", "tp", "tn"]
+    index = {name: k for k, name in enumerate(nodes)}
+    conductance = np.zeros((6, 6))
+    for a, b, resistance in (("resp", "tp", arm), ("tp", "sn", arm), ("resn", "tn", arm),
+                             ("tn", "sp", arm), ("tp", "tn", shunt)):
+        x, y = index[a], index[b]
+        conductance[x, x] += 1 / resistance
+        conductance[y, y] += 1 / resistance
+        conductance[x, y] -= 1 / resistance
+        conductance[y, x] -= 1 / resistance
 
-    def test_measured_values_pass(self):
-        found = blocks.parse_figures(read_case("passives.log"), PASSIVES)
-        values = {name: found[name] for name in PASSIVES if name.endswith("_ohm")}
-        values["c1_f"] = 4 * found["c1_plate_f"]
-        values["c2_f"] = 4 * found["c2_plate_f"]
-        blocks.check_range(values, self.ranges)
+    def into_network(driven):
+        voltage = np.zeros(6)
+        voltage[:4] = driven
+        voltage[4:] = np.linalg.solve(conductance[4:, 4:], -conductance[4:, :4] @ voltage[:4])
+        return conductance @ voltage
 
-    def test_implausible_value_fails(self):
-        low, high = self.ranges["rd1_ohm"]
-        for value in (140e3, 560e3):
-            self.assertFalse(low <= value <= high)
-            with self.assertRaisesRegex(BlockError, "rd1_ohm"):
-                blocks.check_range({"rd1_ohm": value}, {"rd1_ohm": (low, high)})
-
-
-@contextlib.contextmanager
-def edited_integrators(name, edit):
-    """The loop geometry read from copies of the integrators, one of them edited."""
-    with tempfile.TemporaryDirectory() as folder:
-        for integrator in ("integrator1.spice", "integrator2.spice"):
-            shutil.copy(os.path.join(blocks.NETLIST, integrator), folder)
-        path = os.path.join(folder, name)
-        with open(path) as handle:
-            text = edit(handle.read())
-        with open(path, "w") as handle:
-            handle.write(text)
-        saved, blocks.NETLIST = blocks.NETLIST, folder
-        try:
-            yield
-        finally:
-            blocks.NETLIST = saved
+    # current that a held node takes from the network is minus what flows into the network
+    across = into_network([0.5, -0.5, 0, 0])
+    transfer = 1 / (-across[index["sn"]] + across[index["sp"]])
+    load = into_network([0, 0, -0.5, 0.5])
+    return transfer, 1 / (load[index["sn"]] - load[index["sp"]])
 
 
-class Geometry(unittest.TestCase):
-    def test_read_from_the_netlists(self):
-        shapes = blocks.loop_geometry()
-        self.assertEqual(shapes["rd2"], (0.35, 778.02, 1))
-        self.assertEqual(shapes["rshunt"], (0.35, 42.18, 1))
-        self.assertEqual(shapes["c1"], (31.08, 31.08, 4))
-        self.assertEqual(shapes["c2"], (24.85, 24.85, 4))
+class TNetwork(unittest.TestCase):
+    def test_design_values(self):
+        transfer, load = t_network_ports(1e6, 43e3)
+        self.assertAlmostEqual(transfer / 48.51e6, 1, delta=0.001)
+        self.assertAlmostEqual(load / 1.021e6, 1, delta=0.001)
+        arm, shunt = blocks.t_network(transfer, load)
+        self.assertAlmostEqual(arm / 1e6, 1, delta=1e-9)
+        self.assertAlmostEqual(shunt / 43e3, 1, delta=1e-9)
 
-    def test_changed_rd2_reaches_the_parameters(self):
-        with edited_integrators("integrator2.spice", lambda text: text.replace("l=778.02", "l=651.2")):
-            shapes = blocks.loop_geometry()
-        self.assertEqual(shapes["rd2"], (0.35, 651.2, 1))
-        self.assertEqual(blocks.geometry_params(shapes)["rd2_l"], 651.2)
+    def test_other_values(self):
+        for arm, shunt in ((0.5e6, 100e3), (2e6, 10e3), (1.2e6, 1.2e6)):
+            found = blocks.t_network(*t_network_ports(arm, shunt))
+            self.assertAlmostEqual(found[0] / arm, 1, delta=1e-9)
+            self.assertAlmostEqual(found[1] / shunt, 1, delta=1e-9)
 
-    def test_sides_that_differ_fail(self):
-        def edit(text):
-            return text.replace("xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=778.02",
-                                "xrdn dacn sp vss sky130_fd_pr__res_high_po w=0.35 l=700")
-        with edited_integrators("integrator2.spice", edit):
-            with self.assertRaisesRegex(BlockError, "differ"):
-                blocks.loop_geometry()
+    def test_swapped_figures_fail(self):
+        transfer, load = t_network_ports(1e6, 43e3)
+        with self.assertRaisesRegex(BlockError, "no shunt"):
+            blocks.t_network(load, transfer)
 
-    def test_capacitor_sides_that_differ_fail(self):
-        def edit(text):
-            return "".join(line + "\n" for line in text.splitlines() if not line.startswith("xc1n4 "))
-        with edited_integrators("integrator1.spice", edit):
-            with self.assertRaisesRegex(BlockError, "plates of c1"):
-                blocks.loop_geometry()
+    def test_garbled_figures_fail(self):
+        transfer, load = t_network_ports(1e6, 43e3)
+        for pair in ((-transfer, load), (transfer, -load), (0, load), (transfer, float("nan")),
+                     (float("inf"), load)):
+            with self.assertRaises(BlockError):
+                blocks.t_network(*pair)
 
-    def test_multiplier_fails(self):
-        with edited_integrators("integrator1.spice", lambda text: text.replace("l=278.77 $", "l=278.77 m=2 $")):
-            with self.assertRaisesRegex(BlockError, "other than w and l"):
-                blocks.loop_geometry()
+
+class Sides(unittest.TestCase):
+    def test_mean_of_the_sides(self):
+        found = {"rin_p_ohm": 400e3, "rin_n_ohm": 402e3}
+        self.assertEqual(blocks.both_sides(found, "rin", "ohm"), 401e3)
+
+    def test_sides_that_differ_fail_in_both_orders(self):
+        for plus, minus in ((7.8e-12, 5.85e-12), (5.85e-12, 7.8e-12)):
+            with self.assertRaisesRegex(BlockError, "differs between the sides"):
+                blocks.both_sides({"c1_p_f": plus, "c1_n_f": minus}, "c1", "f")
+
+    def test_negative_side_fails(self):
+        with self.assertRaisesRegex(BlockError, "rd1 reads"):
+            blocks.both_sides({"rd1_p_ohm": -278e3, "rd1_n_ohm": -278e3}, "rd1", "ohm")
 
     def test_header_settings(self):
         self.assertEqual(blocks.header_settings(os.path.join(CASES, "header_tt.spice")), (27.0, 1.0))
@@ -373,26 +370,67 @@ class NgspiceError(unittest.TestCase):
             blocks.MODEL = saved
 
 
-class ResistorNoise(unittest.TestCase):
-    """A lone 400k res_high_po at 27 C, simulated: its open-circuit noise is 4kTR."""
+def write_networks(folder, edit):
+    """A cell netlist in folder holding both networks, the first one edited."""
+    texts = []
+    for name in ("integrator1_rc.spice", "integrator2_rc.spice"):
+        with open(os.path.join(ROOT, "netlist", name)) as handle:
+            texts.append(handle.read())
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        handle.write(edit(texts[0]) + texts[1])
+    return path
 
-    def test_lone_resistor(self):
+
+class Passives(unittest.TestCase):
+    """Both networks at 27 C, simulated: the design values come back from the ports."""
+
+    def run_passives(self, edit=lambda text: text):
         pdk = os.environ.get("PDK_ROOT")
         self.assertTrue(pdk, "PDK_ROOT is not set")
         with tempfile.TemporaryDirectory() as folder:
             header = os.path.join(folder, "header.spice")
             with open(header, "w") as handle:
                 handle.write(read_case("header_tt.spice").replace("$PDK_ROOT", pdk))
-            params = blocks.geometry_params(blocks.loop_geometry())
             started = time.monotonic()
-            output, _ = blocks.run_deck(folder, "resistor_noise", params, header,
-                                        os.path.join(CASES, "no_cells.spice"))
+            values, _ = blocks.passives(folder, header, write_networks(folder, edit), 27.0)
             self.assertLess(time.monotonic() - started, 30)
-        found = blocks.parse_figures(output, ["lone_noise_v_rthz", "rin_noise_a_rthz"])
-        thermal = math.sqrt(4 * BOLTZMANN * 300.15 * 400e3)
-        self.assertAlmostEqual(thermal, 81.4e-9, delta=0.1e-9)
-        self.assertAlmostEqual(found["lone_noise_v_rthz"] / thermal, 1, delta=0.05)
-        self.assertAlmostEqual(found["rin_noise_a_rthz"] / (thermal / 400e3), 1, delta=0.05)
+        return values
+
+    def test_design_values(self):
+        values = self.run_passives()
+        for name, design in (("rin_ohm", 400e3), ("rd1_ohm", 278.5e3), ("r2_ohm", 400e3), ("rd2_ohm", 775e3),
+                             ("rarm_ohm", 1e6), ("rshunt_ohm", 43e3), ("c1_f", 7.8e-12), ("c2_f", 5e-12)):
+            self.assertAlmostEqual(values[name] / design, 1, delta=0.005, msg=name)
+        thermal = math.sqrt(4 * BOLTZMANN * 300.15 / 400e3)
+        self.assertAlmostEqual(thermal, 203.6e-15, delta=0.1e-15)
+        self.assertAlmostEqual(values["rin_noise_a_rthz"] / thermal, 1, delta=0.005)
+        for index in (1, 2):
+            self.assertAlmostEqual(values[f"net{index}_noise_ratio"], 1, delta=0.001)
+
+    def test_changed_shunt_reaches_the_figures(self):
+        values = self.run_passives(lambda text: text.replace("l=42.18", "l=60"))
+        self.assertAlmostEqual(values["rshunt_ohm"] / 60.5e3, 1, delta=0.01)
+        self.assertAlmostEqual(values["rarm_ohm"] / 1e6, 1, delta=0.005)
+
+    def test_plate_left_out_on_one_side_fails(self):
+        def edit(text):
+            return "".join(line + "\n" for line in text.splitlines() if not line.startswith("xc1n4 "))
+        with self.assertRaisesRegex(BlockError, "c1 differs between the sides"):
+            self.run_passives(edit)
+
+    def test_implausible_value_fails(self):
+        with self.assertRaisesRegex(BlockError, "rd1_ohm"):
+            self.run_passives(lambda text: text.replace("l=278.77", "l=2787.7"))
+
+    def test_noiseless_input_resistors_fail(self):
+        def edit(text):
+            for side, node in (("p", "inp sn"), ("n", "inn sp")):
+                text = text.replace(f"xrin{side} {node} vss sky130_fd_pr__res_high_po w=0.35 l=400.43",
+                                    f"rrin{side} {node} 399368 noisy=0")
+            return text
+        with self.assertRaisesRegex(BlockError, "network 1 makes"):
+            self.run_passives(edit)
 
 
 if __name__ == "__main__":

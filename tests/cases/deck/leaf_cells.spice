@@ -11,3 +11,7 @@
 .ends rto_dac
 .subckt level_shifter vdd vdig vss in inb out
 .ends level_shifter
+.subckt integrator1_rc vss inp inn dacp dacn resp resn sp sn outp outn
+.ends integrator1_rc
+.subckt integrator2_rc vss inp inn dacp dacn sp sn outp outn
+.ends integrator2_rc
