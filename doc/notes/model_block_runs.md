@@ -23,16 +23,71 @@ or a subcircuit defined twice stops the run. The same function composes `bench/s
 
 | Deck | Circuit | Parameters |
 |---|---|---|
-| `passives.sp` | each loop resistor with 0.1 V across it around vicm, one plate of each integrating capacitor at 100 kHz | `rin_ohm`, `rd1_ohm`, `r2_ohm`, `rd2_ohm`, `rarm_ohm` (one T-network arm), `rshunt_ohm`, `c1_f`, `c2_f` |
-| `resistor_noise.sp` | the same resistors into a 0 V sense, `.noise` at 1 kHz, and a lone 400k open at one end | `rin_noise_a_rthz` and the like, `lone_noise_v_rthz` |
+| `passives.sp` | integrator1_rc and integrator2_rc driven at their ports, DC for the resistors and the T network, 100 kHz for the capacitors | `rin_ohm`, `rd1_ohm`, `r2_ohm`, `rd2_ohm`, `rarm_ohm` (one T-network arm), `rshunt_ohm`, `c1_f`, `c2_f`, and from them `rin_noise_a_rthz` and the like |
+| `resistor_noise.sp` | each network with every port at 0 V, `.noise` and AC at 1 kHz into its held summing node | the network's noise against 4kT times its conductance there (`net1_noise_ratio`, `net2_noise_ratio`) |
 | `ota_integrator.sp` | integrator1 loaded by integrator2's input resistors, integrator2 loaded by the T-network arms and the comparator's input pair, both fed through 1k and with their DAC resistors driven through 2k as while phi is high | `ota1_a0`, `ota1_ugb_hz`, `ota1_out_high_v`, `ota1_out_low_v`, `ota1_noise_v_rthz`, `ota1_noise_1khz_v_rthz`, and the same for ota2 |
 | `comparator_delay.sp` | comparator with +1 mV and -1 mV in turn through 1k, q and qb loaded by both DACs, the bit lines' 10 fF and the level shifter's 5 fF | `comparator_delay_s` |
 | `dac_pulse.sp` | comparator, both DACs, each into its own integrator loaded as in the modulator, bits 1 0 0 1 1 0 1 0 0 at zero input | `dac1_q11_c`, `dac1_q10_c`, `dac1_q00_c`, `dac1_q01_c`, `dac1_vs11_v`, `dac1_vs00_v`, and the same for dac2 |
 
-The passives and resistor-noise decks take w and l of every loop resistor, the size of the
-capacitor plates and their number from the instance lines of the two integrators' netlists, so a
-new Rd2 there reaches the model without another edit. Every instance of one element must be drawn
-alike (both sides, all four T-network arms), or the run stops.
+## The networks at their ports
+
+The integrators' passives are leaf cells of their own, integrator1_rc (Rin, Rd1, C1 and the T
+network) and integrator2_rc (R2, Rd2 and C2), and integrator1 and integrator2 are levels above
+that put ota1 or ota2 beside them. The passives run instances both cells through signoff's cell
+netlist and reads nothing from their instance lines, so it sees whatever signoff simulates for
+them, a schematic today and an extraction once they are drawn. Every port that a measurement
+does not use sits at 0 V, and the summing nodes are held by 0 V sources whose currents are read.
+
+- **Rin, Rd1, R2 and Rd2.** 1 V at the input or DAC port of both sides, and each value is 1 V
+  over the current that reaches its held summing node. Resistors and the T network carry no
+  other current, because all their other ends sit at 0 V too.
+- **T network.** It is measured as a differential two-port, because driving resp alone lets the
+  shunt's common-mode path take most of the current (about 3.8 MΩ instead of 48.5 MΩ). With resp
+  and resn at ±0.5 V and both summing nodes held, the transfer resistance is the 1 V difference
+  over the difference of the two summing-node currents (48.44 MΩ at tt). With sn and sp at
+  ±0.5 V and resp and resn at 0 V, the load is the 1 V difference over the difference of the
+  currents drawn (1.0195 MΩ at tt). The input and DAC ports are left open in that second run, so
+  that only the T network loads the summing nodes. With equal arms a and half the shunt h, the
+  transfer is 2a + a²/h and the load a + ah/(a + h), so a is the transfer and the load in
+  parallel, and h follows from the load. A figure that is not positive, or a load that leaves no
+  positive shunt (for example the two figures swapped), stops the run.
+- **C1 and C2.** 1 V of AC at 100 kHz on both outputs, and each value is the current at the held
+  summing node over ωV. The outputs' own loads to vss (the wire estimate today, the bottom plates
+  once drawn) do not reach that current, and no resistor carries any AC current, because both its
+  ends are held.
+
+Each element is measured on both sides, and the run stops when the two differ by more than 1 %,
+because the model takes one value for both. The model gets their mean.
+
+The noise figures are the thermal current of each measured value, sqrt(4kT/R) at the corner's
+temperature. The earlier run read them from `.noise` on each resistor alone, and they were 4kT/R
+within a few parts per million at every corner (CI on commit a5917cd), so the two are the same.
+Because the model now takes them from the values, `resistor_noise.sp` checks that the networks
+make that noise at their ports. Each network's short-circuit noise current at its summing node
+(every other port at 0 V) must lie within 2 % of the thermal noise of its own conductance there,
+measured in the same deck. It reads 1.0000 at every corner in the model bench runs of commit
+61a5478 (`net1_noise_ratio` and `net2_noise_ratio` in each run's `figures.json`). A network whose resistors make no
+noise fails this, as the unit test with noiseless input resistors shows.
+
+At every corner the port run reads every value of the instance-length run of CI on commit
+a5917cd to within 5 parts per million:
+
+| Parameter | Instance lengths (a5917cd) tt / ss_cold / ff_hot | At the ports (61a5478) tt / ss_cold / ff_hot |
+|---|---|---|
+| Rin and R2, Ω | 399,368 / 434,206 / 360,742 | 399,368 / 434,206 / 360,742 |
+| Rd1, Ω | 278,323 / 302,605 / 251,403 | 278,323 / 302,605 / 251,403 |
+| Rd2, Ω | 775,048 / 842,649 / 700,093 | 775,048 / 842,649 / 700,093 |
+| T-network arm, Ω | 998,443 / 1,085,530 / 901,884 | 998,447 / 1,085,530 / 901,884 |
+| T-network shunt, Ω | 42,930 / 46,683 / 38,772.9 | 42,930.3 / 46,683.3 / 38,772.8 |
+| C1, pF | 7.80252 / 8.7528 / 6.90204 | 7.8025 / 8.7528 / 6.90204 |
+| C2, pF | 5.00000 / 5.61744 / 4.41624 | 5.00000 / 5.61745 / 4.41624 |
+
+The port figures come from the model bench run on commit 61a5478 at each corner
+(`signoff sim -j 1 --out build/model-CORNER signoff/rto_sdm.toml model --corner CORNER`). The
+resistors hold 1 V here against 0.1 V before, and res_high_po reads the same to the last printed
+digit, so its voltage coefficient does not show at this drive. The arm and shunt differ in the
+sixth digit because they are solved from two figures printed to six digits, and C1 at tt because
+the earlier run printed one plate to six digits and multiplied it by four.
 
 A few figures need a word on how they are taken.
 
@@ -58,12 +113,11 @@ A few figures need a word on how they are taken.
   the mean power from 20 Hz to 10 kHz. A scratch deck at tt (not committed) ran ota1 alone with
   its inputs from an ideal source and gave 451, 48.2 and 28.9 nV/√Hz at 10 Hz, 1 kHz and 10 kHz,
   the same as the figures from the integrator to 0.3 %.
-- **Resistor noise.** Each resistor's short-circuit noise current is read through a 0 V source
-  and a 1 V/A transresistance. At 1 kHz it is 4kT/R within 0.1 % at every corner. The same deck
-  run at 20 Hz at tt (a scratch copy) gives the same densities, so the resistors' noise is white
-  in the band. The lone
-  400k res_high_po reads 81.4 nV/√Hz at 27 C (the tt run, and the unit test
-  `test_lone_resistor`, which simulates it at tt).
+- **Network noise.** Each network's short-circuit noise current at its summing node is read
+  through the 0 V source that holds it and a 1 V/A transresistance, and the same source carries
+  the AC drive that gives the conductance there. When each resistor was still run alone, its
+  noise at 20 Hz at tt (a scratch copy) was the same as at 1 kHz, so the resistors' noise is
+  white in the band.
 - **Comparator delay.** From clk rising through vdd/2 to the later of q and qb crossing vdd/2, in
   the three decisions (+1 mV, -1 mV, +1 mV) that follow a first one from the operating point,
   worst of them.
@@ -130,6 +184,9 @@ where `build/blocks.toml` includes `signoff/rto_sdm.toml` and adds one bench, `b
 | DAC1 summing node, 1 after 1, peak, mV | `dac1_vs11_peak_v` | 31.5 | 32.3 | 32.6 |
 | DAC2 summing node, 1 after 1, peak, mV | `dac2_vs11_peak_v` | -24.5 | -26.5 | -24.5 |
 
+That run read the loop resistors by their instance lengths and ran the lone 400k resistor, which
+the port measurement has since replaced.
+
 During a pulse the first summing node settles to about 8.4 mV of difference at tt (4.2 mV a side,
 9.0 mV at ss_cold), after a peak of about 32 mV in the first 40 ns while ota1 takes up the DAC's
 current step. The model's fit of the effective reference should see both.
@@ -145,10 +202,9 @@ missing, garbled, printed twice or not finite, and when a value leaves its wide 
 
 | Parameter | Range |
 |---|---|
-| resistors | 0.6 to 1.6 times 349 Ω a square plus 700 Ω of heads |
-| capacitors | 0.6 to 1.6 times 2 fF/µm² |
-| resistor noise | 0.9 to 1.5 times the thermal current at the measured R and the corner's temperature |
-| lone 400k | 60 to 110 nV/√Hz |
+| resistors and capacitors | the model's own plausibility bounds (Rin and R2 250 to 600 kΩ, Rd1 150 to 450 kΩ, Rd2 0.3 to 1.5 MΩ, arm 0.6 to 1.5 MΩ, shunt 20 to 70 kΩ, C1 5 to 11 pF, C2 3 to 7 pF) |
+| the two sides of an element | within 1 % of each other |
+| network noise at a summing node | within 2 % of the thermal noise of its conductance there |
 | A0 | 3 to 100,000 |
 | unity-gain frequency | 0.1 to 50 MHz |
 | OTA noise | 5 nV/√Hz to 2 µV/√Hz |
@@ -157,5 +213,5 @@ missing, garbled, printed twice or not finite, and when a value leaves its wide 
 | pulse charge | 50 fC to 5 pC, with the sign of its bit |
 | summing node | within ±0.1 V |
 
-It also stops when the comparator latches a wrong bit, when an output is still moving at the end
+It also stops when the T network's two figures leave no positive shunt, when the comparator latches a wrong bit, when an output is still moving at the end
 of its step, and when the devices' noise does not add up to ngspice's total within 1 %.

@@ -22,5 +22,23 @@ entry `c1_plate` on the `sndr` row). It makes the first integrator a third faste
 moves the loop's noise-transfer zeros and its stability margin at the fast-RC corner, where
 RC is already 20 % low.
 
-The fault patches the integrator1 netlist, which is still schematic. Once the integrator
-networks are drawn, it must move into their layout script.
+## Where the fault is planted
+
+The fault must reach what the `sndr` row simulates. C1 now sits in the leaf cell integrator1_rc
+(`netlist/integrator1_rc.spice`), which `signoff/rto_sdm.toml` lists but gives no layout key, so
+the model's block runs take the cell's schematic, and the patch leaves out `xc1p4` and `xc1n4`
+there. Once integrator1_rc is drawn and gets its layout key in `signoff/rto_sdm.toml`, signoff
+simulates the extraction in its place and a netlist patch no longer reaches any row. The fault
+then moves into integrator1_rc's layout script, with one plate a side left out of the drawing and
+`make layout` as its build line. A drawn cell that stays schematic in `signoff/rto_sdm.toml`
+(because it breaks the run-time ceiling) keeps the netlist patch.
+
+| integrator1_rc in `signoff/rto_sdm.toml` | The patch changes | Build line |
+|---|---|---|
+| listed, no layout key | `netlist/integrator1_rc.spice` | none |
+| listed with its layout key | integrator1_rc's layout script | `make layout` |
+
+The remade patch was applied to a scratch worktree of commit 3fd0971, and the model bench run
+there at ff_hot (`signoff sim -j 1 --out build/model-ff_hot signoff/rto_sdm.toml model --corner
+ff_hot`) measured C1 at 5.177 pF on both sides at its ports and gave 66.57 dB, below the 68 dB
+row. The unpatched commit gives 6.902 pF and 71.32 dB there.
