@@ -88,6 +88,11 @@ resistors hold 1 V here against 0.1 V before, and res_high_po reads the same to 
 digit, so its voltage coefficient does not show at this drive. The arm and shunt differ in the
 sixth digit because they are solved from two figures printed to six digits, and C1 at tt because
 the earlier run printed one plate to six digits and multiplied it by four.
+With these figures the model, fed the same OTA, comparator and DAC figures, gives the same SNDR
+at ss_cold and ff_hot and 1.4 dB less at tt, where its single record flips at a step in C1
+(design note on the model's SNDR at tt after the port measurement). The agreement bench gives
+0.0061, 0.0000 and 0.0122 % FS at tt, ss_cold and ff_hot on commit 1c0ccd6, the same as CI on
+commit a5917cd, with the same transistor and model means.
 
 A few figures need a word on how they are taken.
 
