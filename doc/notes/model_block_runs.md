@@ -60,14 +60,14 @@ Each element is measured on both sides, and the run stops when the two differ by
 because the model takes one value for both. The model gets their mean.
 
 The noise figures are the thermal current of each measured value, sqrt(4kT/R) at the corner's
-temperature. The earlier run read them from `.noise` on each resistor alone, and they were 4kT/R
-within a few parts per million at every corner (CI on commit a5917cd), so the two are the same.
+temperature. The earlier run read them from `.noise` on each resistor alone, and they were that
+current within a few parts per million at every corner (CI on commit a5917cd), so the two are the same.
 Because the model now takes them from the values, `resistor_noise.sp` checks that the networks
 make that noise at their ports. Each network's short-circuit noise current at its summing node
 (every other port at 0 V) must lie within 2 % of the thermal noise of its own conductance there,
 measured in the same deck. It reads 1.0000 at every corner in the model bench runs of commit
-61a5478 (`net1_noise_ratio` and `net2_noise_ratio` in each run's `figures.json`). A network whose resistors make no
-noise fails this, as the unit test with noiseless input resistors shows.
+61a5478 (`net1_noise_ratio` and `net2_noise_ratio` in each run's `figures.json`). A network
+whose resistors make no noise fails this, as the unit test with noiseless input resistors shows.
 
 At every corner the port run reads every value of the instance-length run of CI on commit
 a5917cd to within 5 parts per million:
@@ -79,20 +79,21 @@ a5917cd to within 5 parts per million:
 | Rd2, Ω | 775,048 / 842,649 / 700,093 | 775,048 / 842,649 / 700,093 |
 | T-network arm, Ω | 998,443 / 1,085,530 / 901,884 | 998,447 / 1,085,530 / 901,884 |
 | T-network shunt, Ω | 42,930 / 46,683 / 38,772.9 | 42,930.3 / 46,683.3 / 38,772.8 |
-| C1, pF | 7.80252 / 8.7528 / 6.90204 | 7.8025 / 8.7528 / 6.90204 |
+| C1, pF | 7.80252 / 8.75280 / 6.90204 | 7.80250 / 8.75280 / 6.90204 |
 | C2, pF | 5.00000 / 5.61744 / 4.41624 | 5.00000 / 5.61745 / 4.41624 |
 
 The port figures come from the model bench run on commit 61a5478 at each corner
 (`signoff sim -j 1 --out build/model-CORNER signoff/rto_sdm.toml model --corner CORNER`). The
 resistors hold 1 V here against 0.1 V before, and res_high_po reads the same to the last printed
 digit, so its voltage coefficient does not show at this drive. The arm and shunt differ in the
-sixth digit because they are solved from two figures printed to six digits, and C1 at tt because
-the earlier run printed one plate to six digits and multiplied it by four.
+sixth digit because they are solved from two figures printed to six digits, and C1 and C2 in
+the last digit because the earlier run printed one plate to six digits and multiplied it by four.
+
 With these figures the model, fed the same OTA, comparator and DAC figures, gives the same SNDR
 at ss_cold and ff_hot and 1.4 dB less at tt, where its single record flips at a step in C1
 (design note on the model's SNDR at tt after the port measurement). The agreement bench gives
-0.0061, 0.0000 and 0.0122 % FS at tt, ss_cold and ff_hot on commit 1c0ccd6, the same as CI on
-commit a5917cd, with the same transistor and model means.
+0.0061, 0.0000 and 0.0122 % FS at tt, ss_cold and ff_hot with the circuit and model of commit
+61a5478, the same as CI on commit a5917cd, with the same transistor and model means.
 
 A few figures need a word on how they are taken.
 
