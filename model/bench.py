@@ -1,4 +1,4 @@
-"""Model bench: block runs at the corner, then SNDR at -6 dBFS in 10 kHz."""
+"""Model bench: block runs at the corner, then SNDR at -6 dBFS in 10 kHz and in 5 kHz."""
 
 import json
 import os
@@ -13,6 +13,7 @@ from model.spectrum import SpectrumError, sine, sndr, tone
 
 CYCLES = 65536
 BAND_HZ = 10e3
+NARROW_BAND_HZ = 5e3
 TONE_HZ = 2.5e3
 LEVEL_DBFS = -6.0
 SEED = 1
@@ -43,11 +44,14 @@ def sndr_run(p, level_dbfs=LEVEL_DBFS, noise=True, seed=SEED, cycles=CYCLES):
     sample_rate = 1 / PERIOD
     bin_index, _ = tone(cycles, TONE_HZ, sample_rate)
     band_bins = int(BAND_HZ * cycles / sample_rate)
+    narrow_bins = int(NARROW_BAND_HZ * cycles / sample_rate)
     amplitude = 10 ** (level_dbfs / 20)
     result = simulate(p, sine(cycles, bin_index, amplitude), seed=seed, noise=noise)
     bits = 2.0 * result["bits"] - 1
     signal, noise_power, ratio = sndr(bits, bin_index, band_bins)
-    return {"sndr_db": ratio, "signal": signal, "noise": noise_power, "bits": result["bits"],
+    narrow = sndr(bits, bin_index, narrow_bins)[2]
+    return {"sndr_db": ratio, "sndr_5khz_db": narrow, "signal": signal, "noise": noise_power,
+            "bits": result["bits"],
             "peak_v1": result["peak_v1"], "peak_v2": result["peak_v2"], "bin": bin_index}
 
 
@@ -76,6 +80,7 @@ def main():
     print(f"peak_v1_v = {noisy['peak_v1']:.4f}")
     print(f"peak_v2_v = {noisy['peak_v2']:.4f}")
     print(f"sndr_db = {noisy['sndr_db']:.2f}")
+    print(f"sndr_5khz_db = {noisy['sndr_5khz_db']:.2f}")
     return 0
 
 
