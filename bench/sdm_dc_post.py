@@ -67,7 +67,7 @@ def window_mean(columns, edges, supply, target_cm):
 
 
 VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
-WORD_BITS = [f"word{i}" for i in range(18, -1, -1)]
+WORD_BITS = [f"word{i}" for i in range(21, -1, -1)]
 EVENT_NODES = ["clk_dig_in", "reset_in", "valid_out"] + WORD_BITS
 
 

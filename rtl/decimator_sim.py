@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model.cic import RATIO, decimate
+from model.cic import RATIO, RATIOS, decimate
 
 SOURCES = ["rtl/decimator_tb.sv", "rtl/decimator.sv"]
 FIGURES = ("failures", "unknown_outputs")
@@ -25,43 +25,78 @@ SINE_AMPLITUDE = 0.5
 SINE_CYCLES = 37
 SINE_WORDS = 256
 ONES_WORDS = 160
+LONG_RATIO = max(RATIOS)
+RESET, POWER_DOWN = 0, 1
 
 
 class BenchError(Exception):
     pass
 
 
+class Segment:
+    """A bitstream decimated from its own reset (or power-down) at one ratio."""
+
+    def __init__(self, bits, ratio, entry=RESET):
+        self.bits = bits
+        self.ratio = ratio
+        self.entry = entry
+
+
+def sine_halves(parameters, ratio):
+    """The model's bits for a -6 dBFS sine at 2.9 kHz, cut in two halves of whole words"""
+    from model.loop import simulate
+
+    words = SINE_WORDS * RATIO // ratio
+    half = words // 2 * ratio + TAIL
+    time = np.arange(2 * half)
+    sine = SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_CYCLES * time / (words * ratio))
+    bits = simulate(parameters, sine, seed=1)["bits"]
+    return bits[:half], bits[half:]
+
+
 def segments():
-    """Bitstreams, each decimated from its own reset: DC, a sine cut by a reset, all ones."""
+    """Both ratios in turn, each changed under reset or pd, with a sine cut in two by pd and
+    an all-ones stretch at each ratio."""
     from model.loop import ideal_parameters, simulate
 
     parameters = ideal_parameters()
     dc = simulate(parameters, np.full(DC_WORDS * RATIO + TAIL, DC_INPUT), seed=1)["bits"]
+    long_dc = simulate(parameters, np.full(DC_WORDS // 2 * LONG_RATIO + TAIL, -DC_INPUT), seed=2)["bits"]
+    sine_first, sine_second = sine_halves(parameters, RATIO)
+    long_first, long_second = sine_halves(parameters, LONG_RATIO)
 
-    half = SINE_WORDS // 2 * RATIO + TAIL
-    time = np.arange(2 * half)
-    sine = SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_CYCLES * time / (SINE_WORDS * RATIO))
-    sine_bits = simulate(parameters, sine, seed=1)["bits"]
-
-    # A third integrator one bit short wraps within this stretch
+    # A third integrator one bit short wraps within these stretches
     ones = np.ones(ONES_WORDS * RATIO + TAIL, dtype=np.int64)
+    long_ones = np.ones(ONES_WORDS // 2 * LONG_RATIO + TAIL, dtype=np.int64)
 
-    return [dc, sine_bits[:half], sine_bits[half:], ones]
+    return [Segment(dc, RATIO),
+            Segment(sine_first, RATIO),
+            Segment(sine_second, RATIO, POWER_DOWN),
+            Segment(ones, RATIO),
+            Segment(long_dc, LONG_RATIO),
+            Segment(long_first, LONG_RATIO),
+            Segment(long_second, LONG_RATIO, POWER_DOWN),
+            Segment(long_ones, LONG_RATIO),
+            Segment(dc[:DC_WORDS // 4 * RATIO + TAIL], RATIO),
+            Segment(long_dc[:DC_WORDS // 8 * LONG_RATIO + TAIL], LONG_RATIO, POWER_DOWN),
+            Segment(sine_first, RATIO, POWER_DOWN)]
 
 
 def write_segments(folder, streams):
     """Memory files of each segment's bits and the model's words; returns the segment count."""
-    for index, bits in enumerate(streams):
-        words = decimate(bits)
+    for index, segment in enumerate(streams):
+        words = decimate(segment.bits, segment.ratio)
         if len(words) == 0:
             raise BenchError(f"segment {index} gives no word")
+        if segment.entry not in (RESET, POWER_DOWN):
+            raise BenchError(f"segment {index} enters by {segment.entry!r}")
         base = os.path.join(folder, f"segment{index}")
         with open(base + ".txt", "w") as handle:
-            handle.write(f"{len(bits)} {len(words)}\n")
+            handle.write(f"{len(segment.bits)} {len(words)} {segment.ratio} {segment.entry}\n")
         with open(base + "_bits.mem", "w") as handle:
-            handle.write("".join(f"{int(bit)}\n" for bit in bits))
+            handle.write("".join(f"{int(bit)}\n" for bit in segment.bits))
         with open(base + "_words.mem", "w") as handle:
-            handle.write("".join(f"{int(word):05x}\n" for word in words))
+            handle.write("".join(f"{int(word):06x}\n" for word in words))
     return len(streams)
 
 

@@ -34,7 +34,7 @@ def write_decimator_run(folder, words, reset_edge=60, edges=384, valid_after=Non
     if valid_after is None:
         valid_after = list(range(64, edges - reset_edge, 64))
     shown = dict(zip(valid_after, words))
-    names = ["clk_dig_in", "reset_in", "valid_out"] + [f"word{i}" for i in range(18, -1, -1)]
+    names = ["clk_dig_in", "reset_in", "valid_out"] + [f"word{i}" for i in range(21, -1, -1)]
     codes = {name: chr(33 + number) for number, name in enumerate(names)}
     events = []
     for n in range(edges):
@@ -47,7 +47,7 @@ def write_decimator_run(folder, words, reset_edge=60, edges=384, valid_after=Non
         if count in shown:
             events.append((edge + 1e-9, "valid_out", "1"))
             events.append((edge + period + 1e-9, "valid_out", "0"))
-            for i in range(19):
+            for i in range(22):
                 level = "x" if unknown_word else str((shown[count] >> i) & 1)
                 events.append((edge + 1e-9, f"word{i}", level))
     lines = ["$date today $end", "$version ngspice 45 $end", "$timescale 1 ps $end"]

@@ -78,6 +78,13 @@ class LastWord(unittest.TestCase):
             with self.assertRaises(MeasureError):
                 measure(folder)
 
+    def test_top_word_bit_counts(self):
+        # Bit 21 set lifts the word far above the ratio-64 full scale
+        with tempfile.TemporaryDirectory() as folder:
+            write_decimator_run(folder, [QUARTER] * 4 + [QUARTER + 2 ** 21])
+            with self.assertRaises(MeasureError):
+                measure(folder)
+
     def test_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write_decimator_run(folder, [QUARTER] * 5)
