@@ -20,7 +20,10 @@ set_input_delay -clock clk_dig -min 0 [get_ports {reset pd}]
 set_output_delay -clock clk_dig -max [expr {0.2 * $period}] [get_ports {word[*] valid}]
 set_output_delay -clock clk_dig -min 0 [get_ports {word[*] valid}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {bit_in reset pd}]
+# ratio128 is a static strap that may change only while the decimator is held in reset
+set_false_path -from [get_ports ratio128]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {bit_in reset pd ratio128}]
 set_load 0.01 [get_ports {word[*] valid}]
 
 set_timing_derate -early 0.95
