@@ -34,8 +34,8 @@ layout:
 	done
 
 # Pictures for the documents: the drawn cells side by side at one scale, ota1_core alone
-# (still shown in the README and datasheet), then the model at every corner, ota1's loop
-# gain and the DAC pulses at tt, plotted by model/plots.py
+# (still shown in the README and datasheet), then the model at every corner and its SNDR in
+# 5 kHz at tt, ota1's loop gain and the DAC pulses at tt, plotted by model/plots.py
 plots: layout
 	mkdir -p doc/plots
 	$(PYTHON_KLAYOUT) layout/plot_layout.py doc/plots/drawn_cells.png $(DRAWN_CELLS:%=build/layout/%.gds)

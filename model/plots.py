@@ -23,6 +23,7 @@ from bitstream import read_wrdata, rising_edges  # noqa: E402
 
 VCM = 0.45
 LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
+NARROW_LEVELS_DBFS = (-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0)
 SIZE = (5.0, 3.2)
 
 
@@ -36,14 +37,18 @@ def printed(folder, name):
     raise ValueError(f"{folder}/run.log has no {name}")
 
 
+def model_run(runs, corner):
+    with open(os.path.join(runs, "model", corner, "figures.json")) as handle:
+        figures = json.load(handle)["figures"]
+    return from_blocks(figures, VCM)
+
+
 def worst_model_run(runs):
     base = os.path.join(runs, "model")
     corners = sorted(os.listdir(base))
     scores = {corner: printed(os.path.join(base, corner), "sndr_db") for corner in corners}
     corner = min(scores, key=scores.get)
-    with open(os.path.join(base, corner, "figures.json")) as handle:
-        figures = json.load(handle)["figures"]
-    return corner, from_blocks(figures, VCM)
+    return corner, model_run(runs, corner)
 
 
 def spectrum_plot(p, corner, out):
@@ -75,6 +80,21 @@ def level_plot(p, corner, out):
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "model_sndr_level.png"), dpi=110)
+    plt.close(figure)
+
+
+def narrow_level_plot(p, corner, out):
+    """SNDR against level in the 5 kHz band that the decimator keeps at a ratio of 128."""
+    levels = np.array(NARROW_LEVELS_DBFS, dtype=float)
+    values = [sndr_run(p, level)["sndr_5khz_db"] for level in levels]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(levels, values, marker="o", markersize=3)
+    axes.set_xlabel("input level (dBFS)")
+    axes.set_ylabel("SNDR in 5 kHz (dB)")
+    axes.set_title(f"model at {corner}, ratio 128 (5 kHz band)", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "sndr_level_5khz.png"), dpi=110)
     plt.close(figure)
 
 
@@ -131,6 +151,7 @@ def main(argv):
     corner, p = worst_model_run(runs)
     spectrum_plot(p, corner, out)
     level_plot(p, corner, out)
+    narrow_level_plot(model_run(runs, "tt"), "tt", out)
     loop_gain_plot(os.path.join(runs, "ota1_loop", "tt"), out)
     pulse_plot(os.path.join(runs, "dac_isi", "tt"), out)
     return 0

@@ -8,9 +8,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from model import cic
 
 
-def register_level(bits, ratio=64):
+def register_level(bits, ratio=64, width=22):
     """The RTL's registers one clock edge at a time, as a second opinion on decimate."""
-    mask = (1 << 22) - 1
+    mask = (1 << width) - 1
     first = second = third = 0
     delays = [0, 0, 0]
     phase = 0
@@ -76,6 +76,12 @@ class Decimate(unittest.TestCase):
         self.assertEqual(list(cic.decimate(bits, ratio=128)), register_level(bits, 128))
         self.assertEqual(list(cic.decimate(np.ones(1400, dtype=int), ratio=128)),
                          register_level([1] * 1400, 128))
+
+    def test_ratio_64_words_as_with_19_bits(self):
+        bits = np.random.default_rng(5).integers(0, 2, 64 * 30 + 9)
+        self.assertEqual(list(cic.decimate(bits)), register_level(bits, 64, width=19))
+        ones = [1] * (64 * 12)
+        self.assertEqual(list(cic.decimate(ones)), register_level(ones, 64, width=19))
 
     def test_ratios_give_unequal_words(self):
         # Density rising from 1/8 to 7/8, so that no two full words agree

@@ -1,7 +1,7 @@
 # RTO delta-sigma modulator on SKY130: datasheet
 
 The IP turns a differential audio-band voltage into a 1-bit stream at 1.28 MHz and, through its
-decimator, into 19-bit words at 20 kHz. It is a second-order, fully differential continuous-time
+decimator, into 22-bit words at 20 kHz (10 kHz band) or 10 kHz (5 kHz band). It is a second-order, fully differential continuous-time
 delta-sigma modulator with two active-RC integrators and a return-to-open (RTO) resistive DAC,
 for a 10 kHz band (OSR 64). It runs from a 0.9 to 1.1 V supply over 0 to 70 C and draws about
 34 µA at 1.0 V, and 0.09 µA with pd high. Full scale is ±0.5 V differential.
@@ -9,8 +9,8 @@ for a 10 kHz band (OSR 64). It runs from a 0.9 to 1.1 V supply over 0 to 70 C an
 The RTO DAC drives its resistors from the references only while phi is high and leaves them
 floating for the rest of the period, so no switch ever has to conduct at mid-rail and every
 pulse starts from the same state whatever the previous bit was. The bit crosses to the digital
-supply vdig through a level shifter, and a sinc³ decimator of ratio 64 on vdig turns it into
-words.
+supply vdig through a level shifter, and a sinc³ decimator of ratio 64 or 128 on vdig turns it
+into words.
 
 ## Pins
 
@@ -35,13 +35,71 @@ Decimator (`rtl/decimator.sv`, module `decimator`, on vdig):
 | clk_dig | in | 1 | 1.28 MHz clock on vdig, in phase with clk |
 | reset | in | 1 | synchronous reset, active high |
 | pd | in | 1 | power-down, a synchronous clear like reset, active high |
+| ratio128 | in | 1 | decimation ratio, low for 64 and high for 128; static, changed only while reset is asserted |
 | bit_in | in | 1 | the modulator's bit, registered on the falling edge of clk_dig |
-| word | out | 19 | unsigned word, 0 to 2¹⁸ |
+| word | out | 22 | unsigned word, 0 to 2¹⁸ at ratio 64 and 0 to 2²¹ at ratio 128 |
 | valid | out | 1 | high for one clk_dig cycle after each new word |
 
-A word w stands for 2w/2¹⁸ - 1 of full scale, so a zero input gives 131072, +0.25 FS gives
-163840 and all ones give 262144. After reset, word n (from 0) comes out 64n + 64 rising edges
-later, and words 0 to 2 still hold the reset state.
+## Decimator
+
+The decimator is a sinc³ CIC filter. It takes the bit (0 or 1) on the falling edge of clk_dig,
+adds it up in three integrators on every rising edge, and on every 64th or 128th edge turns the
+last integrator into a word through three combs. Every register is 22 bits wide and wraps, which
+is exact because no word goes above 128³ = 2²¹. At ratio 64 the words are the same as those of
+the earlier 19-bit decimator.
+
+| ratio128 | Ratio | Band | Word rate | Word range | Input for word w | Zero input | +0.25 FS | Bits in a word | First full word |
+|---|---|---|---|---|---|---|---|---|---|
+| low | 64 | 10 kHz | 20 kHz | 0 to 2¹⁸ | 2w/2¹⁸ - 1 | 131072 | 163840 | 190 | word 3, on edge 256 (200 µs) |
+| high | 128 | 5 kHz | 10 kHz | 0 to 2²¹ | 2w/2²¹ - 1 | 1048576 | 1310720 | 382 | word 3, on edge 512 (400 µs) |
+
+All ones give the top of the range, 262144 at ratio 64 and 2097152 at ratio 128. We count
+clock edges from the last rising edge with reset asserted (edge 0), and the bit decided on
+edge 0 is the first one the integrators take. At ratio R, word n (from 0) comes out on edge
+R·n + R and depends on the bits decided from edge R·n - 2R - 1 to edge R·n + R - 4, so words 0
+to 2 still hold the reset state at either ratio. The model's CIC (`model/cic.py`) follows the
+registers exactly at both ratios, start-up words included.
+
+ratio128 is a strap. It must change only while reset is asserted, and the decimator loads it on
+every rising edge with reset or pd asserted and ignores it otherwise, so a change outside reset
+takes effect at the next reset or power-down. After a change the first word comes R edges
+after the release at the new ratio. The flow treats the pin as a false path.
+
+`decimator_sim` compares every word with the model's CIC at both ratios. It feeds the model's
+bitstreams at +0.3 FS and -0.3 FS, a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd,
+and all ones, each at both ratios. The ratio changes from 64 to 128 and back under reset and
+under pd, each time so late that the decimator sees the new value on the last held edge only,
+and every word must come on the edge that its ratio gives. `signoff sim signoff/rto_sdm.toml
+decimator_sim` on commit d1cb963 gave 0 failures and 0 unknown outputs. With the planted fault
+(the third integrator one bit short) applied to a copy of that commit, the same bench gave 497
+failures, 350 of them at ratio 64 and 147 at ratio 128, each word off by exactly 2²¹.
+
+The stock flow (`signoff sim signoff/rto_sdm.toml decimator_flow` on commit d1cb963, 2 min 8 s)
+routed the 22-bit decimator with no violation. Its worst setup slack is 355.7 ns and its worst
+hold slack 0.112 ns over the slow and fast Liberty with the 5 % derate, its cells take
+10,819 µm² on a 24,635 µm² die, and it draws 9.19 µA from vdig in power-down with clk_dig
+running (typical Liberty).
+
+At ratio 128 the band is 5 kHz. The model bench gives the SNDR at -6 dBFS (a 2.5 kHz tone) in
+5 kHz from the same bitstream as the 10 kHz figure, with the same noise estimate from `.noise`:
+
+| SNDR at -6 dBFS, dB (`model`) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| in 10 kHz | ≥ 68 | 73.05 | 71.01 | 71.32 |
+| in 5 kHz | ≥ 70 (the project's own row) | 76.71 | 79.64 | 72.87 |
+
+These come from `signoff sim -j 1 --out build/model-CORNER signoff/rto_sdm.toml model --corner
+CORNER` at each corner on commit d5a70d2. The 5 kHz figure gains least at ff_hot, 1.5 dB against
+3.7 dB at tt. Both figures are taken on the bitstream in the band. The words also carry the
+noise that the sinc³ folds into the band from between the band edge and the word rate, where it
+attenuates little, and that is not in the table.
+
+The curve below is the model at tt with ratio 128, the SNDR in 5 kHz against the level of the
+2.5 kHz tone. It peaks at 79.4 dB at -3 dBFS and falls to 62.6 dB at 0 dBFS, where the
+modulator overloads. It was drawn by `model/plots.py` from the block figures of the model
+bench's run at tt on commit d5a70d2.
+
+![SNDR against level in 5 kHz](plots/sndr_level_5khz.png)
 
 ## Operating conditions
 
@@ -82,8 +140,9 @@ current in power-down and on the comparator layout), against 1 µA allowed.
 
 The decimator takes pd as a synchronous clear. It holds its registers at zero, sends no word and
 keeps valid low, and starts again as after reset when pd falls. Its flip-flops still draw about
-8.6 µA from vdig while clk_dig runs (the flow's power report of the routed decimator at
-the typical Liberty, 1.8 V and 25 C, with every data input still). The system should stop clk_dig
+9.2 µA from vdig while clk_dig runs (the flow's power report of the routed 22-bit decimator at
+the typical Liberty, 1.8 V and 25 C, with every data input still, on commit d1cb963; 8.58 µA
+for the 19-bit decimator in CI on commit c5f216d). The system should stop clk_dig
 while pd is high.
 
 When pd falls the bias starts again through its start-up circuit, inside the 50 µs start-up row
@@ -194,4 +253,5 @@ and ota2_core.
 
 `make plots` makes every picture here: it draws the cells, runs the model bench at every corner
 and `ota1_loop` and `dac_isi` at tt, then `model/plots.py`. The pictures in this folder were made
-by `make plots` on commit 0742b69.
+by `make plots` on commit 0742b69, apart from the SNDR curve in 5 kHz in the decimator's section,
+whose run its own text names.
