@@ -46,15 +46,13 @@ vreset reset_source 0 pwl(0 {vdig} {tramp+60*ts+20n} {vdig} {tramp+60*ts+22n} 0)
 rreset reset_source reset 500
 creset reset 0 5f
 
-* Ratio strap held low for a ratio of 64
-vratio ratio_source 0 0
-rratio ratio_source ratio128 500
-
 * Decimator RTL in Icarus on the shifted bit
 .model from_vdig adc_bridge(in_low={vdig/2} in_high={vdig/2})
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decimator.vvp"]
 abit [bit] [bit_in] from_vdig
-adigital [clk_dig reset pd ratio128] [clk_dig_in reset_in pd_in ratio128_in] from_vdig
+* The ratio strap is tied to vss (ratio 64) at the bridge itself. A strap node of its own,
+* through 500 ohm, changed the time steps enough to move a few of the 384 bits.
+adigital [clk_dig reset pd 0] [clk_dig_in reset_in pd_in ratio128_in] from_vdig
 adecimator [clk_dig_in reset_in pd_in ratio128_in bit_in] [word21 word20 word19 word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 valid_out] decimator
 
 * The decimator's input flip-flop and the wire to it

@@ -72,13 +72,15 @@ under pd, each time so late that the decimator sees the new value on the last he
 and every word must come on the edge that its ratio gives. `signoff sim signoff/rto_sdm.toml
 decimator_sim` on commit d1cb963 gave 0 failures and 0 unknown outputs. With the planted fault
 (the third integrator one bit short) applied to a copy of that commit, the same bench gave 497
-failures, 350 of them at ratio 64 and 147 at ratio 128, each word off by exactly 2²¹.
+failures, each wrong word off by exactly 2²¹. Run apart, the segments at ratio 64 gave 350 of
+them and those at ratio 128 gave 147.
 
 The stock flow (`signoff sim signoff/rto_sdm.toml decimator_flow` on commit d1cb963, 2 min 8 s)
 routed the 22-bit decimator with no violation. Its worst setup slack is 355.7 ns and its worst
 hold slack 0.112 ns over the slow and fast Liberty with the 5 % derate, its cells take
 10,819 µm² on a 24,635 µm² die, and it draws 9.19 µA from vdig in power-down with clk_dig
-running (typical Liberty).
+running (typical Liberty). The same flow run by `flow/run.py` on the 19-bit decimator of commit
+f5da5cd gave 355.7 ns, 0.203 ns, 9,488 µm² on 21,477 µm² and 8.58 µA.
 
 At ratio 128 the band is 5 kHz. The model bench gives the SNDR at -6 dBFS (a 2.5 kHz tone) in
 5 kHz from the same bitstream as the 10 kHz figure, with the same noise estimate from `.noise`:
