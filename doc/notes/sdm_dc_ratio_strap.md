@@ -9,10 +9,9 @@ weighted mean error stayed at 0.2747 % FS, but the last full word came out at 16
 
 The bits themselves had moved. The run took 80,227 accepted time points against 80,252, and 22
 of the 384 bits differed from bit 210 on, in short groups that each keep their count of ones
-(bits moved by a cycle or two), which the
-triangular window hardly sees. The extra node and source change the matrix, and with the
-deck's reltol of 1e-3 and 10 ns step that is enough to shift a decision here and there. It says
-nothing about the circuit.
+(bits moved by a cycle or two), which the triangular window hardly sees. The extra node and
+source change the matrix, and with the deck's reltol of 1e-3 and 10 ns step that is enough to
+shift a decision here and there. It says nothing about the circuit.
 
 The strap is now tied to vss at the bridge's input, so the analog circuit has no new node. The
 run then wrote a waveform file byte for byte equal to that of commit f5da5cd, with the same
