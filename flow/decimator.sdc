@@ -14,14 +14,12 @@ set shifter_min 0.21
 set_input_delay -clock clk_dig -max [expr {$comparator_max + $shifter_max}] [get_ports bit_in]
 set_input_delay -clock clk_dig -min [expr {$comparator_min + $shifter_min}] [get_ports bit_in]
 
-# Reset, power-down and outputs to logic on clk_dig
-set_input_delay -clock clk_dig -max [expr {0.2 * $period}] [get_ports {reset pd}]
-set_input_delay -clock clk_dig -min 0 [get_ports {reset pd}]
+# Reset, power-down and outputs to logic on clk_dig. ratio128 is a static strap that may change
+# only while reset is asserted, so it is timed as reset is rather than left unconstrained.
+set_input_delay -clock clk_dig -max [expr {0.2 * $period}] [get_ports {reset pd ratio128}]
+set_input_delay -clock clk_dig -min 0 [get_ports {reset pd ratio128}]
 set_output_delay -clock clk_dig -max [expr {0.2 * $period}] [get_ports {word[*] valid}]
 set_output_delay -clock clk_dig -min 0 [get_ports {word[*] valid}]
-
-# ratio128 is a static strap that may change only while the decimator is held in reset
-set_false_path -from [get_ports ratio128]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {bit_in reset pd ratio128}]
 set_load 0.01 [get_ports {word[*] valid}]

@@ -63,7 +63,7 @@ registers exactly at both ratios, start-up words included.
 ratio128 is a strap. It must change only while reset is asserted, and the decimator loads it on
 every rising edge with reset or pd asserted and ignores it otherwise, so a change outside reset
 takes effect at the next reset or power-down. After a change the first word comes R edges
-after the release at the new ratio. The flow treats the pin as a false path.
+after the release at the new ratio. The flow times the pin as it times reset.
 
 `decimator_sim` compares every word with the model's CIC at both ratios. It feeds the model's
 bitstreams at +0.3 FS and -0.3 FS, a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd,
