@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -33,17 +34,17 @@ class BenchError(Exception):
     pass
 
 
+@dataclass
 class Segment:
     """A bitstream decimated from its own reset (or power-down) at one ratio."""
 
-    def __init__(self, bits, ratio, entry=RESET):
-        self.bits = bits
-        self.ratio = ratio
-        self.entry = entry
+    bits: object
+    ratio: int
+    entry: int = RESET
 
 
 def sine_halves(parameters, ratio):
-    """The model's bits for a -6 dBFS sine at 2.9 kHz, cut in two halves of whole words"""
+    """The model's bits for a -6 dBFS sine at 2.9 kHz, cut in two halves of whole words."""
     from model.loop import simulate
 
     words = SINE_WORDS * RATIO // ratio
@@ -61,7 +62,8 @@ def segments():
 
     parameters = ideal_parameters()
     dc = simulate(parameters, np.full(DC_WORDS * RATIO + TAIL, DC_INPUT), seed=1)["bits"]
-    long_dc = simulate(parameters, np.full(DC_WORDS // 2 * LONG_RATIO + TAIL, -DC_INPUT), seed=2)["bits"]
+    long_dc = simulate(parameters, np.full(DC_WORDS // 2 * LONG_RATIO + TAIL, -DC_INPUT),
+                       seed=2)["bits"]
     sine_first, sine_second = sine_halves(parameters, RATIO)
     long_first, long_second = sine_halves(parameters, LONG_RATIO)
 
