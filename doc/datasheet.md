@@ -70,15 +70,15 @@ bitstreams at +0.3 FS and -0.3 FS, a -6 dBFS sine at 2.9 kHz cut in two by 40 cy
 and all ones, each at both ratios. The ratio changes from 64 to 128 and back under reset and
 under pd, each time so late that the decimator sees the new value on the last held edge only,
 and every word must come on the edge that its ratio gives. `signoff sim signoff/rto_sdm.toml
-decimator_sim` on commit d1cb963 gave 0 failures and 0 unknown outputs. With the planted fault
+decimator_sim` on commit 6066798 gave 0 failures and 0 unknown outputs. With the planted fault
 (the third integrator one bit short) applied to a copy of that commit, the same bench gave 497
 failures, each wrong word off by exactly 2²¹. Run apart, the segments at ratio 64 gave 350 of
 them and those at ratio 128 gave 147.
 
-The stock flow (`signoff sim signoff/rto_sdm.toml decimator_flow` on commit d1cb963, 2 min 8 s)
+The stock flow (`signoff sim signoff/rto_sdm.toml decimator_flow` on commit 3f535c7, 1 min 53 s)
 routed the 22-bit decimator with no violation. Its worst setup slack is 355.7 ns and its worst
-hold slack 0.112 ns over the slow and fast Liberty with the 5 % derate, its cells take
-10,819 µm² on a 24,635 µm² die, and it draws 9.19 µA from vdig in power-down with clk_dig
+hold slack 0.111 ns over the slow and fast Liberty with the 5 % derate, its cells take
+10,829 µm² on a 24,635 µm² die, and it draws 9.19 µA from vdig in power-down with clk_dig
 running (typical Liberty). The same flow run by `flow/run.py` on the 19-bit decimator of commit
 f5da5cd gave 355.7 ns, 0.203 ns, 9,488 µm² on 21,477 µm² and 8.58 µA.
 
@@ -143,7 +143,7 @@ current in power-down and on the comparator layout), against 1 µA allowed.
 The decimator takes pd as a synchronous clear. It holds its registers at zero, sends no word and
 keeps valid low, and starts again as after reset when pd falls. Its flip-flops still draw about
 9.2 µA from vdig while clk_dig runs (the flow's power report of the routed 22-bit decimator at
-the typical Liberty, 1.8 V and 25 C, with every data input still, on commit d1cb963; 8.58 µA
+the typical Liberty, 1.8 V and 25 C, with every data input still, on commit 3f535c7; 8.58 µA
 for the 19-bit decimator in CI on commit c5f216d). The system should stop clk_dig
 while pd is high.
 
