@@ -65,6 +65,15 @@ every rising edge with reset or pd asserted and ignores it otherwise, so a chang
 takes effect at the next reset or power-down. After a change the first word comes R edges
 after the release at the new ratio. The flow times the pin as it times reset.
 
+The bit is registered on the falling edge of clk_dig, half a period after the comparator
+decides, because a capture on the rising edge would race the next decision by about 2 ns at
+ff_hot. The bit is steady from at most 35 ns after the rising edge until the next one, so setup
+and hold margins are both above 300 ns. The SDC gives the bit an input delay from 3.14 ns (the
+comparator and the shifter at ff_hot) to 35.0 ns (the comparator's 26.45 ns at ss_cold plus the
+shifter's 8.55 ns at its slow-nfet crossing, both with every cell extracted), against that
+capture. While pd is high the decimator holds every register at zero, as under reset, so no
+word comes and valid stays low, and it starts again as after reset when pd falls.
+
 `decimator_sim` compares every word with the model's CIC at both ratios. It feeds the model's
 bitstreams at +0.3 FS and -0.3 FS, a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd,
 and all ones, each at both ratios. The ratio changes from 64 to 128 and back under reset and

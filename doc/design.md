@@ -13,10 +13,12 @@ its results, and the design notes (`doc/notes/`) give each design failure with i
 | comparator | `netlist/comparator.spice` | clocked latch with an lvt input pair and an SR latch that holds the bit for a period; pd holds its clock low and clears the latch to 0. Drawn |
 | rto_dac | `netlist/rto_dac.spice` | two pfet switches to vrefp in an n-well on vrefp, two nfet switches to vrefn, and their gating drivers on a phase that pd holds low, so pd opens all four switches. Drawn |
 | level_shifter | `netlist/level_shifter.spice` | lvt nfet pull-downs driven by q and qb against a cross-coupled pfet pair on vdig, and an inverter on vdig that drives the bit (out high for a 1). Drawn |
-| integrator1 | `netlist/integrator1.spice` | ota1, Rin = 400k, Rd1 = 278.5k, C1 = 7.8 pF and the resonator T network (level above) |
-| integrator2 | `netlist/integrator2.spice` | ota2, R2 = 400k, Rd2 = 775k, C2 = 5 pF (level above) |
+| integrator1_rc | `netlist/integrator1_rc.spice` | the first integrator's passives: Rin = 400k, Rd1 = 278.5k, C1 = 7.8 pF and the resonator T network of both sides, with their wire estimates |
+| integrator2_rc | `netlist/integrator2_rc.spice` | the second integrator's passives: R2 = 400k, Rd2 = 775k, C2 = 5 pF of both sides, with their wire estimates |
+| integrator1 | `netlist/integrator1.spice` | ota1 with integrator1_rc (level above) |
+| integrator2 | `netlist/integrator2.spice` | ota2 with integrator2_rc (level above) |
 | sdm | `netlist/sdm.spice` | the whole modulator with its level shifter (level above) |
-| decimator | `rtl/decimator.sv` | sinc3 CIC decimator of ratio 64 on vdig, 19-bit words with a valid strobe, cleared by pd (SystemVerilog, placed and routed by `flow/run.py`) |
+| decimator | `rtl/decimator.sv` | sinc3 CIC decimator of ratio 64 or 128 on vdig, 22-bit words with a valid strobe, cleared by pd (SystemVerilog, placed and routed by `flow/run.py`) |
 
 The clock phases, the references and the decimator's supply vdig (1.6 to 1.95 V) come from
 outside. The comparator decides on the rising edge of clk, the DAC drives its resistors while phi is
@@ -79,18 +81,18 @@ by its next stage, and a bench gives no value when the circuit has not done what
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp at a 10 ns maximum step and its own reltol of 1e-3 (every other bench keeps 1e-4), triangular window on the last 256, bits read at the shifter's output against vdig/2, and the decimator's RTL in Icarus through d_cosim on that bit, with reset released after cycle 60 | `error_pct_fs`, `mean`, `word_error_pct_fs` |
+| `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp at a 10 ns maximum step and its own reltol of 1e-3 (every other bench keeps 1e-4), triangular window on the last 256, bits read at the shifter's output against vdig/2, and the decimator's RTL in Icarus through d_cosim on that bit, with reset released after cycle 60 and the ratio strap at 64 | `error_pct_fs`, `mean`, `word_error_pct_fs` |
 | `supply` | whole circuit at zero input, mean current over 32 cycles after start-up, from vdd, the references and vdig | `total_ua`, `vdig_ua` |
 | `level_shifter` | comparator toggling every cycle with both DACs on its bit lines, driving the shifter into the decimator's 5 fF flip-flop and 10 fF of wire; each delay runs from the first of q and qb to cross vdd/2 to out at vdig/2, worst of six edges a direction, and there is no value unless out follows q and comes within 10 % of its rails | `rise_ns`, `fall_ns`, `vdig_ua` |
 | `comparator` | comparator with 1 mV of each sign in turn through 1 kohm, loaded by both DACs with their resistors, 10 fF on q and qb and the level shifter into 15 fF; the delay runs from clk at vdd/2 to the later of q and qb, worst of five edges, and there is no value unless q and qb each switch once and latch the right bit | `decision_ns` |
 | `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection; only the input source (ota1) or the T network's inner end (ota2) follows the input common mode, vicm | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
 | `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms, a dip to 0.3 V, and 20 us of power-down once it has settled, timed from pd falling; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current, worst of the five cases | `settle_us`, `settle_restart_us` |
 | `power_down` | whole circuit with pd high from the start and the supplies, references, clocks and phi running, 32 cycles; mean current over the last 8 from vdd, the references and vdig, with no value unless g and vbp sit within 50 mV of vdd, a and vbn within 50 mV of vss, and the bit stays at 0 | `pd_ua`, `vdd_ua`, `vrefp_ua`, `vrefn_ua`, `vdig_ua` |
-| `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next; the integrator starts at its balance, because the latch's state at the operating point is arbitrary | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain` |
+| `dac_isi` | comparator, rto_dac and the first integrator, bits 1 0 0 1 1 0 repeated, each area from one clk edge to the next; the integrator starts at its balance, because the latch's state at the operating point is arbitrary | `isi_pct`, `isi0_pct`, `area_fc`, `area0_fc`, `fs_v`, `fs_gain`, `tail_ns` (the floating-node tail's time constant, timed from 60 % to 22 % of the pulse current, worst pulse) |
 | `offset` | ota1 in unity-gain feedback with its 400 k load, over 16 mismatch samples | `input_offset_mv` |
 
 In `sdm_dc` word and valid stay event nodes, which ngspice writes with `eprvcd` into
-`sdm_dc_word.vcd`, because bridging them back to analog nodes made the run too slow (design note
+`sdm_dc_word.vcd` (22 word bits), because bridging them back to analog nodes made the run too slow (design note
 on the run time with the decimator). `word_error_pct_fs` is 100·|(2w/2^18 - 1) - 0.25| for the
 last full word w, and there is no value unless the words came on every 64th edge after reset and
 at least one of them is full.
@@ -99,7 +101,7 @@ The decimator has two command benches, each run once rather than at every corner
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` on bitstreams of the model's loop (+0.3 FS, then a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd in mid-frame) and on 160 words of all ones, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words, and any word or valid under pd), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
+| `decimator_sim` | `rtl/decimator_sim.py`: the Icarus testbench `rtl/decimator_tb.sv` at both ratios on bitstreams of the model's loop (+0.3 FS and -0.3 FS, a -6 dBFS sine at 2.9 kHz cut in two by 40 cycles of pd in mid-frame, and all ones), with the ratio changed under reset and under pd, every word compared with `model/cic.py` | `failures` (wrong, missing or extra words, and any word or valid under pd), `unknown_outputs` (X or Z bits on word and valid at every cycle after the first reset) |
 | `decimator_flow` | `flow/run.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/decimator.sdc`, then OpenROAD's timing of the routed design with its extracted parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time with a 5 % derate, then its power at the typical Liberty (1.8 V, 25 C) with pd high and every data input still | `setup_slack_ns`, `hold_slack_ns` (worst of both), `violations` (routing DRC, antenna, and max slew, capacitance and fanout), `pd_clock_ua` |
 
 The flow's work area is `build/flow/`
@@ -111,7 +113,7 @@ header and cell netlist.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `model` | `model/bench.py`: the block runs of `model/blocks.py` at the corner (passives, resistor noise, both OTAs in their integrators, the comparator's delay, both DACs' pulse areas), then the loop model at -6 dBFS for 65,536 cycles with seed 1, with and without noise | `sndr_db`, `sqnr_db`, `noise_uv`, the block figures |
+| `model` | `model/bench.py`: the block runs of `model/blocks.py` at the corner (the networks measured at their ports, resistor noise, both OTAs in their integrators, the comparator's delay, both DACs' pulse areas), then the loop model at -6 dBFS for 65,536 cycles with seed 1, with and without noise, with the SNDR in 10 kHz and in 5 kHz from the same bitstream | `sndr_db`, `sndr_5khz_db`, `sqnr_db`, `noise_uv`, the block figures |
 | `agreement` | `model/agreement.py`: the `sdm_dc` deck itself at the corner, the block runs, then the model on the same input, run length and window | `delta_pct_fs`, `transistor_mean`, `model_mean` |
 
 The post-processing (`bench/*.py`), the shared measurement code (`measure/`) and the decimator's
