@@ -208,3 +208,18 @@ model bench's `minutes` of 10. Each limit is at least three times its bench's ti
 The same CI on a clean clone of commit 76e3679, whose layout scripts draw the same GDS, took
 12 min 57 s, with `sdm_dc` at 5 min 36 s, 6 min 9 s and 5 min 21 s at tt, ss_cold and ff_hot and
 every figure as on c5f216d.
+
+## The networks as leaf cells and the 22-bit decimator
+
+Splitting the integrators into amplifiers and network cells changes the hierarchy only, and the
+decimator that `sdm_dc` runs through d_cosim widened from 19 to 22 bits, with the ratio strap
+tied to vss at its bridge. The 40-cycle run at tt
+(`signoff sim -j 1 --out build/t40 signoff/rto_sdm.toml sdm_dc --corner tt --at cycles=40`) ran
+on commit a5917cd and on commit 0d5a83d side by side on one machine:
+
+| Commit | Accepted time points | Newton iterations | Analysis time |
+|---|---|---|---|
+| a5917cd | 8,452 | 34,895 | 28.9 s |
+| 0d5a83d | 8,452 | 34,895 | 28.6 s |
+
+The counts are the same, so neither change costs run time.
