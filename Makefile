@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up wake-up overload mismatch model rd2-trim input-cm
+.PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up wake-up overload mismatch model rd2-trim input-cm \
+	spectrum offset-64
 
 all: test
 
@@ -133,6 +134,25 @@ mismatch: layout rtl
 	signoff sim -j 2 --out build/mismatch/quarter signoff/rto_sdm.toml sdm_dc --corner tt --samples 16
 	-signoff sim -j 2 --out build/mismatch/zero signoff/rto_sdm.toml sdm_dc --corner tt --samples 16 --at vin=0
 	$(PYTHON) bench/mismatch.py build/mismatch/quarter/spec/sdm_dc build/mismatch/zero/spec/sdm_dc
+
+# Transistor-level spectrum at tt and ff_hot, side by side, then the model bench at both corners
+# and the model's range over 64 records against each transistor record, with the datasheet's plot.
+# Each transistor run takes one to two hours.
+spectrum: layout
+	@mkdir -p build
+	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
+		'[[bench]]' 'name = "spectrum"' 'deck = "bench/spectrum.sp"' \
+		'post = "python3 bench/spectrum_post.py"' 'minutes = 600' > build/spectrum.toml
+	rm -rf build/spectrum build/spectrum-model
+	signoff sim -j 2 --out build/spectrum build/spectrum.toml spectrum --corner tt,ff_hot
+	signoff sim -j 1 --out build/spectrum-model signoff/rto_sdm.toml model --corner tt,ff_hot
+	$(PYTHON) -m model.spectrum_check build/spectrum-model/spec/model build/spectrum/spec/spectrum \
+		--corner tt,ff_hot --plot doc/plots/spectrum.png
+
+# ota1's offset over 64 fixed-seed mismatch samples at tt
+offset-64: layout
+	rm -rf build/offset-64
+	signoff sim -j 1 --out build/offset-64 signoff/rto_sdm.toml offset --corner tt --samples 64
 
 clean:
 	rm -rf build
