@@ -157,6 +157,12 @@ ota1_core before the level shifter and the decimator joined the run and before R
 775k) gave a modulator offset of 1.52 mV sigma (worst 2.60 mV) and a DC error at +0.25 FS of
 0.30 % FS sigma (worst 0.63 % FS). The offset is not trimmed.
 
+ota1's own input offset is 1.21 mV sigma over 64 fixed-seed samples at tt, with samples from
+-2.54 to +2.16 mV (`make offset-64` on commit f5da5cd, run folder build/offset-64). The kit's
+matching constants predict 1.31 mV, most of it from the lvt pfet loads. The 16-sample row in the
+table scatters by about 18 % from one commit to the next, because every device added to the
+netlist moves the draws (design note on mismatch).
+
 Each drawn cell passes its own configuration in the same run: KLayout's DRC and Magic's full DRC
 are clean, netgen's LVS matches, and its rows hold at the three corners (ota1's and ota2's phase
 margins, ota1's also at the passive crossing, the bias start-up, the comparator's decision time,

@@ -71,3 +71,90 @@ Per sample, as printed by the summary:
 | 14 | -0.439 | -2.19 | -0.629 | -0.760 |
 | 15 | +0.226 | +1.13 | -0.061 | -1.148 |
 | 16 | +0.098 | +0.49 | -0.018 | -0.464 |
+
+## ota1's input offset over 64 samples
+
+The `offset` bench's figure over 16 mismatch samples went from 0.72 mV sigma in CI on commit
+869a87e to 1.19 mV in CI on 3926cd2 and 1.28 mV in CI on c5f216d, while ota1_core stayed the
+same. It was the spread of 16 samples. No circuit change moved it.
+
+### What the kit predicts
+
+The kit draws mismatch as a threshold shift on every device (`delvto` in the sky130A
+continuous models), with a standard deviation of the matching constant over sqrt(W L), W and L
+in µm. Its constants (the "Matching constants" section of the kit's models_global.spice) are:
+
+| Parameter | Value, V µm |
+|---|---|
+| sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt | 5.456e-3 |
+| sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt | 1.089e-2 |
+| sw_mm_vth0_sky130_fd_pr__nfet_01v8 | 3.356e-3 |
+
+The difference between two matched devices has sqrt(2) times the single-device figure. The
+kit's resistor and MIM constants do not matter here, because no DC current flows through
+ota1's sense resistors or its Miller branch when the stage-1 drains are balanced. Only the
+devices that carry the differential signal count. We referred each pair's threshold
+difference to the input with a 1 mV source in series with one gate of the schematic at tt
+(a scratch deck that was not committed). The gains it gave are the pair's 0.999, the loads'
+0.574 (gm2/gm1 = 46.2/80.3 µS at 3.19 µA), and 0.023 and 0.028 for stage 2, which is divided
+by stage 1's gain of 43.
+
+| Devices (W/L, µm) | sigma of the difference, mV | gain to the input | at the input, mV |
+|---|---|---|---|
+| input pair xm1p/xm1n, nfet_01v8_lvt 120/1 | 1.414 · 5.456/sqrt(120) = 0.704 | 0.999 | 0.703 |
+| loads xm2p/xm2n, pfet_01v8_lvt 32/2 | 1.414 · 10.89/sqrt(64) = 1.925 | 0.574 | 1.106 |
+| stage 2 xm3p/xm3n, pfet_01v8_lvt 48/2 | 1.414 · 10.89/sqrt(96) = 1.572 | 0.023 | 0.036 |
+| sinks xm4p/xm4n, nfet_01v8 9/2 | 1.414 · 3.356/sqrt(18) = 1.119 | 0.028 | 0.031 |
+| total (root sum of squares) | | | 1.31 |
+
+The loads give most of it, because the lvt pfet's constant is twice the lvt nfet's and the
+loads are biased at a gm/Id of about 14 against the pair's 25. The drawn cell splits each pair
+device into eight fingers of 15/1 and each load into four fingers of 8/2, with a draw of their
+own each, so the total areas and the prediction stay the same.
+
+### The runs
+
+`make offset-64` runs the bench over 64 fixed-seed samples at tt. Sample n uses seed n
+(`.option seed=n`), and signoff reports the sigma of the samples about their mean. We ran the
+same bench over 64 samples on clean copies of commits 869a87e and e5d8fb5 as well (each with
+its own `make layout`). e5d8fb5 has the same netlists, layout scripts and configuration as
+3926cd2. Each run took under a minute.
+
+| Commit | bias in the run | Sigma, seeds 1 to 16, mV | Sigma, 64 samples, mV | 16-sample sigmas of seeds 17-32, 33-48, 49-64, mV |
+|---|---|---|---|---|
+| 869a87e | schematic | 0.722 | 0.938 | 0.928, 1.004, 1.019 |
+| e5d8fb5 | schematic | 1.189 | 1.102 | 0.945, 0.860, 1.210 |
+| f5da5cd | drawn | 1.276 | 1.214 | 1.266, 1.214, 1.123 |
+
+The first 16 seeds give what CI gave (0.72, 1.19 and 1.28 mV), so the draws are the same ones.
+The 64-sample figure on f5da5cd (run folder build/offset-64) is the one the datasheet gives.
+Its samples lie between -2.54 and +2.16 mV, with a mean of +0.10 mV.
+
+The offset path is the same circuit on all three commits. The extracted ota1_core has the
+same devices and sizes, and ota1's operating point on the schematic agrees within 0.05 %
+(gm of the pair 80.24, 80.27 and 80.26 µS). What changed is the draws. The same seed gives
+unrelated offsets on the three commits (correlation between -0.11 and -0.02 over the 64 seeds),
+because every device that the netlist adds ahead of ota1_core takes its own draws from the
+simulator's random sequence, so the bias's power-down devices and the newly drawn cells move
+ota1's draws to other numbers.
+
+To see the draws themselves, each finger's `delvto` was printed in scratch copies of the same
+runs. Over the 64 samples, the offset follows the side-to-side differences of the fingers'
+mean shifts with the same weights on all three commits (-0.99 for the pair, -0.51 to -0.52 for
+the loads, with 99.6 % or more of the variance explained). The loads' weight is a little below
+gm2/gm1, because a `delvto` shift of the lvt pfet moves its current less than the same shift at
+its gate. With those weights the prediction is 1.21 mV instead of 1.31 mV. Each finger's own
+shifts have the kit's spread on every commit (1.40, 1.45 and 1.44 mV for a pair finger against
+1.41 mV, and 2.62, 2.75 and 2.74 mV for a load finger against 2.72 mV). On 869a87e the side-to-side
+differences happened to come out small. Over its 64 samples they were 0.56 mV for the pair
+(0.70 mV expected) and 1.50 mV for the loads (1.93 mV expected), and over its first 16 the
+loads' difference was only 1.13 mV, which is where the 0.72 mV figure came from.
+
+A sigma from 16 samples has about 18 % relative spread, and one from 64 about 9 %. The 64-sample
+figure on f5da5cd lies within 8 % of the kit's 1.31 mV and on the 1.21 mV that the fitted
+weights give. The 0.72 mV of 869a87e was a low draw, so it must not be used as ota1's offset.
+
+The section above explained the modulator's 1.52 mV offset sigma with ota1's 0.72 mV times its
+noise gain of 2.23. With 1.21 mV, ota1 alone would give about 2.7 mV, more than the 16-sample
+whole-circuit run shows. That run had its own draws, so its figure should be taken again over
+more samples before the noise gain is relied on. This has not been done.
