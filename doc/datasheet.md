@@ -170,6 +170,29 @@ margins, ota1's also at the passive crossing, the bias start-up, the comparator'
 23,542 µm², the bias 29,081 µm², the comparator 871 µm², rto_dac 483 µm² and the level shifter
 142 µm².
 
+## Transistor-level spectrum
+
+The whole modulator, with all six active cells extracted, was run with a -6 dBFS sine at
+2.8125 kHz (9 cycles in 4096) for 4096 cycles after 256 cycles of settling, at tt and ff_hot.
+Devices are silent in a transient run, so its SNDR is quantization noise plus distortion. One
+record scatters by more than 1 dB, so it is held against the model's 5 to 95 % range over 64
+noiseless records of the same input, length and analysis (`make spectrum`, design note on the
+transistor-level spectrum). The transistor runs and the model bench ran on commit f5da5cd, and
+the check drew the picture on commit 3a66d06.
+
+| Figure | tt, transistors | tt, model 5 / 50 / 95 % | ff_hot, transistors | ff_hot, model 5 / 50 / 95 % |
+|---|---|---|---|---|
+| SNDR in 10 kHz, dB | 71.57 | 71.92 / 74.53 / 77.43 | 73.00 | 72.18 / 74.68 / 76.94 |
+| HD2, dBc | -95.42 | -105.91 / -101.37 / -97.67 | -87.38 | -93.77 / -87.00 / -81.69 |
+| HD3, dBc | -75.80 | -88.43 / -81.33 / -76.08 | -77.53 | -91.81 / -85.65 / -80.73 |
+
+The transistor SNDR lies inside the model's range at ff_hot and 0.35 dB below its 5 % point at
+tt, so the check fails at tt. At both corners the transistors carry about 5 dB more noise than
+the model between 8.1 and 9.4 kHz, which is also where HD3's bins lie. Its cause is open. Both
+transistor SNDR figures are above the specification's 68 dB.
+
+![transistor and model spectra](plots/spectrum.png)
+
 ## Plots
 
 The model's output spectrum at -6 dBFS at its worst corner, and its SNDR against input level
