@@ -185,11 +185,18 @@ the check drew the picture on commit 3a66d06.
 | SNDR in 10 kHz, dB | 71.57 | 71.92 / 74.53 / 77.43 | 73.00 | 72.18 / 74.68 / 76.94 |
 | HD2, dBc | -95.42 | -105.91 / -101.37 / -97.67 | -87.38 | -93.77 / -87.00 / -81.69 |
 | HD3, dBc | -75.80 | -88.43 / -81.33 / -76.08 | -77.53 | -91.81 / -85.65 / -80.73 |
+| SNDR, second record, dB | 73.10 | | 75.23 | |
+| HD2, second record, dBc | -92.05 | | -87.95 | |
+| HD3, second record, dBc | -83.18 | | -89.09 | |
 
-The transistor SNDR lies inside the model's range at ff_hot and 0.35 dB below its 5 % point at
-tt, so the check fails at tt. At both corners the transistors carry about 5 dB more noise than
-the model between 8.1 and 9.4 kHz, which is also where HD3's bins lie. Its cause is open. Both
-transistor SNDR figures are above the specification's 68 dB.
+The transistor SNDR of `make spectrum`'s records lies inside the model's range at ff_hot and
+0.35 dB below its 5 % point at tt, so the check fails at tt. Both records carry about 5 dB more noise
+than the model between 8.1 and 9.4 kHz, where HD3's bins also lie. A second record at each
+corner, from another start state (a 2 µs supply ramp, a scratch run on the same netlists), lies
+inside the model's range for SNDR and HD3 at both corners, so we read the miss as the scatter of
+single records. HD2 at tt lies above the model's range in both records, at -92 to -95 dBc, and
+its cause is open. Every transistor record is above the specification's 68 dB. The picture
+shows `make spectrum`'s records against the model record nearest the model's median.
 
 ![transistor and model spectra](plots/spectrum.png)
 
