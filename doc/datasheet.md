@@ -244,12 +244,48 @@ ota1_core before the level shifter and the decimator joined the run and before R
 775k) gave a modulator offset of 1.52 mV sigma (worst 2.60 mV) and a DC error at +0.25 FS of
 0.30 % FS sigma (worst 0.63 % FS). The offset is not trimmed.
 
+ota1's own input offset is 1.21 mV sigma over 64 fixed-seed samples at tt, with samples from
+-2.54 to +2.16 mV (`make offset-64` on commit f5da5cd, run folder build/offset-64). The kit's
+matching constants predict 1.31 mV, most of it from the lvt pfet loads. The 16-sample row in the
+table scatters by about 18 % from one commit to the next, because every device added to the
+netlist moves the draws (design note on mismatch).
+
 Each drawn cell passes its own configuration in the same run: KLayout's DRC and Magic's full DRC
 are clean, netgen's LVS matches, and its rows hold at the three corners (ota1's and ota2's phase
 margins, ota1's also at the passive crossing, the bias start-up, the comparator's decision time,
 `dac_isi` for rto_dac, and the shifter's delays). ota1_core measures 34,522 µm², ota2_core
 23,542 µm², the bias 29,081 µm², the comparator 871 µm², rto_dac 483 µm² and the level shifter
 142 µm².
+
+## Transistor-level spectrum
+
+The whole modulator, with all six active cells extracted, was run with a -6 dBFS sine at
+2.8125 kHz (9 cycles in 4096) for 4096 cycles after 256 cycles of settling, at tt and ff_hot.
+Devices are silent in a transient run, so its SNDR is quantization noise plus distortion. One
+record scatters by more than 1 dB, so it is held against the model's 5 to 95 % range over 64
+noiseless records of the same input, length and analysis (`make spectrum`, design note on the
+transistor-level spectrum). The transistor runs and the model bench ran on commit f5da5cd, and
+the check drew the picture on commit 3a66d06.
+
+| Figure | tt, transistors | tt, model 5 / 50 / 95 % | ff_hot, transistors | ff_hot, model 5 / 50 / 95 % |
+|---|---|---|---|---|
+| SNDR in 10 kHz, dB | 71.57 | 71.92 / 74.53 / 77.43 | 73.00 | 72.18 / 74.68 / 76.94 |
+| HD2, dBc | -95.42 | -105.91 / -101.37 / -97.67 | -87.38 | -93.77 / -87.00 / -81.69 |
+| HD3, dBc | -75.80 | -88.43 / -81.33 / -76.08 | -77.53 | -91.81 / -85.65 / -80.73 |
+| SNDR, second record, dB | 73.10 | | 75.23 | |
+| HD2, second record, dBc | -92.05 | | -87.95 | |
+| HD3, second record, dBc | -83.18 | | -89.09 | |
+
+The transistor SNDR of `make spectrum`'s records lies inside the model's range at ff_hot and
+0.35 dB below its 5 % point at tt, so the check fails at tt. Both records carry about 5 dB more noise
+than the model between 8.1 and 9.4 kHz, where HD3's bins also lie. A second record at each
+corner, from another start state (a 2 µs supply ramp, a scratch run on the same netlists), lies
+inside the model's range for SNDR and HD3 at both corners, so we read the miss as the scatter of
+single records. HD2 at tt lies above the model's range in both records, at -92 to -95 dBc, and
+its cause is open. Every transistor record is above the specification's 68 dB. The picture
+shows `make spectrum`'s records against the model record nearest the model's median.
+
+![transistor and model spectra](plots/spectrum.png)
 
 ## Plots
 
