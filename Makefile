@@ -137,12 +137,12 @@ mismatch: layout rtl
 
 # Transistor-level spectrum at tt and ff_hot, side by side, then the model bench at both corners
 # and the model's range over 64 records against each transistor record, with the datasheet's plot.
-# Each transistor run takes one to two hours.
+# Each transistor run takes about 35 minutes on one thread.
 spectrum: layout
 	@mkdir -p build
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[bench]]' 'name = "spectrum"' 'deck = "bench/spectrum.sp"' \
-		'post = "python3 bench/spectrum_post.py"' 'minutes = 600' > build/spectrum.toml
+		'post = "python3 -m bench.spectrum_post"' 'minutes = 600' > build/spectrum.toml
 	rm -rf build/spectrum build/spectrum-model
 	signoff sim -j 2 --out build/spectrum build/spectrum.toml spectrum --corner tt,ff_hot
 	signoff sim -j 1 --out build/spectrum-model signoff/rto_sdm.toml model --corner tt,ff_hot

@@ -13,9 +13,9 @@ import sys
 
 import numpy as np
 
+from measure.spectrum import SpectrumError, harmonic, power_spectrum, sndr
 from model.loop import PERIOD, simulate
 from model.parameters import ParameterError, from_blocks
-from model.spectrum import SpectrumError, harmonic, power_spectrum, sndr
 
 RECORD = 4096
 SETTLE = 256

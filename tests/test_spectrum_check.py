@@ -10,8 +10,8 @@ import unittest
 
 import numpy as np
 
+from measure.spectrum import sndr
 from model.loop import ideal_parameters
-from model.spectrum import sndr
 from model.spectrum_check import (BAND_BINS, RECORD, TONE_BIN, CheckError, corner_parameters, main,
                                   model_range, placement, record_figures, record_input,
                                   transistor_record)
