@@ -62,7 +62,6 @@ def main():
         areas = period_areas(time, difference, edges)
         check_integrator(time, v1p, v1n, edges, areas, bits, supply)
         result = isi(areas[WARMUP - 1:], bits[WARMUP - 1:])
-        tails = tail_time_constant(time, difference, edges[WARMUP - 1:], PULSE_ON, PHI_FALL)
 
         resistance = RIN_VOLTS / (sum(rin_current) / len(rin_current))
         if not 300e3 < resistance < 500e3:
@@ -79,7 +78,15 @@ def main():
     print(f"rin_kohm = {resistance / 1e3:.3f}")
     print(f"fs_v = {full_scale:.5f}")
     print(f"fs_gain = {full_scale / FULL_SCALE:.5f}")
-    print(f"tail_ns = {max(tails) * 1e9:.3f}")
+
+    # The tail is a return-to-open figure and gates no row. A DAC that does not return to open
+    # has none, and its ISI figures must still be printed, so that case is reported and skipped.
+    try:
+        tails = tail_time_constant(time, difference, edges[WARMUP - 1:], PULSE_ON, PHI_FALL)
+    except MeasureError as error:
+        print(f"dac_isi_post: no tail_ns: {error}", file=sys.stderr)
+    else:
+        print(f"tail_ns = {max(tails) * 1e9:.3f}")
     return 0
 
 
