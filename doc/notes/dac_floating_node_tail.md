@@ -27,3 +27,10 @@ of half a period, so it moves the gain by 0.56 % from ff_hot to ss_cold, against
 The tail charge is the same in every pulse and lies inside the measured area that the model takes,
 so it shows in the full-scale error at each corner (datasheet) and not as ISI. We leave the
 switches as they are and keep the target listed as missed.
+
+The first CI run with the new figure (commit 528852d) failed rto_dac's faults check. The NRZ
+fault's DAC never lets go of its resistors after a 1 that follows a 1, so its tail never fell
+below 60 % of the pulse, the post stopped with no value, and a fault run with no value catches
+nothing. Because the tail gates no row, the post now reports a missing tail on its error output
+and still prints the ISI figures, and the NRZ fault fails `dac_isi` with 1.20 % again (post run
+on that CI's fault waveforms at tt).
