@@ -15,20 +15,9 @@ from model.loop import ideal_parameters
 from model.spectrum_check import (BAND_BINS, RECORD, TONE_BIN, CheckError, corner_parameters, main,
                                   model_range, placement, record_figures, record_input,
                                   transistor_record)
+from test_model import second_order_error_feedback
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-
-
-def error_feedback_bits(inputs):
-    """Second-order error-feedback loop, bits of +-1."""
-    bits = np.zeros(len(inputs))
-    last = before = 0.0
-    for n, u in enumerate(inputs):
-        y = u - 2 * last + before
-        bit = 1.0 if y >= 0 else -1.0
-        before, last = last, bit - y
-        bits[n] = bit
-    return bits
 
 
 def write_run(folder, bits, **changes):
@@ -104,7 +93,7 @@ class TransistorRecord(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         inputs = 10 ** (-6 / 20) * np.sin(2 * np.pi * TONE_BIN * np.arange(256 + RECORD) / RECORD)
-        self.bits = error_feedback_bits(inputs)[256:]
+        self.bits = second_order_error_feedback(inputs)[256:]
 
     def tearDown(self):
         shutil.rmtree(self.folder)
