@@ -1,11 +1,11 @@
-Comparator decision time at 1 mV of each sign, loaded as in the modulator
+Comparator decisions at 1 mV and at 0.2 to 0.87 V of each sign, loaded as in the modulator
 .include ../netlist/comparator.spice
 .include ../netlist/rto_dac.spice
 .include ../netlist/level_shifter.spice
 
 .param ts=781.25n
 .param tstart=200n
-.param cycles=6
+.param cycles=20
 .param vicm=0.45
 .param vbit=1m
 
@@ -24,12 +24,39 @@ rclk clk_source clk 500
 vphi phi_source 0 pulse(0 {vdd} {tstart+0.1*ts} 2n 2n {ts/2-2n} {ts})
 rphi phi_source phi 500
 
-* Input: +1 mV and -1 mV in turn through 1 kohm, changing half a period ahead of each decision
+* Input across, changing half a period ahead of each decision: 1 mV of alternating sign for
+* the first six edges, then 0.2 to 0.87 V, as v2 swings when the integrators rail, each size
+* once of each sign. Every decision flips the bit.
 .param tchange={tstart+0.5*ts+20n}
-vcp cp_source 0 pulse({vicm-vbit/2} {vicm+vbit/2} {tchange} 2n 2n {ts-2n} {2*ts})
+vdiff across 0 pwl(
++ 0 {-vbit}
++ {tchange+0*ts} {-vbit} {tchange+0*ts+2n} {vbit}
++ {tchange+1*ts} {vbit} {tchange+1*ts+2n} {-vbit}
++ {tchange+2*ts} {-vbit} {tchange+2*ts+2n} {vbit}
++ {tchange+3*ts} {vbit} {tchange+3*ts+2n} {-vbit}
++ {tchange+4*ts} {-vbit} {tchange+4*ts+2n} {vbit}
++ {tchange+5*ts} {vbit} {tchange+5*ts+2n} -0.2
++ {tchange+6*ts} -0.2 {tchange+6*ts+2n} 0.2
++ {tchange+7*ts} 0.2 {tchange+7*ts+2n} -0.3
++ {tchange+8*ts} -0.3 {tchange+8*ts+2n} 0.3
++ {tchange+9*ts} 0.3 {tchange+9*ts+2n} -0.4
++ {tchange+10*ts} -0.4 {tchange+10*ts+2n} 0.4
++ {tchange+11*ts} 0.4 {tchange+11*ts+2n} -0.5
++ {tchange+12*ts} -0.5 {tchange+12*ts+2n} 0.5
++ {tchange+13*ts} 0.5 {tchange+13*ts+2n} -0.6
++ {tchange+14*ts} -0.6 {tchange+14*ts+2n} 0.6
++ {tchange+15*ts} 0.6 {tchange+15*ts+2n} -0.7
++ {tchange+16*ts} -0.7 {tchange+16*ts+2n} 0.7
++ {tchange+17*ts} 0.7 {tchange+17*ts+2n} -0.87
++ {tchange+18*ts} -0.87 {tchange+18*ts+2n} 0.87)
+
+* Each side through 1 kohm into 1 pF, as the second integrator's outputs drive it
+bcp cp_source 0 v={vicm}+v(across)/2
 rcp cp_source cp 1k
-vcn cn_source 0 pulse({vicm+vbit/2} {vicm-vbit/2} {tchange} 2n 2n {ts-2n} {2*ts})
+ccp cp 0 1p
+bcn cn_source 0 v={vicm}-v(across)/2
 rcn cn_source cn 1k
+ccn cn 0 1p
 
 * Power-down held low, driven from the digital domain
 vpd pd_source 0 0

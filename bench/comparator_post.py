@@ -1,4 +1,4 @@
-"""Comparator decision time from the clk edge to the later of q and qb at vdd/2, worst edge."""
+"""Comparator decision time at 1 mV, worst edge, and the sign of its decisions at 0.2 to 0.87 V."""
 
 import os
 import sys
@@ -8,7 +8,9 @@ from measure.bitstream import MeasureError, interpolate, read_wrdata, rising_edg
 
 PERIOD = 781.25e-9
 SKIP_EDGES = 1
+SMALL_EDGES = 6
 MIN_EACH = 2
+LARGE_INPUTS = [-0.2, 0.2, -0.3, 0.3, -0.4, 0.4, -0.5, 0.5, -0.6, 0.6, -0.7, 0.7, -0.87, 0.87]
 COLUMNS = ["time", "v(clk)", "v(q)", "v(qb)"]
 
 
@@ -25,7 +27,7 @@ def decision_delays(time, clock, q, qb, supply, period=PERIOD, skip=SKIP_EDGES):
     and q - qb must hold that bit at the span's end.
     """
     edges = rising_edges(time, clock, supply / 2)
-    counted = [edge for edge in edges[skip:] if edge + period / 2 <= time[-1]]
+    counted = [edge for edge in edges[skip:SMALL_EDGES] if edge + period / 2 <= time[-1]]
     bits = expected_bits(len(counted))
     if bits.count(1) < MIN_EACH or bits.count(0) < MIN_EACH:
         raise MeasureError(f"{len(counted)} counted clock edges, expected {2 * MIN_EACH}")
@@ -48,17 +50,39 @@ def decision_delays(time, clock, q, qb, supply, period=PERIOD, skip=SKIP_EDGES):
     return delays
 
 
+def wrong_signs(time, clock, q, qb, supply, period=PERIOD):
+    """Edges of the large inputs whose bit, q - qb at clk's falling edge, has the wrong sign.
+
+    A decision that has not come by then still shows the previous bit, which the deck made the
+    opposite one, so it counts as wrong too.
+    """
+    edges = rising_edges(time, clock, supply / 2)
+    large = edges[SMALL_EDGES:SMALL_EDGES + len(LARGE_INPUTS)]
+    if len(large) < len(LARGE_INPUTS) or large[-1] + period / 2 > time[-1]:
+        raise MeasureError(f"{len(edges)} clock edges, expected {SMALL_EDGES + len(LARGE_INPUTS)}")
+    wrong = []
+    for edge, across in zip(large, LARGE_INPUTS):
+        level = interpolate(time, q, edge + period / 2) - interpolate(time, qb, edge + period / 2)
+        if level == 0 or (level > 0) != (across > 0):
+            wrong.append(across)
+    return wrong
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VDD", "1.0"))
     try:
         time, clock, q, qb = read_wrdata(os.path.join(folder, "comparator.txt"), COLUMNS)
         delays = decision_delays(time, clock, q, qb, supply)
+        wrong = wrong_signs(time, clock, q, qb, supply)
     except (MeasureError, ValueError) as error:
         print(f"comparator_post: {error}", file=sys.stderr)
         return 1
     print(f"decision_ns = {max(delays) * 1e9:.4f}")
     print(f"decisions = {len(delays)}")
+    print(f"large_wrong = {len(wrong)}")
+    for across in wrong:
+        print(f"comparator_post: {across:+.2f} V decided with the wrong sign", file=sys.stderr)
     return 0
 
 

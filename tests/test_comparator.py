@@ -10,7 +10,7 @@ from runfiles import write_columns
 
 PERIOD = 781.25e-9
 START = 200e-9
-CYCLES = 6
+CYCLES = 20
 SUPPLY = 1.0
 RAMP = 1e-9
 
@@ -22,14 +22,16 @@ def ramp(points, at, low, high):
 
 
 def write_run(folder, delays_ns=(5.0,), qb_lag_ns=2.0, first_bit=0, inverted=False, stuck_after=None,
-              glitch_at=None):
+              glitch_at=None, wrong_large=(), large_delay_ns=None):
     """A comparator.txt as the bench writes it: clk rises at START and every period after.
 
     At the k-th clock edge q moves to the k-th bit after delays_ns[k] (the last value repeats)
     and qb follows it qb_lag_ns later. The first edge, which the post leaves out, latches
-    first_bit, and the counted edges alternate from a 1. inverted latches every counted bit
-    the wrong way, stuck_after stops q and qb from that edge on, and glitch_at adds a pulse on
-    q after that edge.
+    first_bit, and the later edges alternate from a 1, the large inputs' signs included.
+    inverted latches every counted 1 mV bit the wrong way, stuck_after stops q and qb from that
+    edge on, and glitch_at adds a pulse on q after that edge. wrong_large lists large inputs,
+    by their place in the deck's list, latched the wrong way, and large_delay_ns sets the delay
+    of every large input's decision.
     """
     end = START + CYCLES * PERIOD
     clock, q, qb = [(0.0, 0.0)], [(0.0, SUPPLY * (1 - first_bit))], [(0.0, SUPPLY * first_bit)]
@@ -40,9 +42,14 @@ def write_run(folder, delays_ns=(5.0,), qb_lag_ns=2.0, first_bit=0, inverted=Fal
         if stuck_after is not None and k >= stuck_after:
             continue
         bit = first_bit if k == 0 else k % 2
-        if inverted and k > 0:
+        large = k - comparator_post.SMALL_EDGES
+        if inverted and 0 < k < comparator_post.SMALL_EDGES:
+            bit = 1 - bit
+        if large in wrong_large:
             bit = 1 - bit
         delay = delays_ns[min(k, len(delays_ns) - 1)] * 1e-9
+        if large >= 0 and large_delay_ns is not None:
+            delay = large_delay_ns * 1e-9
         target = SUPPLY * bit
         if q[-1][1] != target:
             ramp(q, edge + delay, q[-1][1], target)
@@ -89,6 +96,7 @@ class Post(unittest.TestCase):
         values = figures(result)
         self.assertAlmostEqual(values["decision_ns"], 7.0, places=3)
         self.assertEqual(values["decisions"], 5)
+        self.assertEqual(values["large_wrong"], 0)
 
     def test_worst_edge_in_either_order(self):
         # The slow edge is a 1 in one run and a 0 in the other
@@ -127,6 +135,47 @@ class Post(unittest.TestCase):
         with open(path) as handle:
             lines = handle.readlines()
         cut = [line for line in lines[1:] if float(line.split()[0]) < START + 2.6 * PERIOD]
+        with open(path, "w") as handle:
+            handle.writelines([lines[0]] + cut)
+        self.assert_no_value(run(self.folder))
+
+    def test_large_inputs_follow_the_deck(self):
+        # The deck's list alternates in sign from -0.2 V, continuing the 1 mV pattern
+        self.assertEqual(len(comparator_post.LARGE_INPUTS), CYCLES - comparator_post.SMALL_EDGES)
+        for k, across in enumerate(comparator_post.LARGE_INPUTS):
+            self.assertEqual(across > 0, (k + comparator_post.SMALL_EDGES) % 2 == 1)
+        self.assertEqual(sorted({abs(across) for across in comparator_post.LARGE_INPUTS}),
+                         [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.87])
+
+    def test_wrong_large_decisions_counted_once_each(self):
+        for wrong in ((3,), (0, 13), (4, 5, 6, 7, 8, 9, 10, 11)):
+            write_run(self.folder, wrong_large=wrong)
+            result = run(self.folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(figures(result)["large_wrong"], len(wrong))
+
+    def test_every_large_decision_inverted(self):
+        write_run(self.folder, wrong_large=range(len(comparator_post.LARGE_INPUTS)))
+        self.assertEqual(figures(run(self.folder))["large_wrong"], len(comparator_post.LARGE_INPUTS))
+
+    def test_large_decision_read_at_the_falling_edge(self):
+        # Right by the falling edge at half a period counts as right, after it as wrong
+        write_run(self.folder, large_delay_ns=350.0)
+        self.assertEqual(figures(run(self.folder))["large_wrong"], 0)
+        write_run(self.folder, large_delay_ns=420.0)
+        self.assertEqual(figures(run(self.folder))["large_wrong"], len(comparator_post.LARGE_INPUTS))
+
+    def test_wrong_large_decisions_leave_the_1mv_figure(self):
+        write_run(self.folder, delays_ns=(5.0, 9.0, 5.0), wrong_large=(2,))
+        values = figures(run(self.folder))
+        self.assertAlmostEqual(values["decision_ns"], 11.0, places=3)
+        self.assertEqual(values["large_wrong"], 1)
+
+    def test_run_cut_before_the_last_large_input_gives_no_value(self):
+        path = write_run(self.folder)
+        with open(path) as handle:
+            lines = handle.readlines()
+        cut = [line for line in lines[1:] if float(line.split()[0]) < START + (CYCLES - 0.7) * PERIOD]
         with open(path, "w") as handle:
             handle.writelines([lines[0]] + cut)
         self.assert_no_value(run(self.folder))
