@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up wake-up overload mismatch model rd2-trim input-cm \
-	spectrum offset-64
+	spectrum offset-64 slow-ramp
 
 all: test
 
@@ -122,6 +122,15 @@ overload: layout
 		'[[bench]]' 'name = "overload"' 'deck = "bench/overload.sp"' \
 		'post = "python3 -m bench.overload_post"' 'minutes = 15' > build/overload.toml
 	signoff sim -j 1 build/overload.toml overload --corner ss_cold
+
+# vdd, vdig and both references ramped together over 200 us at +0.25 FS, with the clocks
+# running from the start at the level of the ramp, at the slow and cold corner
+slow-ramp: layout
+	@mkdir -p build
+	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
+		'[[bench]]' 'name = "slow_ramp"' 'deck = "bench/slow_ramp.sp"' \
+		'post = "python3 -m bench.slow_ramp_post"' 'minutes = 90' > build/slow_ramp.toml
+	signoff sim -j 1 --out build/slow-ramp build/slow_ramp.toml slow_ramp --corner ss_cold
 
 # The whole circuit at the low end of the input common-mode range, where the OTA tails have least room
 input-cm: layout rtl

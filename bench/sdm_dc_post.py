@@ -51,10 +51,12 @@ def bit_levels(columns):
 
 
 def window_mean(columns, edges, supply, target_cm):
-    """Weighted mean of the bits in the last WINDOW periods, once the circuit has settled."""
+    """Weighted mean of the bits on the last WINDOW edges given, once the circuit has settled."""
+    if len(edges) < WINDOW:
+        raise MeasureError(f"{len(edges)} clock edges, the window needs {WINDOW}")
     time = columns[0]
     bits = sample_bits(time, bit_levels(columns), edges, 0.4 * PERIOD)
-    problems = settled(columns, edges[CYCLES - WINDOW], supply, target_cm)
+    problems = settled(columns, edges[-WINDOW], supply, target_cm)
     if problems:
         raise MeasureError("not settled when the window opens: " + "; ".join(problems))
     window = bits[-WINDOW:]

@@ -70,6 +70,7 @@ reasons. The drawn cells are shown below at one scale (`make plots` on commit 07
 | `make wake-up` | the whole circuit with pd high for 20 µs in mid-run, falling just after clk rises and just after phi falls (`CORNER=` selects the corner), outside CI |
 | `make input-cm` | `sdm_dc` at ss_cold with the input common mode at 0.40 V, outside CI |
 | `make overload` | the whole circuit at ss_cold with +1.2 FS for 40 cycles, then +0.25 FS, outside CI |
+| `make slow-ramp` | the whole circuit at ss_cold at +0.25 FS with vdd, vdig and both references ramped together over 200 µs and the clocks running from the start, outside CI |
 | `make spectrum` | the whole circuit with a -6 dBFS sine at 2.81 kHz for 4,352 cycles at tt and ff_hot, then its SNDR, HD2 and HD3 against the model's range over 64 records, outside CI (about 35 minutes a corner) |
 | `make offset-64` | ota1's offset over 64 mismatch samples at tt, outside CI |
 | `make mismatch` | `sdm_dc` at tt over 16 mismatch samples, at +0.25 FS and at zero input, outside CI |
