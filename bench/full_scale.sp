@@ -48,7 +48,10 @@ cwbit bit 0 10f
 .save v(clk) v(bit) v(vdig) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm) v(xdut.vbn)
 .save v(inp_source) v(inn_source)
 
-.tran 1n {tramp+cycles*ts} 0 2n
+.tran 1n {tramp+cycles*ts} 0 10n
+
+* Step and tolerance as in sdm_dc
+.options reltol=1e-3
 
 .control
 run
