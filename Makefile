@@ -120,7 +120,7 @@ overload: layout
 	@mkdir -p build
 	@printf '%s\n' 'include = ["signoff/rto_sdm.toml"]' \
 		'[[bench]]' 'name = "overload"' 'deck = "bench/overload.sp"' \
-		'post = "python3 -m bench.overload_post"' 'minutes = 15' > build/overload.toml
+		'post = "python3 -m bench.overload_post"' 'minutes = 60' > build/overload.toml
 	signoff sim -j 1 build/overload.toml overload --corner ss_cold
 
 # vdd, vdig and both references ramped together over 200 us at +0.25 FS, with the clocks

@@ -326,6 +326,12 @@ changed step and tolerance on a scratch copy.
        the loop's weighted mean. A pulse width that does not depend on the drivers' delay, and
        Rd1 taken from the loop's full scale, follow the networks' drawing.
      - ``dac_isi`` (``fs_v``) and ``sdm_dc`` (``mean``) at every corner in CI.
+   * - D6
+     - At ss_cold the drawn comparator decided inputs from 0.5 V with the wrong sign, locking the
+       loop at full scale.
+     - serious
+     - Shields between fa, fb and the latch nodes, 1 um holds, a 10 um pair.
+     - Rows ``comparator_large_sign`` and ``dc_mean_after_full_scale``.
 
 Review of the plan for the networks, the macro and the spectrum
 ---------------------------------------------------------------

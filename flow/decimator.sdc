@@ -3,12 +3,12 @@
 set period 781.25
 create_clock -name clk_dig -period $period [get_ports clk_dig]
 
-# The bit leaves the comparator 2.93 ns (ff_hot) to 26.45 ns (ss_cold) after the rising edge
+# The bit leaves the comparator 3.03 ns (ff_hot) to 25.93 ns (ss_cold) after the rising edge
 # of clk, with a 1 mV input (the comparator bench, every cell extracted). The drawn level
 # shifter adds 0.21 ns (ff_hot, rising) to 8.55 ns (slow nfets against fast pfets at 0 C,
 # 0.9 V and vdig 1.95 V, falling), from the level_shifter bench and its crossing run.
-set comparator_max 26.45
-set comparator_min 2.93
+set comparator_max 25.93
+set comparator_min 3.03
 set shifter_max 8.55
 set shifter_min 0.21
 set_input_delay -clock clk_dig -max [expr {$comparator_max + $shifter_max}] [get_ports bit_in]

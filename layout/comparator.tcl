@@ -22,14 +22,14 @@ set columns [list \
     vdd  [list xqp3 $p 0.42 0.15 vdd q]     vdd  [list xqn3 $n 1.68 0.15 vss qm2] \
     qb   [list xqp2 $p 1.68 0.15 q vdd]     qb   [list xqn2 $n 1.68 0.15 qm2 qm] \
     sa   [list xqp1 $p 3 0.15 vdd q]     sa   [list xqn1 $n 1.68 0.15 qm q] \
-    la   [list xbpa $p 1.68 0.15 sa vdd]    la   [list xbna $n 0.84 0.15 sa vss] \
+    la   [list xbpa $p 1.68 0.15 sa vdd]    la   [list xbna $n 2.5 0.15 sa vss] \
     lb   [list xlpa $pl 4 0.35 t2 la]       lb   [list xlna $nl 1 0.15 vss la] \
-    clki [list xpra $p 0.42 0.15 vdd fa]    fa   [list xrsa $nl 0.42 0.15 la vss] \
+    clki [list xpra $p 0.42 0.15 vdd fa]    fa   [list xrsa $nl 1 0.15 la vss] \
     clkb [list xtail2_1 $pl 2 0.35 vdd t2]  clki [list xtail_1 $n 2 0.15 vss tail] \
     clkb [list xtail2_2 $pl 2 0.35 t2 vdd]  clki [list xtail_2 $n 2 0.15 tail vss] \
-    clki [list xprb $p 0.42 0.15 fb vdd]    fb   [list xrsb $nl 0.42 0.15 vss lb] \
+    clki [list xprb $p 0.42 0.15 fb vdd]    fb   [list xrsb $nl 1 0.15 vss lb] \
     la   [list xlpb $pl 4 0.35 lb t2]       la   [list xlnb $nl 1 0.15 lb vss] \
-    lb   [list xbpb $p 1.68 0.15 vdd sb]    lb   [list xbnb $n 0.84 0.15 vss sb] \
+    lb   [list xbpb $p 1.68 0.15 vdd sb]    lb   [list xbnb $n 2.5 0.15 vss sb] \
     sb   [list xbp1 $p 3 0.15 qb vdd]    sb   [list xbn1 $n 1.68 0.15 qb bm] \
     q    [list xbp2 $p 1.68 0.15 vdd qb]    q    [list xbn2 $n 1.68 0.15 bm bm2] \
     pdb  [list xbp3 $p 0.42 0.15 qb vdd]    pdb  [list xbn3 $n 1.68 0.15 bm2 vss] \
@@ -56,8 +56,9 @@ set wmax_p 4
 set ygates [expr {$ybase_p + $wmax_p + 0.9}]
 set ybase_n [expr {$ygates + 6 * 0.8 + 0.9}]
 set yvss [expr {$ybase_n + 4.2}]
+set wpair 5
 set ybase_pair [expr {$yvss + 3.2}]
-set ytop [expr {$ybase_pair + 5.5}]
+set ytop [expr {$ybase_pair + $wpair + 2.5}]
 
 # Tracks. Nets whose spans leave room share a height. The clock lines take the
 # lowest gate tracks and fa and fb the highest, with q, la, lb and qb between
@@ -77,8 +78,8 @@ foreach {name y nets} [list \
         pairsd [expr {$yvss + 0.8}] {fa} \
         pairsd [expr {$yvss + 1.6}] {tail} \
         pairsd [expr {$yvss + 2.4}] {fb} \
-        pairgate [expr {$ybase_pair + 3.9}] {inp} \
-        pairgate [expr {$ybase_pair + 4.7}] {inn}] {
+        pairgate [expr {$ybase_pair + $wpair + 0.9}] {inp} \
+        pairgate [expr {$ybase_pair + $wpair + 1.7}] {inn}] {
     foreach net $nets {
         set track($name,$net) $y
     }
@@ -162,17 +163,17 @@ vline m1 [expr {$x0 - 0.9}] $yvdd $yjog 0.23
 # Input pair, common-centroid with a dummy at each end, over the substrate rail.
 # Every drain has its own source on one side and the other drain on the other.
 set units [list \
-    [list xinp_1 $nl 3 0.15 1 inp fa tail] \
-    [list xinn_1 $nl 3 0.15 1 inn tail fb] \
-    [list xinn_2 $nl 3 0.15 1 inn fb tail] \
-    [list xinp_2 $nl 3 0.15 1 inp tail fa]]
+    [list xinp_1 $nl $wpair 0.15 1 inp fa tail] \
+    [list xinn_1 $nl $wpair 0.15 1 inn tail fb] \
+    [list xinn_2 $nl $wpair 0.15 1 inn fb tail] \
+    [list xinp_2 $nl $wpair 0.15 1 inp tail fa]]
 set pair_width [expr {6 * 0.73 + 5 * 0.8}]
 row $units [expr {-$pair_width / 2.0 + $step}] $ybase_pair pairgate pairsd
 
 # Dummies tied straight to the rails on metal1
 foreach name {xdl xdr} side {-1 1} {
     set x [expr {$side * ($pair_width / 2.0 - 0.365)}]
-    lassign [transistor $name $nl 3 0.15 $x $ybase_pair top] xleft xright ygate
+    lassign [transistor $name $nl $wpair 0.15 $x $ybase_pair top] xleft xright ygate
     foreach xc [list $xleft $xright] {
         vline m1 $xc $yvss [expr {$ybase_pair + 0.2}] 0.23
     }
@@ -211,11 +212,11 @@ proc gap {k offset} {
 set lines [list \
     q    [gap 2 -0.35] {psd gates nsd} \
     sa   [gap 2 0.35]  {psd gates nsd} \
-    la   [gap 4 0]     {psd gates nsd} \
+    la   [gap 3 0]     {psd gates nsd} \
     fa   [gap 5 0]     {psd gates pairsd} \
     tail [gap 6 0]     {nsd pairsd} \
     fb   [gap 7 0]     {psd gates pairsd} \
-    lb   [gap 8 0]     {psd gates nsd} \
+    lb   [gap 9 0]     {psd gates nsd} \
     sb   [gap 10 -0.35] {psd gates nsd} \
     qb   [gap 10 0.35] {psd gates nsd} \
     pdb  [gap 14 0]    {psd gates nsd} \
@@ -235,6 +236,15 @@ foreach {net x channels} $lines {
         lappend ys $track(pairsd,fb)
     }
     vline m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+}
+
+# Grounded metal3 between the lines of fa and la, and of fb and lb. A large input
+# steps fa down by most of vdd within a few ns, and without the shield that step
+# reaches la through about 0.3 fF and starts la's race below ground.
+foreach x [list [gap 4 0] [gap 8 0]] {
+    vline m3 $x [expr {$yvdd + 1.6}] $yvss 0.3
+    via1 $x $yvss
+    via2 $x $yvss
 }
 
 # Tracks from their first to their last via. Nets that share a height must

@@ -68,8 +68,8 @@ after the release at the new ratio. The flow times the pin as it times reset.
 The bit is registered on the falling edge of clk_dig, half a period after the comparator
 decides, because a capture on the rising edge would race the next decision by about 2 ns at
 ff_hot. The bit is steady from at most 35 ns after the rising edge until the next one, so setup
-and hold margins are both above 300 ns. The SDC gives the bit an input delay from 3.14 ns (the
-comparator and the shifter at ff_hot) to 35.0 ns (the comparator's 26.45 ns at ss_cold plus the
+and hold margins are both above 300 ns. The SDC gives the bit an input delay from 3.24 ns (the
+comparator and the shifter at ff_hot) to 34.48 ns (the comparator's 25.93 ns at ss_cold plus the
 shifter's 8.55 ns at its slow-nfet crossing, both with every cell extracted), against that
 capture. While pd is high the decimator holds every register at zero, as under reset, so no
 word comes and valid stays low, and it starts again as after reset when pd falls.
@@ -128,7 +128,7 @@ bench's run at tt on commit d5a70d2.
 The references and both clock phases come from outside. The benches drive the clocks through
 500 Ω with 2 ns edges. clk has a 50 % duty cycle, and phi is the same waveform delayed by a
 tenth of a period (78 ns), so the DAC drives its resistors from 0.1 to 0.6 of each period and
-the bit, which changes within 27 ns of clk's rising edge (ss_cold), never reaches a closed switch.
+the bit, which changes within 26 ns of clk's rising edge (ss_cold), never reaches a closed switch.
 
 The references may rise before vdd, and they may stay up while vdd is off, ramping or dipping,
 because the DAC's pfet switches sit in their own n-well on vrefp. While vdd is below its range
@@ -254,7 +254,7 @@ Each drawn cell passes its own configuration in the same run: KLayout's DRC and 
 are clean, netgen's LVS matches, and its rows hold at the three corners (ota1's and ota2's phase
 margins, ota1's also at the passive crossing, the bias start-up, the comparator's decision time,
 `dac_isi` for rto_dac, and the shifter's delays). ota1_core measures 34,522 µm², ota2_core
-23,542 µm², the bias 29,081 µm², the comparator 871 µm², rto_dac 483 µm² and the level shifter
+23,542 µm², the bias 29,081 µm², the comparator 937 µm², rto_dac 483 µm² and the level shifter
 142 µm².
 
 ## Transistor-level spectrum

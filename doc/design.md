@@ -38,7 +38,7 @@ corners.
 | ota1_core | `layout/ota1_core.tcl` | ota1's phase margin in its integrator, the common-mode row at the passive crossing | 34,522 | 1,131 |
 | ota2_core | `layout/ota2_core.tcl` | ota2's phase margin in its integrator, its common-mode margin, both at the ends of the input range | 23,542 | 815 |
 | bias | `layout/bias.tcl` | the start-up row with the power-down restart case | 29,081 | 1,016 |
-| comparator | `layout/comparator.tcl` | the decision time at 1 mV, at most 30 ns (the project's row) | 871 | 117 |
+| comparator | `layout/comparator.tcl` | the decision time at 1 mV, at most 30 ns, and no wrong sign at 0.2 to 0.87 V (the project's rows) | 937 | 123 |
 | rto_dac | `layout/rto_dac.tcl` | `dac_isi` | 483 | 65.0 |
 | level_shifter | `layout/level_shifter.tcl` | the rise and fall delays, at most 50 ns (the project's rows) | 142 | 15.4 |
 
@@ -49,8 +49,9 @@ deep n-well, with interdigitated loads and stage-2 devices between end dummies, 
 output-sense and body resistors as single snakes. The bias puts M1 at the centre of a 3 by 3
 array of its eight M2 units, interdigitates its pfet mirror between dummies, and draws R and the
 vcm divider as snakes, the divider's halves side by side. The comparator's input pair is
-common-centroid with a dummy at each end, its latch and set-reset halves are mirror images, and
-the clock lines cross the input lines only at right angles. The DAC's two pfet switches sit side
+common-centroid with a dummy at each end, its latch and set-reset halves are mirror images, a
+grounded metal3 line stands between each first-stage output and its latch node, and the clock
+lines cross the input lines only at right angles. The DAC's two pfet switches sit side
 by side in their own n-well on vrefp, apart from the drivers' n-well on vdd, its two nfet switches
 likewise, and dacp and dacn are mirror images. The shifter's pull-downs and cross-coupled pfets
 sit side by side, and x and y are routed alike. The README shows the six cells at one scale.
@@ -82,9 +83,10 @@ by its next stage, and a bench gives no value when the circuit has not done what
 | Bench | Circuit | Figures |
 |---|---|---|
 | `sdm_dc` | whole circuit at +0.25 FS, 384 cycles from a supply ramp at a 10 ns maximum step and its own reltol of 1e-3 (every other bench keeps 1e-4), triangular window on the last 256, bits read at the shifter's output against vdig/2, and the decimator's RTL in Icarus through d_cosim on that bit, with reset released after cycle 60 and the ratio strap at 64 | `error_pct_fs`, `mean`, `word_error_pct_fs` |
+| `full_scale` | whole circuit at full scale for 40 µs from a supply ramp, then +0.25 FS, at sdm_dc's step and tolerance; the same window and checks as sdm_dc on the 256 cycles that open 40 cycles after the step, run at ss_cold | `error_pct_fs`, `mean` |
 | `supply` | whole circuit at zero input, mean current over 32 cycles after start-up, from vdd, the references and vdig | `total_ua`, `vdig_ua` |
 | `level_shifter` | comparator toggling every cycle with both DACs on its bit lines, driving the shifter into the decimator's 5 fF flip-flop and 10 fF of wire; each delay runs from the first of q and qb to cross vdd/2 to out at vdig/2, worst of six edges a direction, and there is no value unless out follows q and comes within 10 % of its rails | `rise_ns`, `fall_ns`, `vdig_ua` |
-| `comparator` | comparator with 1 mV of each sign in turn through 1 kohm, loaded by both DACs with their resistors, 10 fF on q and qb and the level shifter into 15 fF; the delay runs from clk at vdd/2 to the later of q and qb, worst of five edges, and there is no value unless q and qb each switch once and latch the right bit | `decision_ns` |
+| `comparator` | comparator with 1 mV of each sign in turn, then 0.2, 0.3, 0.4, 0.5, 0.6, 0.7 and 0.87 V across of each sign, through 1 kohm and 1 pF a side, loaded by both DACs with their resistors, 10 fF on q and qb and the level shifter into 15 fF; the delay runs from clk at vdd/2 to the later of q and qb, worst of the five 1 mV edges, and there is no value unless q and qb each switch once and latch the right bit; each large input's bit is q - qb at clk's falling edge | `decision_ns`, `large_wrong` (large inputs decided with the wrong sign) |
 | `ota1_loop`, `ota2_loop` | each OTA in its integrator network with its real load, differential and common-mode loops broken by Tian's injection; only the input source (ota1) or the T network's inner end (ota2) follows the input common mode, vicm | `pm_deg`, `ugb_mhz`, `cm_pm_deg`, `supply_ua`, `supply_ratio`, `s1cm_v`, `dc_gain_db` |
 | `bias_start` | bias under supply ramps of 1 us, 10 us and 1 ms, a dip to 0.3 V, and 20 us of power-down once it has settled, timed from pd falling; the time until IB stays within 1 % of its own final value, which must lie within 10 % of the corner's design current, worst of the five cases | `settle_us`, `settle_restart_us` |
 | `power_down` | whole circuit with pd high from the start and the supplies, references, clocks and phi running, 32 cycles; mean current over the last 8 from vdd, the references and vdig, with no value unless g and vbp sit within 50 mV of vdd, a and vbn within 50 mV of vss, and the bit stays at 0 | `pd_ua`, `vdd_ua`, `vrefp_ua`, `vrefn_ua`, `vdig_ua` |

@@ -20,12 +20,14 @@ and a second substrate rail closes the cell at the top.
 
 Columns 0 to 13 are mirror images about the centre line between columns 6 and 7, apart from
 the gate nets of columns 0 and 13 (vdd and pdb). The input pair is common-centroid (xinp, xinn,
-xinn, xinp, each unit w = 3) with a shorted dummy at each end. Every drain in the pair has its
+xinn, xinp, each unit w = 5) with a shorted dummy at each end. Every drain in the pair has its
 own source on one side and the other side's drain on the other. fa and fb run on either side of
 the tail track, fb and inn are drawn as long as fa and inp, and the drain and tail stubs all reach
 as deep as fa's track, so that each crosses the other two tracks. The metal3 lines of fa and fb
-stand at ±1.53 µm and end at the same height. la and lb, and q and qb, are mirror images in x on
-neighbouring gate tracks. The clock lines take the two lowest gate tracks and fa and fb the
+stand at ±1.53 µm and end at the same height. The metal3 lines of la and lb stand at ±4.59 µm,
+with a grounded metal3 line at ±3.06 µm between each of them and its side's first-stage line, so
+that a fast step on fa or fb does not reach the latch nodes. la and lb, and q and qb, are mirror
+images in x on neighbouring gate tracks. The clock lines take the two lowest gate tracks and fa and fb the
 highest, four tracks away. clki and clkb come in from the clock columns on the right and run on
 over the a side as far as they reach over the b side, so that the metal3 lines of fa, fb, la and
 lb each cross both of them once. These crossings are the only places where a clock line meets an
@@ -35,7 +37,11 @@ The extraction at tt gives these wiring capacitances (every capacitor on the net
 
 | fa | fb | la | lb | sa | sb | q | qb | clki | clkb |
 |---|---|---|---|---|---|---|---|---|---|
-| 6.87 | 6.79 | 8.56 | 8.56 | 5.50 | 5.47 | 9.12 | 8.69 | 13.32 | 8.64 |
+| 8.06 | 7.97 | 9.95 | 9.95 | 6.15 | 6.13 | 9.81 | 9.39 | 13.78 | 9.26 |
+
+These come from the extraction of the modulator's configuration at tt (`signoff sim -j 3 --out
+build/cmp-final signoff/rto_sdm.toml comparator --corner tt,ss_cold,ff_hot`, on the drawing of
+the repair for large inputs). fa couples 0.14 fF to la and 0.10 fF to lb.
 
 ## Design failures
 
@@ -85,6 +91,10 @@ ota2 and the kickback, as before.
 | xrsa, xrsb (nfet_01v8_lvt, l = 0.15) | w = 1 | w = 0.42 |
 | xlpa, xlpb (pfet_01v8_lvt, l = 0.35) | w = 2 | w = 3 |
 | xtail2 (pfet_01v8_lvt, l = 0.35) | w = 4 | w = 6, two units of 3 |
+
+The holds later went back to 1 µm, with a 10 µm input pair and stronger sa and sb buffers,
+because with 0.42 µm holds the latch starts before the first stage has let one side go and
+large inputs were decided the wrong way (design note on comparator decisions at large inputs).
 
 ## Figures
 
@@ -160,4 +170,6 @@ The figures below come from commit 6aad609.
 | decision, ns, comparator extracted alone (`signoff run -j 3 signoff/comparator.toml`, SIGNOFF PASS) | 6.14 | 25.03 | 2.84 |
 | power-down current of the whole modulator, µA (`power_down`, every cell extracted) | 0.100 | 0.079 | 0.682 |
 
-The cell is now 871.38 µm² with 116.95 fF of wiring.
+The cell was then 871.38 µm² with 116.95 fF of wiring. After the repair for large inputs it is
+937.12 µm² with 123.36 fF, and its decision times are those of the design note on comparator
+decisions at large inputs.
