@@ -239,10 +239,10 @@ design note on the model's agreement gives. The first DAC's floating-node tail, 
 the pulse area, decays with 6.06, 6.38 and 4.21 ns at tt, ss_cold and ff_hot (`dac_isi`'s
 `tail_ns` on the same waveforms), so its spread moves the gain by about 0.56 % of the total.
 
-Over mismatch, `make mismatch` (16 fixed-seed samples of `sdm_dc` at tt, run on the drawn
-ota1_core before the level shifter and the decimator joined the run and before Rd2 moved to
-775k) gave a modulator offset of 1.52 mV sigma (worst 2.60 mV) and a DC error at +0.25 FS of
-0.30 % FS sigma (worst 0.63 % FS). The offset is not trimmed.
+The modulator's offset is not trimmed. An earlier netlist, on which ota1_core was the only drawn
+cell, gave a modulator offset of 1.52 mV sigma and a DC error at +0.25 FS of 0.30 % FS sigma over
+16 fixed-seed samples of `sdm_dc` at tt (`make mismatch`). Neither figure holds for the present
+netlist, whose offset over mismatch is larger and has not been measured here.
 
 ota1's own input offset is 1.21 mV sigma over 64 fixed-seed samples at tt, with samples from
 -2.54 to +2.16 mV (`make offset-64` on commit f5da5cd, run folder build/offset-64). The kit's

@@ -7,7 +7,10 @@ error at +0.25 FS.
 ## Runs
 
 The figures below were made on the final design of the issue that drew ota1_core, with its
-extraction in every run (four simulations at a time, about 95 minutes). The first cut, with ota1
+extraction in every run (four simulations at a time, about 95 minutes). That netlist had ota1_core as its
+only drawn cell. Its offset of 1.52 mV sigma and its DC error at +0.25 FS of 0.30 % FS sigma do
+not hold for the present netlist, whose offset over mismatch is larger and has not been measured
+here. The first cut, with ota1
 on its schematic and a 500k body resistor, had given an offset sigma of 3.51 mV, a worst sample
 at 8.27 mV and a DC error of +1.47 % FS in that sample.
 
