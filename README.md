@@ -27,7 +27,7 @@ vrefn, clk and phi on vdd, pd on vdig (high to power down), and bit on vdig. The
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit a5917cd, which runs
+The figures below come from `bash .ci/run` on a clean clone of commit 9e4a9e1, which runs
 `signoff run` on every configuration. All six active cells (bias, ota1_core, ota2_core, the
 comparator, rto_dac and the level shifter) are simulated from their Magic extractions in every
 bench that holds them. The integrators' resistor and capacitor networks and the top level's wire
@@ -37,20 +37,21 @@ and capacitors high) and ff_hot (1.1 V, 70 C, resistors and capacitors low). The
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 73.1 | 71.0 | 71.3 | model |
-| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.0061 | 0.0000 | 0.0122 | model and extracted cells |
-| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.275 | 0.269 | 0.305 | extracted cells |
-| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.4 | 30.8 | 39.2 | extracted cells |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.8 | 71.3 | 71.3 | model |
+| Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.0244 | 0.0122 | 0.0000 | model and extracted cells |
+| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.244 | 0.281 | 0.299 | extracted cells |
+| Weighted mean error at +0.25 FS, 40 cycles after 40 µs at full scale, % FS (`full_scale`) | ≤ 1 | | 0.281 | | extracted cells |
+| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.4 | 30.8 | 39.3 | extracted cells |
 | Current in power-down, µA (`power_down`) | ≤ 1 | 0.100 | 0.079 | 0.682 | extracted cells |
 | ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 63.5 | 69.4 | 60.5 | extracted cells |
 | ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.71 | 5.04 | 7.68 | extracted cells |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.015 | 0.012 | 0.022 | extracted cells |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.009 | 0.005 | 0.010 | extracted cells |
 | Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 10.05 | 15.13 | 8.57 | extracted cells |
 
 The 74 dB stretch row for SNDR is missed at every corner, because 74 dB is what this loop reaches
 with ideal parts. Every configuration of a drawn cell ends SIGNOFF PASS, and the modulator's ends
 SIGNOFF OPEN on the items listed in `signoff/pending`, which `make test` prints with their
-reasons. The drawn cells are shown below at one scale (`make plots` on commit 0742b69).
+reasons. The drawn cells are shown below at one scale (`layout/plot_layout.py` as `make plots` runs it, on the drawing of commit e77d16c).
 
 ![drawn cells](doc/plots/drawn_cells.png)
 

@@ -85,10 +85,10 @@ failures, each wrong word off by exactly 2²¹. Run apart, the segments at ratio
 them and those at ratio 128 gave 147.
 
 The stock flow (`signoff sim signoff/rto_sdm.toml decimator_flow` on commit 3f535c7, 1 min 53 s)
-routed the 22-bit decimator with no violation. Its worst setup slack is 355.7 ns and its worst
-hold slack 0.111 ns over the slow and fast Liberty with the 5 % derate, its cells take
-10,829 µm² on a 24,635 µm² die, and it draws 9.19 µA from vdig in power-down with clk_dig
-running (typical Liberty). The same flow run by `flow/run.py` on the 19-bit decimator of commit
+routed the 22-bit decimator with no violation. In CI on commit 9e4a9e1 its worst setup slack is
+356.3 ns and its worst hold slack 0.107 ns over the slow and fast Liberty with the 5 % derate,
+and it draws 9.86 µA from vdig in power-down with clk_dig running (typical Liberty). On commit
+3f535c7 its cells took 10,829 µm² on a 24,635 µm² die. The same flow run by `flow/run.py` on the 19-bit decimator of commit
 f5da5cd gave 355.7 ns, 0.203 ns, 9,488 µm² on 21,477 µm² and 8.58 µA.
 
 At ratio 128 the band is 5 kHz. The model bench gives the SNDR at -6 dBFS (a 2.5 kHz tone) in
@@ -96,12 +96,11 @@ At ratio 128 the band is 5 kHz. The model bench gives the SNDR at -6 dBFS (a 2.5
 
 | SNDR at -6 dBFS, dB (`model`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| in 10 kHz | ≥ 68 | 73.05 | 71.01 | 71.32 |
-| in 5 kHz | ≥ 70 (the project's own row) | 76.71 | 79.64 | 72.87 |
+| in 10 kHz | ≥ 68 | 72.78 | 71.32 | 71.28 |
+| in 5 kHz | ≥ 70 (the project's own row) | 77.84 | 79.63 | 72.71 |
 
-These come from `signoff sim -j 1 --out build/model-CORNER signoff/rto_sdm.toml model --corner
-CORNER` at each corner on commit d5a70d2. The 5 kHz figure gains least at ff_hot, 1.5 dB against
-3.7 dB at tt. Both figures are taken on the bitstream in the band. The words also carry the
+These come from the model bench in CI on commit 9e4a9e1. The 5 kHz figure gains least at ff_hot,
+1.4 dB against 5.1 dB at tt. Both figures are taken on the bitstream in the band. The words also carry the
 noise that the sinc³ folds into the band from between the band edge and the word rate, where it
 attenuates little, and that is not in the table.
 
@@ -138,7 +137,11 @@ it, and the rest leaves through the input resistors, about 1.2 µA a side into a
 0 V. Once vdd is in range the modulator restarts by itself within 10 µs. A vdd left floating
 while the references are up has not been run. These figures come from `make power-up` at tt,
 ss_cold and ff_hot on commit 5ad6557, with ota1_core extracted and the other cells as
-schematics (design note on the power-up order).
+schematics (design note on the power-up order). A slow start of vdd, vdig and both references together over
+200 µs at +0.25 FS, with the clocks running throughout, gave a weighted mean within 0.281 % FS of
+the input over the 256 cycles from 40 cycles after the ramp at ss_cold (`make slow-ramp` on commit
+e77d16c, every active cell extracted). After 40 µs at full scale, the same window from 40 cycles
+after the step is within 0.281 % FS of +0.25 FS at ss_cold (`full_scale`, in the results below).
 
 ## Power-down
 
@@ -166,7 +169,7 @@ wake-up).
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit c5f216d, which runs
+Every figure below comes from `bash .ci/run` on a clean clone of commit 9e4a9e1, which runs
 `signoff run` on every configuration. All six active cells (bias, ota1_core, ota2_core, the
 comparator, rto_dac and the level shifter) are simulated from their Magic extractions
 (capacitance only) in every bench that holds them. The integrators' resistor and capacitor
@@ -177,15 +180,16 @@ and 27 C in each process corner.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 73.1 | 71.0 | 71.3 | model |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.8 | 71.3 | 71.3 | model |
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
-| SQNR without noise, dB (`model`) | | 73.2 | 72.7 | 72.0 | model |
+| SQNR without noise, dB (`model`) | | 73.3 | 73.0 | 72.4 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
-| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0061 | 0.0000 | 0.0122 | model and extracted cells |
-| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.275 | 0.269 | 0.305 | extracted cells |
-| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.271 | 0.276 | 0.301 | extracted cells, decimator RTL |
-| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.4 | 30.8 | 39.2 | extracted cells |
-| of which from vdig, µA (`supply`) | | 0.061 | 0.076 | 0.041 | extracted cells |
+| Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0244 | 0.0122 | 0.0000 | model and extracted cells |
+| Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.244 | 0.281 | 0.299 | extracted cells |
+| Error of the last full decimated word at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.263 | 0.277 | 0.306 | extracted cells, decimator RTL |
+| Weighted mean error at +0.25 FS, 40 cycles after 40 µs at full scale, % FS (`full_scale`) | ≤ 1 | | 0.281 | | extracted cells |
+| Total current at 1.0 V and 27 C, µA (`supply`) | ≤ 60 | 34.4 | 30.8 | 39.3 | extracted cells |
+| of which from vdig, µA (`supply`) | | 0.050 | 0.048 | 0.041 | extracted cells |
 | Current in power-down, µA (`power_down`) | ≤ 1 | 0.100 | 0.079 | 0.682 | extracted cells |
 | ota1 phase margin, deg (`ota1_loop`) | ≥ 50 | 63.5 | 69.4 | 60.5 | extracted cells |
 | ota1 unity-gain bandwidth, MHz (`ota1_loop`) | ≥ 3 | 6.71 | 5.04 | 7.68 | extracted cells |
@@ -194,25 +198,26 @@ and 27 C in each process corner.
 | ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.28 / 5.62 | | extracted cells |
 | ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 71.3 / 67.4 | | extracted cells |
 | ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 83.4 / 96.9 | | extracted cells |
-| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 67.9 | 73.6 | 63.6 | extracted cells |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 97.7 | 82.0 | 100.0 | extracted cells |
-| ota2 unity-gain bandwidth, MHz (`ota2_loop`) | | 4.96 | 3.24 | 6.22 | extracted cells |
-| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 73.6 / 73.6, common mode 81.2 / 82.8 | | extracted cells |
+| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 67.7 | 73.4 | 63.4 | extracted cells |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 97.7 | 81.9 | 100.0 | extracted cells |
+| ota2 unity-gain bandwidth, MHz (`ota2_loop`) | | 4.94 | 3.23 | 6.19 | extracted cells |
+| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 73.4 / 73.4, common mode 81.0 / 82.7 | | extracted cells |
 | Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 10.05 | 15.13 | 8.57 | extracted |
 | of which the restart after 20 µs of power-down, µs (`bias_start`) | | 9.47 | 11.74 | 8.57 | extracted |
-| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.015 | 0.012 | 0.022 | extracted cells |
-| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.020 | 0.041 | 0.023 | extracted cells |
-| Full scale from the pulse area, V (`dac_isi`) | | 0.5000 | 0.4891 | 0.5003 | extracted cells |
-| Comparator decision, 1 mV input, later of q and qb, ns (`comparator`) | ≤ 30 | 6.37 | 26.45 | 2.93 | extracted cells |
-| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.48 | 3.50 | 0.21 | extracted cells |
-| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.78 | 8.36 | 3.81 | extracted cells |
+| DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.009 | 0.005 | 0.010 | extracted cells |
+| DAC ISI of the 0 pair, % (`dac_isi`) | | 0.022 | 0.022 | 0.049 | extracted cells |
+| Full scale from the pulse area, V (`dac_isi`) | | 0.5000 | 0.4891 | 0.5004 | extracted cells |
+| Comparator decision, 1 mV input, later of q and qb, ns (`comparator`) | ≤ 30 | 6.42 | 25.93 | 3.03 | extracted cells |
+| Comparator decisions of the wrong sign at 0.2 to 0.87 V across, of 14 (`comparator`) | 0 | 0 | 0 | 0 | extracted cells |
+| Level shifter delay, bit rising, ns (`level_shifter`) | ≤ 50 | 0.47 | 3.39 | 0.21 | extracted cells |
+| Level shifter delay, bit falling, ns (`level_shifter`) | ≤ 50 | 3.77 | 8.22 | 3.80 | extracted cells |
 | Input offset of ota1, sigma of 16 samples, mV (`offset`) | reported | 1.28 | | | extracted cells |
 | Decimator failures against the model's CIC (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
 | Decimator unknown outputs after reset and power-down (`decimator_sim`) | 0 | 0 | | | RTL in Icarus |
-| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 355.7 | | | routed, sky130hd |
-| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.203 | | | routed, sky130hd |
+| Decimator setup slack, slow and fast Liberty, 5 % derate, ns (`decimator_flow`) | ≥ 0 | 356.3 | | | routed, sky130hd |
+| Decimator hold slack, ns (`decimator_flow`) | ≥ 0 | 0.107 | | | routed, sky130hd |
 | Decimator routing and DRC violations (`decimator_flow`) | 0 | 0 | | | routed, sky130hd |
-| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 8.58 | | | routed, sky130hd |
+| Decimator current from vdig in power-down with clk_dig running, µA (`decimator_flow`, typical Liberty) | | 9.86 | | | routed, sky130hd |
 
 The stretch row of 74 dB is what this loop reaches at -6 dBFS with ideal parts (74.0 dB at
 nominal RC, from `simulate(ideal_parameters())` without noise, one 2.48 kHz tone), so real
@@ -225,16 +230,16 @@ ways. From the pulse area, the full scale is the charge of one pulse times Rin o
 (`dac_isi`'s `fs_v`), which leaves out the loop. From the loop, it is the input that the
 weighted bitstream mean would read as full scale, 0.125 V divided by `sdm_dc`'s mean at
 +0.25 FS, which includes the bench's 1 kΩ source, the summing nodes' excursion and the T
-network. Both come from CI on commit a5917cd.
+network. Both come from CI on commit 9e4a9e1.
 
 | Corner | Full scale from the pulse area, V | Error, % | Full scale from the loop's mean, V | Error, % |
 |---|---|---|---|---|
-| tt | 0.4999 | -0.01 | 0.5056 | +1.11 |
-| ss_cold | 0.4891 | -2.18 | 0.4947 | -1.06 |
-| ff_hot | 0.5003 | +0.07 | 0.5062 | +1.23 |
+| tt | 0.5000 | -0.01 | 0.5049 | +0.99 |
+| ss_cold | 0.4891 | -2.17 | 0.4944 | -1.11 |
+| ff_hot | 0.5004 | +0.08 | 0.5061 | +1.21 |
 
 At ss_cold the slow drivers and the phase gating shorten the pulse by about 2 %. The loop's
-full scale sits about 1.1 % above the pulse area's at every corner, for the reasons that the
+full scale sits 1.0 to 1.1 % above the pulse area's at every corner, for the reasons that the
 design note on the model's agreement gives. The first DAC's floating-node tail, which belongs to
 the pulse area, decays with 6.06, 6.38 and 4.21 ns at tt, ss_cold and ff_hot (`dac_isi`'s
 `tail_ns` on the same waveforms), so its spread moves the gain by about 0.56 % of the total.
@@ -317,5 +322,6 @@ and ota2_core.
 
 `make plots` makes every picture here: it draws the cells, runs the model bench at every corner
 and `ota1_loop` and `dac_isi` at tt, then `model/plots.py`. The pictures in this folder were made
-by `make plots` on commit 0742b69, apart from the SNDR curve in 5 kHz in the decimator's section,
+by `make plots` on commit 0742b69, apart from the drawn cells (its `layout/plot_layout.py` step on the drawing of
+commit e77d16c) and the SNDR curve in 5 kHz in the decimator's section,
 whose run its own text names.

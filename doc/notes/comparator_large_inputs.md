@@ -106,6 +106,18 @@ measurable time.
 
 ## Whole circuit
 
-`full_scale` at ss_cold now gives a weighted mean of 0.25281, 0.281 % FS from +0.25 FS, with 137
-toggles in the window (`signoff sim -j 1 --out build/fs-new signoff/rto_sdm.toml full_scale
---corner ss_cold`, 6 min 35 s beside three other simulations).
+The runs below are on commit e77d16c or its drawing, at ss_cold, each beside two to four other
+simulations.
+
+| Run | Weighted mean | Error, % FS | Toggles in the window | Wall time |
+|---|---|---|---|---|
+| `full_scale` (`signoff sim -j 1 --out build/fs-new signoff/rto_sdm.toml full_scale --corner ss_cold`) | 0.25281 | 0.281 | 137 | 6 min 35 s |
+| the same deck with a 2 ns maximum step and reltol 1e-4, from a scratch configuration | 0.25293 | 0.293 | 173 | 17 min 39 s |
+| `make slow-ramp` | 0.25281 | 0.281 | 175 | 23 min 00 s |
+
+CI on commit 9e4a9e1 gave the same 0.2808 % FS for `full_scale` in 5 min 38 s, and the comparator
+figures of the tables above at every corner.
+
+In the slow ramp the clock reaches vdd/2 from 100 µs, and no integrator output comes within 0.1 V
+of a rail after 150 µs. The bias is within 1 % of its final value from 186 µs, while vdd is still
+rising.

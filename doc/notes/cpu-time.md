@@ -223,3 +223,14 @@ on commit a5917cd and on commit 0d5a83d side by side on one machine:
 | 0d5a83d | 8,452 | 34,895 | 28.6 s |
 
 The counts are the same, so neither change costs run time.
+
+## After the comparator's repair for large inputs
+
+The 40-cycle run at tt on commit e77d16c's drawing took 97.2 s (85.6 s of analysis, 8,631
+accepted time points, 36,084 iterations) against 98.0 s (87.1 s, 8,452, 34,895) on commit
+b188cff, side by side with three other simulations running. `bash .ci/run` on a clean clone of
+commit 9e4a9e1 took 30 min 07 s, beside two single-thread runs outside it (`make overload` and
+`make slow-ramp`). From its run folders' file times `sdm_dc` took 15 min 41 s at ss_cold, so its
+`minutes` went from 25 to 50. `agreement` took 12 min 21 s (40), `supply` 6 min 18 s (25),
+`full_scale` 5 min 38 s (25), `decimator_flow` 4 min 51 s (30), `bias_start` 3 min 36 s (30) and
+`model` 1 min 29 s (10).

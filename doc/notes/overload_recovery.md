@@ -26,27 +26,35 @@ that both integrators left their rails in this way:
 
 The recovery time printed is the last moment on a rail, counted in cycles from the end of the
 overload. `make overload` writes the scratch configuration build/overload.toml and runs
-`signoff sim -j 1 build/overload.toml overload --corner ss_cold` (4.5 minutes).
+`signoff sim -j 1 build/overload.toml overload --corner ss_cold`. With every active cell
+extracted and the deck's 2 ns maximum step it took 24 minutes beside CI's simulations, so the
+scratch configuration allows 60.
 
 ## Results at ss_cold
 
-Run with `make overload` on the final design of this issue, with ota1_core extracted and the bias
-after its start-up change. An earlier run on the first cut (ota1 on its schematic) gave the same
-picture: recovery after 3.2 and 14.2 cycles, and a mean of exactly 0.25000.
+Run with `make overload` on commit e77d16c, with all six active cells extracted and the comparator
+after its repair for large inputs (design note on comparator decisions at large inputs). The
+integrator networks are still schematics.
 
 | Figure (overload) | Value |
 |---|---|
 | Overload length, cycles (`overload_cycles`) | 39.99 |
 | Share of ones during the overload (`overload_ones`) | 1.000 |
-| First integrator on a rail, cycles after the overload began (`v1_railed_cycles`) | 25.1 |
-| Second integrator on a rail, cycles after the overload began (`v2_railed_cycles`) | 17.1 |
-| First integrator off its rail for good, cycles after the overload ended (`v1_recovery_cycles`) | 3.2 |
-| Second integrator off its rail for good, cycles after the overload ended (`v2_recovery_cycles`) | 13.6 |
-| Weighted mean over the last 256 cycles (`mean`) | 0.24976 |
-| Error, % FS, limit 1 (`error_pct_fs`) | 0.024 |
+| First integrator on a rail, cycles after the overload began (`v1_railed_cycles`) | 24.1 |
+| Second integrator on a rail, cycles after the overload began (`v2_railed_cycles`) | 16.0 |
+| First integrator off its rail for good, cycles after the overload ended (`v1_recovery_cycles`) | 3.3 |
+| Second integrator off its rail for good, cycles after the overload ended (`v2_recovery_cycles`) | 14.6 |
+| Weighted mean over the last 256 cycles (`mean`) | 0.25293 |
+| Error, % FS, limit 1 (`error_pct_fs`) | 0.293 |
 
 Both integrators saturated and both recovered well before the window opened. The second
 integrator takes longer, which we expect, because it goes on integrating the first one's output
-while that is still far from vcm. The mean is within 1 % FS of +0.25 FS again. It is as good as the
-plain ss_cold run of sdm_dc (0.031 % FS), so the overload leaves no trace on the DC mean 40 cycles
-later.
+while that is still far from vcm. The mean is within 1 % FS of +0.25 FS again, and within
+0.02 % FS of the plain ss_cold run of sdm_dc in CI on commit 9e4a9e1 (0.281 % FS), so the overload leaves no
+trace on the DC mean 40 cycles later.
+
+This run was first made while the comparator was still a schematic, with ota1_core the only
+drawn cell (recovery after 3.2 and 13.6 cycles, 0.024 % FS), and it was not repeated when the
+comparator was drawn. The drawn comparator then decided inputs of 0.5 V or more with the wrong
+sign at ss_cold, which a full-scale input for 40 µs turned into a lock-up. This overload was not
+run on that netlist. The lock-up case is now held in CI by `full_scale` at ss_cold.
