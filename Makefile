@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all sdm rtl unit layout plots signoff test clean crossings power-up wake-up overload mismatch model rd2-trim input-cm \
-	spectrum offset-64 slow-ramp
+	spectrum offset-64 slow-ramp results
 
 all: test
 
@@ -74,6 +74,10 @@ signoff: layout rtl
 test: rtl unit signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# doc/results.md from the tables that the last `make test` left in build/signoff
+results:
+	$(PYTHON) doc/results.py build/signoff doc/results.md
 
 # One-off runs outside CI, each from a scratch configuration under build/
 

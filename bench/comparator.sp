@@ -26,7 +26,8 @@ rphi phi_source phi 500
 
 * Input across, changing half a period ahead of each decision: 1 mV of alternating sign for
 * the first six edges, then 0.2 to 0.87 V, as v2 swings when the integrators rail, each size
-* once of each sign. Every decision flips the bit.
+* once of each sign. The large inputs change sign at eight edges and keep it at six, so that
+* neither a late decision nor a comparator that only toggles reads right.
 .param tchange={tstart+0.5*ts+20n}
 vdiff across 0 pwl(
 + 0 {-vbit}
@@ -37,17 +38,17 @@ vdiff across 0 pwl(
 + {tchange+4*ts} {-vbit} {tchange+4*ts+2n} {vbit}
 + {tchange+5*ts} {vbit} {tchange+5*ts+2n} -0.2
 + {tchange+6*ts} -0.2 {tchange+6*ts+2n} 0.2
-+ {tchange+7*ts} 0.2 {tchange+7*ts+2n} -0.3
-+ {tchange+8*ts} -0.3 {tchange+8*ts+2n} 0.3
-+ {tchange+9*ts} 0.3 {tchange+9*ts+2n} -0.4
++ {tchange+7*ts} 0.2 {tchange+7*ts+2n} 0.3
++ {tchange+8*ts} 0.3 {tchange+8*ts+2n} -0.3
++ {tchange+9*ts} -0.3 {tchange+9*ts+2n} -0.4
 + {tchange+10*ts} -0.4 {tchange+10*ts+2n} 0.4
-+ {tchange+11*ts} 0.4 {tchange+11*ts+2n} -0.5
-+ {tchange+12*ts} -0.5 {tchange+12*ts+2n} 0.5
-+ {tchange+13*ts} 0.5 {tchange+13*ts+2n} -0.6
++ {tchange+11*ts} 0.4 {tchange+11*ts+2n} 0.5
++ {tchange+12*ts} 0.5 {tchange+12*ts+2n} -0.5
++ {tchange+13*ts} -0.5 {tchange+13*ts+2n} -0.6
 + {tchange+14*ts} -0.6 {tchange+14*ts+2n} 0.6
-+ {tchange+15*ts} 0.6 {tchange+15*ts+2n} -0.7
-+ {tchange+16*ts} -0.7 {tchange+16*ts+2n} 0.7
-+ {tchange+17*ts} 0.7 {tchange+17*ts+2n} -0.87
++ {tchange+15*ts} 0.6 {tchange+15*ts+2n} 0.7
++ {tchange+16*ts} 0.7 {tchange+16*ts+2n} -0.7
++ {tchange+17*ts} -0.7 {tchange+17*ts+2n} -0.87
 + {tchange+18*ts} -0.87 {tchange+18*ts+2n} 0.87)
 
 * Each side through 1 kohm into 1 pF, as the second integrator's outputs drive it

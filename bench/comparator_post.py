@@ -10,7 +10,7 @@ PERIOD = 781.25e-9
 SKIP_EDGES = 1
 SMALL_EDGES = 6
 MIN_EACH = 2
-LARGE_INPUTS = [-0.2, 0.2, -0.3, 0.3, -0.4, 0.4, -0.5, 0.5, -0.6, 0.6, -0.7, 0.7, -0.87, 0.87]
+LARGE_INPUTS = [-0.2, 0.2, 0.3, -0.3, -0.4, 0.4, 0.5, -0.5, -0.6, 0.6, 0.7, -0.7, -0.87, 0.87]
 COLUMNS = ["time", "v(clk)", "v(q)", "v(qb)"]
 
 
@@ -51,10 +51,10 @@ def decision_delays(time, clock, q, qb, supply, period=PERIOD, skip=SKIP_EDGES):
 
 
 def wrong_signs(time, clock, q, qb, supply, period=PERIOD):
-    """Edges of the large inputs whose bit, q - qb at clk's falling edge, has the wrong sign.
+    """Large inputs whose bit, q - qb at clk's falling edge, has the wrong sign.
 
-    A decision that has not come by then still shows the previous bit, which the deck made the
-    opposite one, so it counts as wrong too.
+    Where the deck changes sign, a decision that has not come by then still shows the previous
+    bit and counts as wrong. Where it keeps the sign, a comparator that only toggles is wrong.
     """
     edges = rising_edges(time, clock, supply / 2)
     large = edges[SMALL_EDGES:SMALL_EDGES + len(LARGE_INPUTS)]

@@ -47,9 +47,9 @@ xc2n4 sp outn sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 * taken at the input common mode
 xrtp outp tee 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
 xrtn outn tee 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
-* comparator inputs, the gates of its 10 um lvt pair, about 17 fF
-ccmpp outp 0 17f
-ccmpn outn 0 17f
+* comparator inputs: the full oxide and overlaps of its 10 um lvt pair and the drawn wiring, at most 20 fF
+ccmpp outp 0 20f
+ccmpn outn 0 20f
 * wire estimates from integrator2, plus the routes to the comparator and the T network
 cwop outp 0 75f
 cwon outn 0 75f

@@ -78,8 +78,8 @@ rin2p mid in2p 1k
 rin2n mid in2n 1k
 xarmp v2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
 xarmn v2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
-ccmpp v2p 0 17f
-ccmpn v2n 0 17f
+ccmpp v2p 0 20f
+ccmpn v2n 0 20f
 cwire2p v2p 0 15f
 cwire2n v2n 0 15f
 

@@ -47,8 +47,8 @@ rdac2p mid dac2p 2k
 rdac2n mid dac2n 2k
 xload2p out2p mid 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
 xload2n out2n mid 0 sky130_fd_pr__res_high_po w=0.35 l=1002.55
-ccmp2p out2p 0 17f
-ccmp2n out2n 0 17f
+ccmp2p out2p 0 20f
+ccmp2n out2n 0 20f
 cwire2p out2p 0 15f
 cwire2n out2n 0 15f
 

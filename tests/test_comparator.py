@@ -1,4 +1,5 @@
 import os
+import re
 import tempfile
 import unittest
 
@@ -15,6 +16,20 @@ SUPPLY = 1.0
 RAMP = 1e-9
 
 
+def deck_inputs():
+    """Values across that the deck's input takes after its six 1 mV edges, in order."""
+    values = []
+    with open(os.path.join(runfiles.ROOT, "bench", "comparator.sp")) as handle:
+        for line in handle:
+            match = re.match(r"\+ \{tchange\+(\d+)\*ts\} \S+ \{tchange\+\d+\*ts\+2n\} (\S+?)\)?$", line.strip())
+            if match and int(match.group(1)) >= 5:
+                values.append(float(match.group(2)))
+    return values
+
+
+DECK_INPUTS = deck_inputs()
+
+
 def ramp(points, at, low, high):
     """A 1 ns edge from low to high whose midpoint is at `at`."""
     points.append((at - RAMP / 2, low))
@@ -22,12 +37,13 @@ def ramp(points, at, low, high):
 
 
 def write_run(folder, delays_ns=(5.0,), qb_lag_ns=2.0, first_bit=0, inverted=False, stuck_after=None,
-              glitch_at=None, wrong_large=(), large_delay_ns=None):
+              glitch_at=None, wrong_large=(), large_delay_ns=None, toggling=False):
     """A comparator.txt as the bench writes it: clk rises at START and every period after.
 
     At the k-th clock edge q moves to the k-th bit after delays_ns[k] (the last value repeats)
     and qb follows it qb_lag_ns later. The first edge, which the post leaves out, latches
-    first_bit, and the later edges alternate from a 1, the large inputs' signs included.
+    first_bit, the 1 mV edges alternate from a 1, and each large input latches its sign, or
+    the other bit where toggling asks for a bit that only alternates.
     inverted latches every counted 1 mV bit the wrong way, stuck_after stops q and qb from that
     edge on, and glitch_at adds a pulse on q after that edge. wrong_large lists large inputs,
     by their place in the deck's list, latched the wrong way, and large_delay_ns sets the delay
@@ -43,6 +59,8 @@ def write_run(folder, delays_ns=(5.0,), qb_lag_ns=2.0, first_bit=0, inverted=Fal
             continue
         bit = first_bit if k == 0 else k % 2
         large = k - comparator_post.SMALL_EDGES
+        if large >= 0 and not toggling:
+            bit = 1 if DECK_INPUTS[large] > 0 else 0
         if inverted and 0 < k < comparator_post.SMALL_EDGES:
             bit = 1 - bit
         if large in wrong_large:
@@ -140,12 +158,18 @@ class Post(unittest.TestCase):
         self.assert_no_value(run(self.folder))
 
     def test_large_inputs_follow_the_deck(self):
-        # The deck's list alternates in sign from -0.2 V, continuing the 1 mV pattern
-        self.assertEqual(len(comparator_post.LARGE_INPUTS), CYCLES - comparator_post.SMALL_EDGES)
-        for k, across in enumerate(comparator_post.LARGE_INPUTS):
-            self.assertEqual(across > 0, (k + comparator_post.SMALL_EDGES) % 2 == 1)
-        self.assertEqual(sorted({abs(across) for across in comparator_post.LARGE_INPUTS}),
-                         [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.87])
+        # Each size once of each sign, with both sign changes and repeats
+        self.assertEqual(comparator_post.LARGE_INPUTS, DECK_INPUTS)
+        self.assertEqual(len(DECK_INPUTS), CYCLES - comparator_post.SMALL_EDGES)
+        self.assertEqual(sorted(DECK_INPUTS), sorted([size * sign for size in (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.87)
+                                                      for sign in (1, -1)]))
+        signs = [1] + [1 if across > 0 else -1 for across in DECK_INPUTS]
+        changes = sum(a != b for a, b in zip(signs, signs[1:]))
+        self.assertEqual((changes, len(DECK_INPUTS) - changes), (8, 6))
+
+    def test_toggling_comparator_is_wrong_where_the_sign_repeats(self):
+        write_run(self.folder, toggling=True)
+        self.assertEqual(figures(run(self.folder))["large_wrong"], 6)
 
     def test_wrong_large_decisions_counted_once_each(self):
         for wrong in ((3,), (0, 13), (4, 5, 6, 7, 8, 9, 10, 11)):
@@ -163,7 +187,7 @@ class Post(unittest.TestCase):
         write_run(self.folder, large_delay_ns=350.0)
         self.assertEqual(figures(run(self.folder))["large_wrong"], 0)
         write_run(self.folder, large_delay_ns=420.0)
-        self.assertEqual(figures(run(self.folder))["large_wrong"], len(comparator_post.LARGE_INPUTS))
+        self.assertEqual(figures(run(self.folder))["large_wrong"], 8)
 
     def test_wrong_large_decisions_leave_the_1mv_figure(self):
         write_run(self.folder, delays_ns=(5.0, 9.0, 5.0), wrong_large=(2,))

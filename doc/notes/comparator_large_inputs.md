@@ -8,7 +8,9 @@ which drove the integrators further onto their rails, and the loop never came ba
 
 The `comparator` bench now follows its six 1 mV edges with 0.2, 0.3, 0.4, 0.5, 0.6, 0.7 and
 0.87 V across, each of either sign, through 1 kohm and 1 pF a side, and reads each bit at clk's
-falling edge (`large_wrong`, row `comparator_large_sign`). On commit e08c665, with the comparator
+falling edge. The sign changes at eight of those edges and repeats at six, so neither a late
+decision nor a comparator that only toggles reads right (commit e08c665 alternated it at every
+edge). The figure is `large_wrong`, held by the row `comparator_large_sign`. On commit e08c665, with the comparator
 of commit 17501cc, the bench gave these wrong decisions (`signoff sim` in both configurations):
 
 | Corner | Comparator alone extracted | Every cell extracted |
@@ -92,10 +94,14 @@ signoff/comparator.toml` on the drawing of this repair). The cell grew from 871 
 
 At the crossings in build/cross_comparator.toml every large input was decided right: ss at 0.9 V
 and 70 C (10.04 ns), ss_cold with vdig at 1.6 V (25.83 ns), fs at 0.9 V and 0 C (14.84 ns) and sf
-at 0.9 V and 0 C (22.09 ns). So were all twelve mismatch samples.
+at 0.9 V and 0 C (22.09 ns). So were all twelve mismatch samples. These runs alternated the sign at every edge. With
+the present order (`signoff sim -j 6 --out build/cmp-order` and `--out build/cmp-order-mc` on the
+same scratch configuration) every corner, crossing and mismatch sample again decided all 14 right,
+with the same decision times.
 
 The input pair's gates load v2 more, so the comparator's input estimate in `ota2_loop` and in the
-model's integrator and DAC decks went from 10 to 17 fF. The SDC takes the new decision times.
+model's integrator and DAC decks went from 10 to 20 fF, the full oxide and overlaps of a 10 µm
+pair plus the 1.5 fF of drawn wiring on each input, which bounds it from above. The SDC takes the new decision times.
 In power-down the modulator draws 0.6825 µA at ff_hot, as before.
 
 The 40-cycle whole-circuit run at tt (`signoff sim -j 1 --out build/time40-new2
