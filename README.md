@@ -27,17 +27,18 @@ vrefn, clk and phi on vdd, pd on vdig (high to power down), and bit on vdig. The
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 9e4a9e1, which runs
+The figures below come from `bash .ci/run` on a clean clone of commit 2a028fe, which runs
 `signoff run` on every configuration. All six active cells (bias, ota1_core, ota2_core, the
 comparator, rto_dac and the level shifter) are simulated from their Magic extractions in every
 bench that holds them. The integrators' resistor and capacitor networks and the top level's wire
 estimates are still schematic. The corners are tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C, resistors
 and capacitors high) and ff_hot (1.1 V, 70 C, resistors and capacitors low). The datasheet
-(`doc/datasheet.md`) gives every row, the pins and the operating conditions.
+(`doc/datasheet.md`) gives every row, the pins and the operating conditions, and `doc/results.md`
+(written by `make results`) holds signoff's own tables of that run at every corner.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.8 | 71.3 | 71.3 | model |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.7 | 71.5 | 71.3 | model |
 | Model against transistors, weighted mean, % FS (`agreement`) | ≤ 0.5 | 0.0244 | 0.0122 | 0.0000 | model and extracted cells |
 | Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.244 | 0.281 | 0.299 | extracted cells |
 | Weighted mean error at +0.25 FS, 40 cycles after 40 µs at full scale, % FS (`full_scale`) | ≤ 1 | | 0.281 | | extracted cells |

@@ -85,7 +85,7 @@ failures, each wrong word off by exactly 2²¹. Run apart, the segments at ratio
 them and those at ratio 128 gave 147.
 
 The stock flow (`signoff sim signoff/rto_sdm.toml decimator_flow` on commit 3f535c7, 1 min 53 s)
-routed the 22-bit decimator with no violation. In CI on commit 9e4a9e1 its worst setup slack is
+routed the 22-bit decimator with no violation. In CI on commit 2a028fe its worst setup slack is
 356.3 ns and its worst hold slack 0.107 ns over the slow and fast Liberty with the 5 % derate,
 and it draws 9.86 µA from vdig in power-down with clk_dig running (typical Liberty). On commit
 3f535c7 its cells took 10,829 µm² on a 24,635 µm² die. The same flow run by `flow/run.py` on the 19-bit decimator of commit
@@ -96,10 +96,10 @@ At ratio 128 the band is 5 kHz. The model bench gives the SNDR at -6 dBFS (a 2.5
 
 | SNDR at -6 dBFS, dB (`model`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| in 10 kHz | ≥ 68 | 72.78 | 71.32 | 71.28 |
-| in 5 kHz | ≥ 70 (the project's own row) | 77.84 | 79.63 | 72.71 |
+| in 10 kHz | ≥ 68 | 72.67 | 71.46 | 71.28 |
+| in 5 kHz | ≥ 70 (the project's own row) | 77.72 | 79.56 | 72.71 |
 
-These come from the model bench in CI on commit 9e4a9e1. The 5 kHz figure gains least at ff_hot,
+These come from the model bench in CI on commit 2a028fe (`doc/results.md`). The 5 kHz figure gains least at ff_hot,
 1.4 dB against 5.1 dB at tt. Both figures are taken on the bitstream in the band. The words also carry the
 noise that the sinc³ folds into the band from between the band edge and the word rate, where it
 attenuates little, and that is not in the table.
@@ -169,7 +169,8 @@ wake-up).
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 9e4a9e1, which runs
+Every figure below comes from `bash .ci/run` on a clean clone of commit 2a028fe (`doc/results.md`, written
+by `make results` from signoff's own tables), which runs
 `signoff run` on every configuration. All six active cells (bias, ota1_core, ota2_core, the
 comparator, rto_dac and the level shifter) are simulated from their Magic extractions
 (capacitance only) in every bench that holds them. The integrators' resistor and capacitor
@@ -180,9 +181,9 @@ and 27 C in each process corner.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.8 | 71.3 | 71.3 | model |
+| SNDR at -6 dBFS in 10 kHz, dB (`model`) | ≥ 68 | 72.7 | 71.5 | 71.3 | model |
 | SNDR at -6 dBFS, stretch, dB (`model`) | ≥ 74 | missed | missed | missed | model |
-| SQNR without noise, dB (`model`) | | 73.3 | 73.0 | 72.4 | model |
+| SQNR without noise, dB (`model`) | | 73.3 | 72.9 | 72.4 | model |
 | Input-referred noise in 10 kHz, µV rms (`model`, estimate from `.noise`) | | 19.4 | 19.5 | 19.7 | model |
 | Model against transistors, weighted mean, % FS, printed to 0.0001 (`agreement`) | ≤ 0.5 | 0.0244 | 0.0122 | 0.0000 | model and extracted cells |
 | Weighted bitstream mean error at +0.25 FS, % FS (`sdm_dc`) | ≤ 1 | 0.244 | 0.281 | 0.299 | extracted cells |
@@ -198,10 +199,10 @@ and 27 C in each process corner.
 | ota1 unity-gain bandwidth, input common mode 0.40 / 0.50 V, MHz (`ota1_loop`) | ≥ 3 | | 4.28 / 5.62 | | extracted cells |
 | ota1 phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 50 | | 71.3 / 67.4 | | extracted cells |
 | ota1 common-mode phase margin, input common mode 0.40 / 0.50 V, deg (`ota1_loop`) | ≥ 45 | | 83.4 / 96.9 | | extracted cells |
-| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 67.7 | 73.4 | 63.4 | extracted cells |
-| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 97.7 | 81.9 | 100.0 | extracted cells |
-| ota2 unity-gain bandwidth, MHz (`ota2_loop`) | | 4.94 | 3.23 | 6.19 | extracted cells |
-| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 73.4 / 73.4, common mode 81.0 / 82.7 | | extracted cells |
+| ota2 phase margin, deg (`ota2_loop`) | ≥ 45 | 67.7 | 73.3 | 63.4 | extracted cells |
+| ota2 common-mode phase margin, deg (`ota2_loop`) | ≥ 45 | 97.7 | 81.8 | 100.0 | extracted cells |
+| ota2 unity-gain bandwidth, MHz (`ota2_loop`) | | 4.94 | 3.23 | 6.18 | extracted cells |
+| ota2 phase margins, input common mode 0.40 / 0.50 V, deg (`ota2_loop`) | ≥ 45 | | 73.3 / 73.3, common mode 81.0 / 82.6 | | extracted cells |
 | Bias start-up, worst case, µs (`bias_start`) | ≤ 50 (≤ 20 stretch at ss_cold) | 10.05 | 15.13 | 8.57 | extracted |
 | of which the restart after 20 µs of power-down, µs (`bias_start`) | | 9.47 | 11.74 | 8.57 | extracted |
 | DAC ISI, a 1 after a 0 against a 1 after a 1, % (`dac_isi`) | ≤ 0.2 | 0.009 | 0.005 | 0.010 | extracted cells |
@@ -230,7 +231,7 @@ ways. From the pulse area, the full scale is the charge of one pulse times Rin o
 (`dac_isi`'s `fs_v`), which leaves out the loop. From the loop, it is the input that the
 weighted bitstream mean would read as full scale, 0.125 V divided by `sdm_dc`'s mean at
 +0.25 FS, which includes the bench's 1 kΩ source, the summing nodes' excursion and the T
-network. Both come from CI on commit 9e4a9e1.
+network. Both come from CI on commit 2a028fe.
 
 | Corner | Full scale from the pulse area, V | Error, % | Full scale from the loop's mean, V | Error, % |
 |---|---|---|---|---|

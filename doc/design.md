@@ -42,7 +42,7 @@ corners.
 | rto_dac | `layout/rto_dac.tcl` | `dac_isi` | 483 | 65.0 |
 | level_shifter | `layout/level_shifter.tcl` | the rise and fall delays, at most 50 ns (the project's rows) | 142 | 15.4 |
 
-All six end SIGNOFF PASS in CI on commit 9e4a9e1. In each configuration the other cells of a bench are
+All six end SIGNOFF PASS in CI on commit 2a028fe. In each configuration the other cells of a bench are
 schematics, so the modulator's configuration, with every cell extracted, is the one whose figures
 the table above gives. ota1_core and ota2_core put their pairs common-centroid in one p-well in
 deep n-well, with interdigitated loads and stage-2 devices between end dummies, and their sense,

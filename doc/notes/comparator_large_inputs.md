@@ -121,7 +121,8 @@ simulations.
 | the same deck with a 2 ns maximum step and reltol 1e-4, from a scratch configuration | 0.25293 | 0.293 | 173 | 17 min 39 s |
 | `make slow-ramp` | 0.25281 | 0.281 | 175 | 23 min 00 s |
 
-CI on commit 9e4a9e1 gave the same 0.2808 % FS for `full_scale` in 5 min 38 s, and the comparator
+CI on commit 9e4a9e1 gave the same 0.2808 % FS for `full_scale` in 5 min 38 s, and so did CI on
+commit 2a028fe (4 min 25 s), with the comparator
 figures of the tables above at every corner.
 
 In the slow ramp the clock reaches vdd/2 from 100 µs, and no integrator output comes within 0.1 V

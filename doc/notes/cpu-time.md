@@ -234,3 +234,9 @@ commit 9e4a9e1 took 30 min 07 s, beside two single-thread runs outside it (`make
 `minutes` went from 25 to 50. `agreement` took 12 min 21 s (40), `supply` 6 min 18 s (25),
 `full_scale` 5 min 38 s (25), `decimator_flow` 4 min 51 s (30), `bias_start` 3 min 36 s (30) and
 `model` 1 min 29 s (10).
+
+The same script on a clean clone of commit 2a028fe, with HOME empty, PATH holding only the system
+folders and nothing else running, took 31 min 09 s. Its longest corners were `sdm_dc` 15 min 08 s
+(50), `agreement` 12 min 28 s (40), `supply` 7 min 56 s (25), `decimator_flow` 4 min 52 s (30),
+`full_scale` 4 min 25 s (25), `bias_start` 3 min 25 s (30) and `model` 1 min 30 s (10), each
+within a third of its `minutes`.

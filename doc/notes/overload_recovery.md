@@ -50,7 +50,7 @@ integrator networks are still schematics.
 Both integrators saturated and both recovered well before the window opened. The second
 integrator takes longer, which we expect, because it goes on integrating the first one's output
 while that is still far from vcm. The mean is within 1 % FS of +0.25 FS again, and within
-0.02 % FS of the plain ss_cold run of sdm_dc in CI on commit 9e4a9e1 (0.281 % FS), so the overload leaves no
+0.02 % FS of the plain ss_cold run of sdm_dc in CI on commit 2a028fe (0.281 % FS), so the overload leaves no
 trace on the DC mean 40 cycles later.
 
 This run was first made while the comparator was still a schematic, with ota1_core the only
